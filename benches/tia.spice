@@ -1,0 +1,22 @@
+* TIA model: 100 Ohm and 0.4 pF at each input, 5 kOhm differential, 500 MHz pole, outputs at vtcm through 50 Ohm
+.subckt tia TIN_P TIN_N TOUT_P TOUT_N
+
+* INPUTS
+vbias vin 0 {vtin}
+rin_p TIN_P vin 100
+rin_n TIN_N vin 100
+cin_p TIN_P 0 0.4p
+cin_n TIN_N 0 0.4p
+
+* TRANSIMPEDANCE
+* Only the differential input current reaches the outputs, as with an ideal common-mode loop.
+gsense 0 dif TIN_P TIN_N 0.01
+rdif dif 0 2.5k
+cdif dif 0 {1/(2*pi*500e6*2.5e3)}
+
+* OUTPUTS
+bout_p op 0 v={vtcm} - v(dif)
+bout_n on 0 v={vtcm} + v(dif)
+rout_p op TOUT_P 50
+rout_n on TOUT_N 50
+.ends tia

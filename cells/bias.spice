@@ -1,0 +1,27 @@
+.subckt bias VDD VSS IREF PB NB IBUF ISTEER
+
+* REFERENCE DIODE
+xmn_ref_1 IREF IREF nr1 VSS sg13_hv_nmos w=5u l=10u ng=1     ; 2 uA near 0.2 V overdrive, upper half of a 20 um stack
+xmn_ref_2 nr1 IREF VSS VSS sg13_hv_nmos w=5u l=10u ng=1      ; lower half
+
+* PB DIODE
+* The PMOS diode is the OTA's source device, so PB sets I_B = 2.5 uA in the OTA at every corner.
+xmn_pb_1 PB IREF np1 VSS sg13_hv_nmos w=6.25u l=10u ng=1     ; 1.25 x reference, 2.5 uA
+xmn_pb_2 np1 IREF VSS VSS sg13_hv_nmos w=6.25u l=10u ng=1
+xmp_pb_1 pp1 PB VDD VDD sg13_hv_pmos w=24u l=6.5u ng=3       ; 312 um^2 stack, 0.25 V overdrive
+xmp_pb_2 PB PB pp1 VDD sg13_hv_pmos w=24u l=6.5u ng=3
+
+* NB DIODE
+* Fed from PB rather than IREF, so the pseudo-resistor's source and sink come from one PMOS reference.
+xmp_nb_1 pn1 PB VDD VDD sg13_hv_pmos w=19.2u l=6.5u ng=3     ; 0.8 x PB device, 2 uA
+xmp_nb_2 NB PB pn1 VDD sg13_hv_pmos w=19.2u l=6.5u ng=3
+xmn_nb_1 NB NB nn1 VSS sg13_hv_nmos w=5u l=10u ng=1          ; the pseudo-resistor sink is this device
+xmn_nb_2 nn1 NB VSS VSS sg13_hv_nmos w=5u l=10u ng=1
+
+* BUFFER AND STEERING REFERENCES
+* Sunk from the diodes of the buffer and the steering pair, which make their own gate voltages.
+xmn_buf_1 IBUF IREF nb1 VSS sg13_hv_nmos w=5u l=10u ng=1     ; 2 uA
+xmn_buf_2 nb1 IREF VSS VSS sg13_hv_nmos w=5u l=10u ng=1
+xmn_str_1 ISTEER IREF ns1 VSS sg13_hv_nmos w=5u l=10u ng=1   ; 2 uA
+xmn_str_2 ns1 IREF VSS VSS sg13_hv_nmos w=5u l=10u ng=1
+.ends bias
