@@ -12,7 +12,7 @@ cin_n TIN_N 0 0.4p
 * Only the differential input current reaches the outputs, as with an ideal common-mode loop.
 gsense 0 dif TIN_P TIN_N 0.01
 rdif dif 0 2.5k
-cdif dif 0 {1/(2*pi*500e6*2.5e3)}
+cdif dif 0 127f              ; 1/(2 pi 500 MHz 2.5 kOhm)
 
 * OUTPUTS
 bout_p op 0 v={vtcm} - v(dif)

@@ -1,0 +1,58 @@
+karlin corr: steering range over the buffer's output range, VINT forced from 0 V to VDD - 0.3 V
+
+.include cells/core.spice
+.include benches/tia.spice
+
+* SUPPLY AND REFERENCE
+vdd VDD 0 {vdd}
+iref VDD IREF 2u
+
+* CORE, BUFFER AND STEERING PAIR
+xcore VDD 0 IREF INP INN VINT IBUF ISTEER core
+vint VINT 0 0
+xbuf VDD 0 VINT VCTL VCTL IBUF buf
+xsteer VDD 0 VCTL CORP CORN ISTEER steer
+
+* TIA
+* Each zero-volt source reads the current that one steering output sinks from its TIA input.
+vcorp TIN_P CORP 0
+vcorn TIN_N CORN 0
+xtia TIN_P TIN_N INP INN tia
+
+.dc vint 0 {vdd-0.3} 5m
+
+.control
+save v(VCTL) v(CORP) v(CORN) i(vcorp) i(vcorn) v(xsteer.srcp) v(xsteer.srcn) v(xsteer.tail) v(xsteer.vrefs)
+run
+
+* CORRECTION CURRENT
+* icorr is I(CORP) - I(CORN) with both currents sunk from the TIA inputs, which is the
+* imbalance into TIN_P that the pair can null, so it falls as VCTL rises. ipos_ua is its
+* largest value over the sweep and ineg_ua the magnitude of its lowest, both in uA.
+let icorr = 1e6*(i(vcorp) - i(vcorn))
+let iref_side = 1e6*i(vcorp)
+let vds_ref = v(CORP) - v(xsteer.srcp)
+let vds_ctl = v(CORN) - v(xsteer.srcn)
+let vds_tail = v(xsteer.tail)
+let gs = -deriv(icorr)/deriv(v(VCTL))
+let ineg = -icorr
+meas dc ipos_ua max icorr
+meas dc ineg_ua max ineg
+meas dc iref0_ua find iref_side at=0
+
+* STACK AT PLUS AND MINUS 35 UA
+meas dc vds_ref_pos_v find vds_ref when icorr=35
+meas dc vds_ctl_pos_v find vds_ctl when icorr=35
+meas dc vds_tail_pos_v find vds_tail when icorr=35
+meas dc vds_ref_neg_v find vds_ref when icorr=-35
+meas dc vds_ctl_neg_v find vds_ctl when icorr=-35
+meas dc vds_tail_neg_v find vds_tail when icorr=-35
+meas dc vctl_pos_v find v(VCTL) when icorr=35
+meas dc vctl_neg_v find v(VCTL) when icorr=-35
+
+* BALANCE
+meas dc vrefs_v find v(xsteer.vrefs) when icorr=0
+meas dc vtail_v find vds_tail when icorr=0
+meas dc gs_us find gs when icorr=0
+.endc
+.end

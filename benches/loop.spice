@@ -1,0 +1,30 @@
+karlin loop: imbalance nulling from power-up with data and rail ripple
+
+.include cells/core.spice
+.include cells/karlin.spice
+.include benches/tia.spice
+.include build/stimuli/prbs7.inc
+.include build/stimuli/rail.inc
+
+* SUPPLY AND REFERENCE
+xrail VDD rail
+iref VDD IREF 2u
+
+* LOOP
+xdut VDD 0 IREF TOUT_P TOUT_N TIN_P TIN_N karlin
+xtia TIN_P TIN_N TOUT_P TOUT_N tia
+
+* IMBALANCE AND DATA
+* +35 uA differential from power-up, -35 uA from 21 pattern periods on.
+iimb TIN_N TIN_P PWL(0 17.5u 213.36u 17.5u 213.368u -17.5u)
+xdata TIN_P TIN_N data_prbs7
+
+.control
+save v(TOUT_P) v(TOUT_N)
+tran 10n 335.28u
+let vout = v(TOUT_P) - v(TOUT_N)
+set wr_singlescale
+set wr_vecnames
+wrdata loop.txt vout
+.endc
+.end

@@ -1,0 +1,31 @@
+karlin loopstab: DC-restore loop gain, opened at the steering gate
+
+.include cells/core.spice
+.include benches/tia.spice
+
+* SUPPLY AND REFERENCE
+vdd VDD 0 {vdd}
+iref VDD IREF 2u
+
+* LOOP
+* The test source sits between the buffer output and the steering gate. The gate's
+* impedance is far above the buffer's output impedance, so the voltage ratio is the loop gain.
+xcore VDD 0 IREF TOUT_P TOUT_N VINT IBUF ISTEER core
+xbuf VDD 0 VINT VCTL VCTL IBUF buf
+vinj CTL VCTL dc 0 ac 1
+xsteer VDD 0 CTL TIN_P TIN_N ISTEER steer
+xtia TIN_P TIN_N TOUT_P TOUT_N tia
+iimb TIN_N TIN_P dc 17.5u
+
+.control
+save v(VCTL) v(CTL)
+op
+ac dec 40 1 100meg
+let tloop = -v(VCTL) / v(CTL)
+let tre = real(tloop)
+let tim = imag(tloop)
+set wr_singlescale
+set wr_vecnames
+wrdata loopgain.txt tre tim
+.endc
+.end

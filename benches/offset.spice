@@ -1,0 +1,31 @@
+karlin offset: input offset of the integrator, one mismatch sample
+
+.include cells/core.spice
+
+* SUPPLY AND REFERENCE
+vdd VDD 0 {vdd}
+iref VDD IREF 2u
+vbuf VDD IBUF 0
+vsteer VDD ISTEER 0
+
+* INPUTS
+vcm cm 0 {vtcm}
+vid id 0 0
+ep sp cm id 0 0.5
+en sn cm id 0 -0.5
+rsp sp INP 50
+rsn sn INN 50
+
+* DEVICE UNDER TEST
+* VINT is held where the loop keeps it.
+xdut VDD 0 IREF INP INN VINT IBUF ISTEER core
+vhold VINT 0 1.0
+
+.control
+save v(id) i(vhold)
+dc vid -60m 60m 0.05m
+meas dc vos when i(vhold)=0
+let vos_mv = vos * 1e3
+print vos_mv
+.endc
+.end

@@ -1,0 +1,48 @@
+karlin ugf: integrator unity-gain frequency, DC gain and input filter corner
+
+.include cells/core.spice
+
+* SUPPLY AND REFERENCE
+vdd VDD 0 {vdd}
+iref VDD IREF 2u
+vsteer VDD ISTEER 0
+
+* INPUTS
+* Differential drive at vtcm through the TIA's 50 Ohm outputs.
+vcm cm 0 {vtcm}
+vid id 0 dc 0 ac 1
+ep sp cm id 0 0.5
+en sn cm id 0 -0.5
+rsp sp INP 50
+rsn sn INN 50
+
+* DEVICE UNDER TEST
+xdut VDD 0 IREF INP INN VINT IBUF ISTEER core
+xload VDD 0 VINT vload vload IBUF buf
+
+* OPERATING POINT
+* VINT is held at 1.0 V through rhold to find the input that nulls the integrator, then
+* rhold is opened and the input stays there, so the open integrator rests near 1.0 V.
+vhold hold 0 1.0
+rhold hold VINT 1
+
+.control
+save v(VINT) v(xdut.inpf) v(xdut.innf) i(vhold)
+dc vid -20m 20m 0.1m
+meas dc vnull when i(vhold)=0
+alter vid dc = vnull
+alter rhold = 1e18
+op
+let vint_op = v(VINT)
+print vint_op
+ac dec 20 1m 100meg
+let gain = vdb(VINT)
+let filter = db(v(xdut.inpf) - v(xdut.innf))
+meas ac ugf_hz when gain=0
+meas ac a0_db find gain at=1m
+meas ac filter_hz when filter=-3.0103
+let ugf_khz = ugf_hz / 1e3
+let filter_khz = filter_hz / 1e3
+print ugf_khz a0_db filter_khz
+.endc
+.end

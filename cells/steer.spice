@@ -1,0 +1,41 @@
+.subckt steer VDD VSS CTL OUTP OUTN IBIAS
+
+* PMOS REFERENCE
+xmp_in IBIAS IBIAS VDD VDD sg13_hv_pmos w=5u l=10u ng=1       ; 2 uA sunk by the bias block, long for mirror accuracy
+xmp_rep vrefs IBIAS VDD VDD sg13_hv_pmos w=5u l=10u ng=1      ; 2 uA into the replica
+xmp_tail ntref IBIAS VDD VDD sg13_hv_pmos w=5u l=10u ng=1     ; 2 uA into the tail reference
+
+* TAIL MIRROR
+* The reference unit sits under a pair unit driven from VREFS, so its drain is held near the
+* tail's own level (0.2-0.35 V) rather than at V_GS. A plain diode lost 1.3 uA of tail at balance.
+xmn_tcas ntref vrefs ntbot VSS sg13_hv_nmos w=8u l=0.5u ng=1  ; one pair unit
+xmn_tref ntbot ntref VSS VSS sg13_hv_nmos w=20u l=2u ng=2     ; one tail unit at 2 uA
+xmn_tail tail ntref VSS VSS sg13_hv_nmos w=480u l=2u ng=48    ; 24 units, gm/ID near 18 so 48 uA holds down to 0.15 V
+
+* STEERING PAIR
+xmn_ref OUTP vrefs srcp VSS sg13_hv_nmos w=96u l=0.5u ng=12   ; 12 pair units, gm/ID near 22 at 24 uA
+xmn_ctl OUTN CTL srcn VSS sg13_hv_nmos w=96u l=0.5u ng=12
+xrs_ref srcp tail VSS rppd w=1u l=11.3u b=0                   ; R_S 3.0 kOhm, G_s 160-200 uS with the pair's body effect
+xrs_ctl srcn tail VSS rppd w=1u l=11.3u b=0
+
+* REPLICA HALF
+* One pair unit at 2 uA over twelve R_S units has the current density of a pair half at
+* balance, so the tail node sits at the floor's 2 uA x 129 kOhm (0.23-0.28 V over the corners).
+xmn_rep vrefs vrefs rep0 VSS sg13_hv_nmos w=8u l=0.5u ng=1    ; one pair unit
+xrr_1 rep0 rep1 VSS rppd w=1u l=11.3u b=0                     ; 12 x R_S
+xrr_2 rep1 rep2 VSS rppd w=1u l=11.3u b=0
+xrr_3 rep2 rep3 VSS rppd w=1u l=11.3u b=0
+xrr_4 rep3 rep4 VSS rppd w=1u l=11.3u b=0
+xrr_5 rep4 rep5 VSS rppd w=1u l=11.3u b=0
+xrr_6 rep5 rep6 VSS rppd w=1u l=11.3u b=0
+xrr_7 rep6 rep7 VSS rppd w=1u l=11.3u b=0
+xrr_8 rep7 rep8 VSS rppd w=1u l=11.3u b=0
+xrr_9 rep8 rep9 VSS rppd w=1u l=11.3u b=0
+xrr_10 rep9 rep10 VSS rppd w=1u l=11.3u b=0
+xrr_11 rep10 rep11 VSS rppd w=1u l=11.3u b=0
+xrr_12 rep11 reptail VSS rppd w=1u l=11.3u b=0
+xrf_1 reptail floor1 VSS rppd w=1u l=125u b=0                 ; tail floor, 4 x 32 kOhm
+xrf_2 floor1 floor2 VSS rppd w=1u l=125u b=0
+xrf_3 floor2 floor3 VSS rppd w=1u l=125u b=0
+xrf_4 floor3 VSS VSS rppd w=1u l=125u b=0
+.ends steer
