@@ -1,7 +1,7 @@
 Design review findings
 ======================
 
-The plan was reviewed before any circuit existed, and a second reading of the plan and the specification added one more case. Each finding below is a failing case that was worked through the plan, with the fix that went into the first cut and the bench that covers it. Status is taken from the CI run named in the README: met, missed, or not yet built.
+Failing cases were worked through the plan before any circuit existed, and a second reading of the plan and the specification added one more case. Each finding below is a failing case that was worked through the plan, with the fix that went into the first cut and the bench that covers it. Status is taken from the CI run named in the README: met, missed, or not yet built.
 
 .. list-table::
    :header-rows: 1
