@@ -22,13 +22,13 @@ Failing cases were worked through the plan before any circuit existed, and a sec
    * - DR2
      - Power-up with +35 uA. With the cap empty the reference side takes the tail, and VINT rises only if that side still sinks more than 35 uA.
      - Blocks start-up
-     - The tail reference unit sits under a pair unit driven from VREFS, so the tail holds its current at 0.15-0.35 V. The reference side sinks about 47 uA at VINT = 0.
+     - The tail reference unit sits under a pair unit driven from VREFS, so the tail holds its current at 0.15-0.35 V. The corr bench gives 46.7-46.9 uA on the reference side at VINT = 0 over the corners at 3.0 V.
      - startup at every corner. The corr bench reports the reference side's current at VINT = 0.
      - Met
    * - DR3
      - tt at +35 uA. Uncascoded mirrors give G_m r_out near 200, so the 1.4 V between VINT and the mirrors' balance point costs 7 mV at the input, and about 10.5 mV at 3.6 V.
      - Misses null at the fast corners
-     - Every OTA mirror is cascoded, with cascode gates made inside the OTA from PB. The integrator's DC gain is 87-89 dB (G_m r_out above 20,000).
+     - Every OTA mirror is cascoded, with cascode gates made inside the OTA from PB. The ugf bench gives 87.1-89.0 dB of integrator DC gain over the corners (G_m r_out above 20,000).
      - null and null_typ. The ugf bench reports a0_db at every corner.
      - Met
    * - DR4
