@@ -6,6 +6,9 @@ from pathlib import Path
 
 import numpy as np
 
+sys.path.insert(0, str(Path(__file__).resolve().parent.parent / "benches"))
+from wrdata import MeasureError, read_wrdata  # noqa: E402
+
 KIT = "ihp-sg13g2"
 OSDI_FILES = ("psp103.osdi", "psp103_nqs.osdi", "r3_cmc.osdi", "mosvar.osdi")
 FITTED_UM = {"nmos": (0.45, 10.0), "pmos": (0.40, 10.0)}
@@ -95,31 +98,11 @@ quit
 
 
 def read_columns(path, names):
-    """Columns of an ngspice wrdata file (wr_singlescale, wr_vecnames) by vector name."""
-    if not path.is_file():
-        raise TableError(f"ngspice wrote no {path.name}")
-    lines = path.read_text().splitlines()
-    if len(lines) < 3:
-        raise TableError(f"{path.name} is too short")
-    header = lines[0].split()
-    rows = []
-    for number, line in enumerate(lines[1:], start=2):
-        fields = line.split()
-        if len(fields) != len(header):
-            raise TableError(f"{path.name} line {number}: {len(fields)} fields, header has {len(header)}")
-        try:
-            rows.append([float(field) for field in fields])
-        except ValueError:
-            raise TableError(f"{path.name} line {number}: not a number") from None
-    data = np.array(rows)
-    if not np.all(np.isfinite(data)):
-        raise TableError(f"{path.name} holds NaN or infinity")
-    columns = {}
-    for name in names:
-        if name not in header:
-            raise TableError(f"{path.name} has no column {name}")
-        columns[name] = data[:, header.index(name)]
-    return data[:, 0], columns
+    """Columns of an ngspice wrdata file by vector name, through the benches' own reader."""
+    try:
+        return read_wrdata(path, names, 2)
+    except MeasureError as error:
+        raise TableError(str(error)) from None
 
 
 def build_table(run, dev, width, count):
