@@ -1,6 +1,5 @@
 karlin corr: steering range over the buffer's output range, VINT forced from 0 V to VDD - 0.3 V
 
-.include cells/core.spice
 .include benches/tia.spice
 
 * SUPPLY AND REFERENCE

@@ -1,6 +1,5 @@
 karlin loopstab: DC-restore loop gain, opened at the steering gate
 
-.include cells/core.spice
 .include benches/tia.spice
 
 * SUPPLY AND REFERENCE

@@ -1,6 +1,5 @@
 karlin offset: input offset of the integrator, one mismatch sample
 
-.include cells/core.spice
 
 * SUPPLY AND REFERENCE
 vdd VDD 0 {vdd}

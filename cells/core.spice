@@ -21,13 +21,4 @@ xcint2 VINT VSS cap_cmim w=57.7u l=57.7u
 xcint3 VINT VSS cap_cmim w=57.7u l=57.7u
 xcint4 VINT VSS cap_cmim w=57.7u l=57.7u
 
-* ESTIMATED WIRE LOADS
-* The source nodes also carry the other input device's n-well, about 0.1 pF each.
-cwsa sa VSS 120f
-cwsb sb VSS 120f
-cwfp inpf VSS 20f
-cwfn innf VSS 20f
-cwint VINT VSS 50f
-cwpb PB VSS 30f
-cwnb NB VSS 20f
 .ends core
