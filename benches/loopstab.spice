@@ -14,17 +14,37 @@ xbuf VDD 0 VINT VCTL VCTL IBUF buf
 vinj CTL VCTL dc 0 ac 1
 xsteer VDD 0 CTL TIN_P TIN_N ISTEER steer
 xtia TIN_P TIN_N TOUT_P TOUT_N tia
-iimb TIN_N TIN_P dc 17.5u
+iimb TIN_N TIN_P dc 0
 
+* THREE STATES
+* Balance, then +35 uA and -35 uA of differential imbalance into TIN_P. The pair compresses
+* towards the ends of its range, so G_s and the loop corner are lowest there.
 .control
 save v(VCTL) v(CTL)
+set wr_singlescale
+set wr_vecnames
+
 op
 ac dec 40 1 100meg
 let tloop = -v(VCTL) / v(CTL)
 let tre = real(tloop)
 let tim = imag(tloop)
-set wr_singlescale
-set wr_vecnames
-wrdata loopgain.txt tre tim
+wrdata loopgain_bal.txt tre tim
+
+alter iimb dc = 17.5u
+op
+ac dec 40 1 100meg
+let tloop = -v(VCTL) / v(CTL)
+let tre = real(tloop)
+let tim = imag(tloop)
+wrdata loopgain_pos.txt tre tim
+
+alter iimb dc = -17.5u
+op
+ac dec 40 1 100meg
+let tloop = -v(VCTL) / v(CTL)
+let tre = real(tloop)
+let tim = imag(tloop)
+wrdata loopgain_neg.txt tre tim
 .endc
 .end

@@ -2,7 +2,7 @@
 
 * INPUT PAIR
 * Each device sits in its own n-well with its bulk on the other device's source.
-xm1a da INP SA SB sg13_hv_pmos w=20u l=2u ng=2       ; weak inversion, 80 um^2 keeps the pair near 0.7 mV sigma
+xm1a da INP SA SB sg13_hv_pmos w=20u l=2u ng=2       ; weak inversion, 40 um^2 a device (w is the total), 1.0 mV pair sigma
 xm1b db INN SB SA sg13_hv_pmos w=20u l=2u ng=2
 
 * SOURCE CURRENTS

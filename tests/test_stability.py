@@ -159,3 +159,40 @@ def test_post_fails_on_missing_file(tmp_path):
 def test_post_fails_on_bad_file(tmp_path, case):
     shutil.copy(CASES / case, tmp_path / "loopgain.txt")
     assert_fails(run_post("stability.py", tmp_path))
+
+
+# THREE LOOP STATES
+
+LOOPSTAB_FILES = {"0": "loopgain_bal.txt", "p": "loopgain_pos.txt", "n": "loopgain_neg.txt"}
+
+
+def write_states(folder, gains, second_poles):
+    expected = {}
+    for (state, name), gain, p2 in zip(LOOPSTAB_FILES.items(), gains, second_poles):
+        ratio = sampled(loop(gain, [(pole, 1), (pole, p2)]))
+        write_wrdata(folder / name, "frequency", FREQUENCY, {"tre": ratio.real, "tim": ratio.imag})
+        expected[state] = two_pole_crossing(gain, 1, p2)
+    return expected
+
+
+@pytest.mark.parametrize("second_poles", [(300e3, 150e3, 400e3), (300e3, 400e3, 150e3)])
+def test_loopstab_reports_each_state_and_worst_margin(tmp_path, second_poles):
+    expected = write_states(tmp_path, (40e3, 25e3, 30e3), second_poles)
+    values = figures(run_post("loopstab.py", tmp_path))
+    for state, (fc, pm) in expected.items():
+        assert values[f"fc{state}_khz"] == pytest.approx(fc / 1e3, rel=1e-3)
+        assert values[f"pm{state}_deg"] == pytest.approx(pm, abs=0.1)
+    assert values["pm_deg"] == pytest.approx(min(pm for _, pm in expected.values()), abs=0.1)
+    assert values["fc0_khz"] > values["fcn_khz"] > values["fcp_khz"]
+
+
+def test_loopstab_fails_on_a_missing_state(tmp_path):
+    write_states(tmp_path, (40e3, 25e3, 30e3), (300e3, 300e3, 300e3))
+    (tmp_path / "loopgain_neg.txt").unlink()
+    assert_fails(run_post("loopstab.py", tmp_path))
+
+
+def test_loopstab_fails_on_a_garbled_state(tmp_path):
+    write_states(tmp_path, (40e3, 25e3, 30e3), (300e3, 300e3, 300e3))
+    shutil.copy(CASES / "loopgain_garbled.txt", tmp_path / "loopgain_pos.txt")
+    assert_fails(run_post("loopstab.py", tmp_path))
