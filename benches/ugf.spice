@@ -22,6 +22,14 @@ rsn sn INN 50
 xdut VDD 0 IREF INP INN VINT IBUF ISTEER core
 xload VDD 0 VINT vload vload IBUF buf
 
+* SOURCE-NODE PROBES
+* Off in the main run. Each in turn drives its source node alone, and the node's capacitance is
+* the imaginary part of its admittance over omega. This is taken at 10 MHz, above the input filter,
+* where C_F grounds the pair's gates. At 1 MHz Cgs still sees part of the filter and the figure
+* reads about 40% low; from 3 MHz to 100 MHz it stays within 3%.
+isa 0 xdut.sa dc 0 ac 0
+isb 0 xdut.sb dc 0 ac 0
+
 * OPERATING POINT
 * VINT is held at 1.0 V through rhold to find the input that nulls the integrator, then
 * rhold is opened and the input stays there, so the open integrator rests near 1.0 V.
@@ -29,7 +37,7 @@ vhold hold 0 1.0
 rhold hold VINT 1
 
 .control
-save v(VINT) v(xdut.inpf) v(xdut.innf) i(vhold)
+save v(VINT) v(xdut.inpf) v(xdut.innf) i(vhold) v(xdut.sa) v(xdut.sb)
 dc vid -20m 20m 0.1m
 meas dc vnull when i(vhold)=0
 alter vid dc = vnull
@@ -46,5 +54,17 @@ meas ac filter_hz when filter=-3.0103
 let ugf_khz = ugf_hz / 1e3
 let filter_khz = filter_hz / 1e3
 print ugf_khz a0_db filter_khz
+
+* SOURCE-NODE CAPACITANCE
+alter @vid[acmag] = 0
+alter @isa[acmag] = 1
+ac lin 1 10meg 10meg
+let csa_ff = 1e15 * imag(1 / v(xdut.sa)) / (2 * pi * 1e7)
+print csa_ff
+alter @isa[acmag] = 0
+alter @isb[acmag] = 1
+ac lin 1 10meg 10meg
+let csb_ff = 1e15 * imag(1 / v(xdut.sb)) / (2 * pi * 1e7)
+print csb_ff
 .endc
 .end
