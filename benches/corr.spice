@@ -21,7 +21,7 @@ xtia TIN_P TIN_N INP INN tia
 .dc vint 0 {vdd-0.3} 5m
 
 .control
-save v(VCTL) v(CORP) v(CORN) i(vcorp) i(vcorn) v(xsteer.srcp) v(xsteer.srcn) v(xsteer.tail) v(xsteer.vrefs)
+save v(VINT) v(VCTL) v(CORP) v(CORN) i(vcorp) i(vcorn) v(xsteer.srcp) v(xsteer.srcn) v(xsteer.tail) v(xsteer.vrefs)
 run
 
 * CORRECTION CURRENT
@@ -53,5 +53,25 @@ meas dc vctl_neg_v find v(VCTL) when icorr=-35
 meas dc vrefs_v find v(xsteer.vrefs) when icorr=0
 meas dc vtail_v find vds_tail when icorr=0
 meas dc gs_us find gs when icorr=0
+
+* OUTPUT CAPACITANCE AT BALANCE
+* Each output in turn gets 1 V of AC through its zero-volt source, with its TIA input near AC
+* ground, so the current is -j omega C. At 10 MHz the reference gate's filter holds that gate
+* still, and the TIA's 100 Ohm is under 0.1% of the output's impedance.
+meas dc vint_bal_v find v(VINT) when icorr=0
+let vbal = vint_bal_v
+set vbal = "$&vbal"
+alter vint dc = $vbal
+
+alter vcorp ac = 1
+ac lin 1 10meg 10meg
+let ccorp_ff = -1e15*imag(i(vcorp))/(2*pi*10e6)
+print ccorp_ff
+
+alter vcorp ac = 0
+alter vcorn ac = 1
+ac lin 1 10meg 10meg
+let ccorn_ff = -1e15*imag(i(vcorn))/(2*pi*10e6)
+print ccorn_ff
 .endc
 .end
