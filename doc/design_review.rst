@@ -61,3 +61,33 @@ Failing cases were worked through the plan before any circuit existed, and a sec
      - The ugf, lin and psrr decks state that they must run on the extracted core, with psrr joining it to the schematic buffer and steering pair. Once the core is drawn it is listed as a cell with its layout, so every deck that includes it simulates the extraction.
      - ugf, lin, hd3 and psrr on the extracted core.
      - Not yet built (listed as open)
+   * - R1
+     - ss_hot with the 5 kOhm bench TIA. The first cut's loop crossed unity at 16.9 kHz at +35 uA and 18.1 kHz at -35 uA, because R_T G_s falls to about 0.6 where the pair runs at 73% of its tail, while f_u sat low in its band (28.6-44.7 kHz).
+     - Misses the product's loop corner
+     - G_m scaled by 1.44 to centre the corner. The pseudo-resistor runs at 5 uA with M_b, M_d and M_bias at W/L 0.51, which keeps their overdrive at 0.64 V. The loopstab bench reports the corner at balance and at +-35 uA, and the worst phase margin of the three.
+     - Own rows loop_fc, loop_fc_pos and loop_fc_neg at every corner, with ugf still at every corner.
+     - Met on the schematic
+   * - R2
+     - Power-up with +35 uA. The loop climbs on the reference side's current at VINT = 0 less 35 uA, and only the startup row held that current.
+     - Gap in start-up
+     - The reference side's current at VINT = 0 is held by its own row at 43 uA or more at 3.0 V.
+     - Own row startup_drive (corr.iref0_ua) at every corner, and startup.
+     - Met on the schematic
+   * - R3
+     - Each correction output is a 96 um NMOS drain on a TIA input. Its noise current and capacitance were not reported. The noise bench gave 28.5-28.8 pA/rtHz at 1 MHz at balance, mostly VREFS's noise times G_s.
+     - Gap in the datasheet
+     - VREFS reaches the reference gate through 500 kOhm of rppd and 4 pF of cap_cmim (80 kHz). VREFS is outside the loop, so VCTL stays unfiltered. The density at 1 MHz at balance is held to 10 pA/rtHz.
+     - The noise bench at every corner with its own row noise_1m. The corr bench reports ccorp_ff and ccorn_ff. Both are estimates from the schematic.
+     - Met on the schematic
+   * - R4
+     - The input devices' comment gave 80 um^2 and 0.7 mV, but the kit's w is the total width over all fingers, so each device is 40 um^2 and the pair's V_T mismatch is about 1.0 mV.
+     - Documentation
+     - Comment corrected. No budget used the old figure, and the measured offset is not affected.
+     - Reading the netlist.
+     - Met
+   * - R5
+     - Once the core is drawn, every run's netlist holds its flat extraction and no subcircuit named bias, so a bench that biases the buffer from the bias block alone stops on an unknown subcircuit and buf_pm fails.
+     - Blocks the drawn-core run
+     - bufstab and the noise bench instantiate the core with VINT held by a source and take IBUF and ISTEER from it.
+     - buf_pm at every corner with the core drawn.
+     - Met on the schematic
