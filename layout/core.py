@@ -1,0 +1,832 @@
+import os
+import sys
+import tempfile
+from collections import defaultdict
+from pathlib import Path
+
+import gdstk
+
+KIT = Path(os.environ["PDK_ROOT"]) / "ihp-sg13g2/libs.tech/klayout"
+sys.path[:0] = [str(KIT / "python"), str(KIT / "python/pycell4klayout-api/source/python"),
+                str(KIT / "python/sg13g2_pycell_lib")]
+import klayout.db as db  # noqa: E402
+import klayout.lay as lay  # noqa: E402
+import sg13g2_pycell_lib  # noqa: E402,F401
+
+ROOT = Path(__file__).resolve().parent.parent
+GDS = ROOT / "build/layout/core.gds"
+PNG = ROOT / "doc/core_layout.png"
+
+# DEVICES
+# Sizes and nets as in cells/ota.spice, pres.spice and bias.spice, w and l in um.
+#         name: (kind, w, l, ng, drain, gate, source, bulk)
+DEVICES = {
+    "xm1a": ("pmos", 20, 2, 2, "da", "inpf", "sa", "sb"),
+    "xm1b": ("pmos", 20, 2, 2, "db", "innf", "sb", "sa"),
+    "xmsa1": ("pmos", 24, 6.5, 3, "sa1", "PB", "VDD", "VDD"),
+    "xmsa2": ("pmos", 24, 6.5, 3, "sa", "PB", "sa1", "VDD"),
+    "xmsb1": ("pmos", 24, 6.5, 3, "sb1", "PB", "VDD", "VDD"),
+    "xmsb2": ("pmos", 24, 6.5, 3, "sb", "PB", "sb1", "VDD"),
+    "xmcb1": ("pmos", 12, 6.5, 3, "cb1", "PB", "VDD", "VDD"),
+    "xmcb2": ("pmos", 12, 6.5, 3, "vcn", "PB", "cb1", "VDD"),
+    "xmcn1": ("nmos", 1, 9, 1, "vcn", "vcn", "cn1", "VSS"),
+    "xmcn2": ("nmos", 1, 9, 1, "cn1", "vcn", "cn2", "VSS"),
+    "xmcn3": ("nmos", 1, 9, 1, "cn2", "vcn", "VSS", "VSS"),
+    "xmck1": ("nmos", 1, 9, 1, "vcp", "vcn", "ck1", "VSS"),
+    "xmck2": ("nmos", 1, 9, 1, "ck1", "vcn", "ck2", "VSS"),
+    "xmck3": ("nmos", 1, 9, 1, "ck2", "vcn", "VSS", "VSS"),
+    "xmcp": ("pmos", 2, 9, 1, "vcp", "vcp", "VDD", "VDD"),
+    "xmad_c": ("nmos", 10, 1, 2, "da", "vcn", "nad", "VSS"),
+    "xmad_1": ("nmos", 11, 9, 2, "nad", "da", "ad1", "VSS"),
+    "xmad_2": ("nmos", 11, 9, 2, "ad1", "da", "ad2", "VSS"),
+    "xmad_3": ("nmos", 11, 9, 2, "ad2", "da", "ad3", "VSS"),
+    "xmad_4": ("nmos", 11, 9, 2, "ad3", "da", "VSS", "VSS"),
+    "xmao_c": ("nmos", 10, 1, 2, "VINT", "vcn", "nao", "VSS"),
+    "xmao_1": ("nmos", 11, 9, 2, "nao", "da", "ao1", "VSS"),
+    "xmao_2": ("nmos", 11, 9, 2, "ao1", "da", "ao2", "VSS"),
+    "xmao_3": ("nmos", 11, 9, 2, "ao2", "da", "ao3", "VSS"),
+    "xmao_4": ("nmos", 11, 9, 2, "ao3", "da", "VSS", "VSS"),
+    "xmbd_c": ("nmos", 10, 1, 2, "db", "vcn", "nbd", "VSS"),
+    "xmbd_1": ("nmos", 11, 9, 2, "nbd", "db", "bd1", "VSS"),
+    "xmbd_2": ("nmos", 11, 9, 2, "bd1", "db", "bd2", "VSS"),
+    "xmbd_3": ("nmos", 11, 9, 2, "bd2", "db", "bd3", "VSS"),
+    "xmbd_4": ("nmos", 11, 9, 2, "bd3", "db", "VSS", "VSS"),
+    "xmbo_c": ("nmos", 10, 1, 2, "pd", "vcn", "nbo", "VSS"),
+    "xmbo_1": ("nmos", 11, 9, 2, "nbo", "db", "bo1", "VSS"),
+    "xmbo_2": ("nmos", 11, 9, 2, "bo1", "db", "bo2", "VSS"),
+    "xmbo_3": ("nmos", 11, 9, 2, "bo2", "db", "bo3", "VSS"),
+    "xmbo_4": ("nmos", 11, 9, 2, "bo3", "db", "VSS", "VSS"),
+    "xmpd_1": ("pmos", 24, 6.5, 3, "pd1", "pd", "VDD", "VDD"),
+    "xmpd_2": ("pmos", 24, 6.5, 3, "ppd", "pd", "pd1", "VDD"),
+    "xmpd_c": ("pmos", 20, 1, 2, "pd", "vcp", "ppd", "VDD"),
+    "xmpo_1": ("pmos", 24, 6.5, 3, "po1", "pd", "VDD", "VDD"),
+    "xmpo_2": ("pmos", 24, 6.5, 3, "ppo", "pd", "po1", "VDD"),
+    "xmpo_c": ("pmos", 20, 1, 2, "VINT", "vcp", "ppo", "VDD"),
+    "xma": ("pmos", 20, 1, 2, "sa", "VG", "ja", "ja"),
+    "xmb": ("pmos", 4.6, 9, 1, "ja", "VG", "mid", "ja"),
+    "xmd": ("pmos", 4.6, 9, 1, "mid", "VG", "jb", "jb"),
+    "xmc": ("pmos", 20, 1, 2, "jb", "VG", "sb", "jb"),
+    "xmbias": ("pmos", 4.6, 9, 1, "VG", "VG", "mid", "mid"),
+    "xms1": ("pmos", 48, 6.5, 6, "ms", "PB", "VDD", "VDD"),
+    "xms2": ("pmos", 48, 6.5, 6, "mid", "PB", "ms", "VDD"),
+    "xmk1": ("nmos", 12.5, 10, 2, "VG", "NB", "mk", "VSS"),
+    "xmk2": ("nmos", 12.5, 10, 2, "mk", "NB", "VSS", "VSS"),
+    "xmn_ref_1": ("nmos", 5, 10, 1, "IREF", "IREF", "nr1", "VSS"),
+    "xmn_ref_2": ("nmos", 5, 10, 1, "nr1", "IREF", "VSS", "VSS"),
+    "xmn_pb_1": ("nmos", 6.25, 10, 1, "PB", "IREF", "np1", "VSS"),
+    "xmn_pb_2": ("nmos", 6.25, 10, 1, "np1", "IREF", "VSS", "VSS"),
+    "xmp_pb_1": ("pmos", 24, 6.5, 3, "pp1", "PB", "VDD", "VDD"),
+    "xmp_pb_2": ("pmos", 24, 6.5, 3, "PB", "PB", "pp1", "VDD"),
+    "xmp_nb_1": ("pmos", 19.2, 6.5, 3, "pn1", "PB", "VDD", "VDD"),
+    "xmp_nb_2": ("pmos", 19.2, 6.5, 3, "NB", "PB", "pn1", "VDD"),
+    "xmn_nb_1": ("nmos", 5, 10, 1, "NB", "NB", "nn1", "VSS"),
+    "xmn_nb_2": ("nmos", 5, 10, 1, "nn1", "NB", "VSS", "VSS"),
+    "xmn_buf_1": ("nmos", 5, 10, 1, "IBUF", "IREF", "nb1", "VSS"),
+    "xmn_buf_2": ("nmos", 5, 10, 1, "nb1", "IREF", "VSS", "VSS"),
+    "xmn_str_1": ("nmos", 5, 10, 1, "ISTEER", "IREF", "ns1", "VSS"),
+    "xmn_str_2": ("nmos", 5, 10, 1, "ns1", "IREF", "VSS", "VSS"),
+}
+
+# As in cells/core.spice; a MIM's top plate comes first.
+#          name: (kind, w, l, first node, second node)
+PASSIVES = {
+    "xrfp": ("rppd", 0.5, 181, "INP", "fp"),
+    "xrfp2": ("rppd", 0.5, 181, "fp", "inpf"),
+    "xrfn": ("rppd", 0.5, 181, "INN", "fn"),
+    "xrfn2": ("rppd", 0.5, 181, "fn", "innf"),
+    "xcfp": ("cmim", 36.5, 36.5, "inpf", "VSS"),
+    "xcfn": ("cmim", 36.5, 36.5, "innf", "VSS"),
+    "xcint1": ("cmim", 57.7, 57.7, "VINT", "VSS"),
+    "xcint2": ("cmim", 57.7, 57.7, "VINT", "VSS"),
+    "xcint3": ("cmim", 57.7, 57.7, "VINT", "VSS"),
+    "xcint4": ("cmim", 57.7, 57.7, "VINT", "VSS"),
+}
+
+# LAYERS
+LAYERS = {"activ": (1, 0), "poly": (5, 0), "cont": (6, 0), "psd": (14, 0), "nwell": (31, 0), "tgo": (44, 0),
+          "m1": (8, 0), "v1": (19, 0), "m2": (10, 0), "v2": (29, 0), "m3": (30, 0), "v3": (49, 0),
+          "m4": (50, 0), "v4": (66, 0), "m5": (67, 0), "tv1": (125, 0), "tm1": (126, 0)}
+METALS = ["m1", "m2", "m3", "m4", "m5", "tm1"]
+CUTS = {"m1": "v1", "m2": "v2", "m3": "v3", "m4": "v4", "m5": "tv1"}
+SPACE = {"m1": 0.18, "m2": 0.21, "m3": 0.21, "m4": 0.21, "m5": 0.21, "tm1": 1.64}
+WIRE = 0.3  # below the 0.39 um width where the wider spacing of M2.e and alike starts
+GAP = 0.7  # between active areas in a row; 0.6 leaves pSD 0.24 um apart (pSD.b)
+
+library = gdstk.Library("karlin", unit=1e-6, precision=1e-9)
+top = library.new_cell("core")
+drawn = defaultdict(lambda: defaultdict(list))
+
+
+def snap(value):
+    return round(value * 200) / 200
+
+
+def box(layer, x0, y0, x1, y1, net=None):
+    x0, x1 = sorted((snap(x0), snap(x1)))
+    y0, y1 = sorted((snap(y0), snap(y1)))
+    top.add(gdstk.rectangle((x0, y0), (x1, y1), *LAYERS[layer]))
+    if net:
+        drawn[layer][net].append((x0, y0, x1, y1))
+
+
+def wire(layer, net, *points, width=WIRE):
+    """A Manhattan path whose ends reach half a width past its end points."""
+    half = width / 2
+    for (xa, ya), (xb, yb) in zip(points, points[1:]):
+        box(layer, min(xa, xb) - half, min(ya, yb) - half, max(xa, xb) + half, max(ya, yb) + half, net)
+
+
+def via(net, x, y, lower, upper):
+    """Cuts and landing pads from one metal up to another, centred on (x, y)."""
+    levels = METALS[METALS.index(lower):METALS.index(upper) + 1]
+    for metal in levels:
+        half = {"m1": 0.145, "m5": 0.31, "tm1": 0.82}.get(metal, 0.19)
+        box(metal, x - half, y - half, x + half, y + half, net)
+    for metal in levels[:-1]:
+        half = 0.21 if metal == "m5" else 0.095
+        box(CUTS[metal], x - half, y - half, x + half, y + half)
+
+
+def label(net, x, y, layer):
+    top.add(gdstk.Label(net, (snap(x), snap(y)), layer=LAYERS[layer][0], texttype=25))
+
+
+def contacts(x0, y0, x1, y1):
+    """A row or column of contacts along the middle of a box at least 0.3 um across."""
+    along_x = x1 - x0 >= y1 - y0
+    length = (x1 - x0) if along_x else (y1 - y0)
+    count = max(1, int((length - 0.02) / 0.36))
+    start = (length - (count * 0.36 - 0.2)) / 2
+    for n in range(count):
+        offset = start + n * 0.36
+        if along_x:
+            cy = (y0 + y1) / 2
+            box("cont", x0 + offset, cy - 0.08, x0 + offset + 0.16, cy + 0.08)
+        else:
+            cx = (x0 + x1) / 2
+            box("cont", cx - 0.08, y0 + offset, cx + 0.08, y0 + offset + 0.16)
+
+
+def tap(kind, net, x0, y0, x1, y1):
+    """A substrate (p) or n-well (n) tie: active area, contacts and Metal1."""
+    box("activ", x0, y0, x1, y1)
+    if kind == "p":
+        box("psd", x0 - 0.1, y0 - 0.1, x1 + 0.1, y1 + 0.1)
+    contacts(x0, y0, x1, y1)
+    if x1 - x0 >= y1 - y0:
+        cy = (y0 + y1) / 2
+        box("m1", x0 + 0.02, cy - 0.14, x1 - 0.02, cy + 0.14, net)
+    else:
+        cx = (x0 + x1) / 2
+        box("m1", cx - 0.14, y0 + 0.02, cx + 0.14, y1 - 0.02, net)
+
+
+def ladder(kind, net, x0, x1, ys, columns=()):
+    """Ties in rungs at heights ys, between rails at x0 and x1 and at the x positions in columns.
+
+    Each rail piece stops at the rungs, so that no two rows of contacts cross; Metal1 joins them all."""
+    for y in ys:
+        tap(kind, net, x0, y, x1, y + 0.6)
+    for below, above in zip(ys, ys[1:]):
+        for x in [x0, x1 - 0.6, *columns]:
+            tap(kind, net, x, below + 0.6, x + 0.6, above)
+            box("m1", x + 0.16, below + 0.16, x + 0.44, above + 0.44, net)
+
+
+# KIT PCELLS
+# Each PCell is drawn by KLayout, flattened, stripped of its texts and read back as a gdstk cell.
+pcells = {}
+scratch = tempfile.TemporaryDirectory(prefix="karlin_pcells_")
+
+
+def pcell(kind, **values):
+    name = kind + "_" + "_".join(f"{key}{value:g}" for key, value in values.items()).replace(".", "p")
+    if name not in pcells:
+        layout = db.Layout()
+        layout.dbu = 0.001
+        cell = layout.create_cell(name)
+        given = {key: str(value) if key in ("ng", "b") else f"{value:g}u" for key, value in values.items()}
+        device = layout.create_cell(kind, "SG13_dev", given)
+        cell.insert(db.CellInstArray(device.cell_index(), db.Trans()))
+        cell.flatten(True)
+        for index in layout.layer_indexes():
+            cell.shapes(index).clear(db.Shapes.STexts)
+        path = Path(scratch.name) / f"{name}.gds"
+        layout.write(str(path))
+        pcells[name] = next(one for one in gdstk.read_gds(str(path)).cells if one.name == name)
+        library.add(pcells[name])
+    return pcells[name]
+
+
+def span(name, fingers=None):
+    """Width of a transistor's active area."""
+    _, _, length, ng = DEVICES[name][:4]
+    ng = fingers or ng
+    return 0.68 + ng * length + (ng - 1) * 0.38
+
+
+def finger(name):
+    return DEVICES[name][1] / DEVICES[name][3]
+
+
+def row_width(*names):
+    return sum(span(name) for name in names) + GAP * (len(names) - 1)
+
+
+class Mos:
+    """A transistor PCell with a poly bar and a Metal1 strap on its gates, above it or, flipped, below it.
+
+    (x, y) is the lower left corner of the active area. even and odd name the nets of the source/drain
+    strips, counted from the left.
+    """
+
+    def __init__(self, name, x, y, even, odd, flip=False, width=None, fingers=None, gate=None):
+        kind, w, length, ng, _, own_gate, _, _ = DEVICES[name]
+        self.ng = fingers or ng
+        self.w = width or w
+        self.x, self.y, self.h = snap(x), snap(y), self.w / self.ng
+        self.aw = span(name, self.ng)
+        self.right, self.top = self.x + self.aw, self.y + self.h
+        cell = pcell(kind + "HV", w=self.w, l=length, ng=self.ng)
+        top.add(gdstk.Reference(cell, (self.x, self.top) if flip else (self.x, self.y), x_reflection=flip))
+        self.strips = [self.x + 0.15 + n * (length + 0.38) for n in range(self.ng + 1)]
+        self.nets = [even if n % 2 == 0 else odd for n in range(self.ng + 1)]
+        for sx, net in zip(self.strips, self.nets):
+            drawn["m1"][net].append((sx - 0.08, self.y, sx + 0.08, self.top))
+        sign, self.edge = (-1, self.y) if flip else (1, self.top)
+        self.gate, self.strap = gate or own_gate, self.edge + sign * 0.36
+        box("poly", self.x + 0.34, self.edge + sign * 0.18, self.right - 0.34, self.edge + sign * 0.58)
+        contacts(self.x + 0.34, self.strap - 0.14, self.right - 0.34, self.strap + 0.14)
+        box("m1", self.x + 0.34, self.strap - 0.14, self.right - 0.34, self.strap + 0.14, self.gate)
+
+    def pin(self, strip, net, y):
+        """A via from one strip to Metal2 at height y."""
+        via(net, self.strips[strip], y, "m1", "m2")
+
+    def drop(self, strips, y, net):
+        """Extend strips in Metal1 to height y, away from the gate."""
+        for n in strips:
+            sx = self.strips[n]
+            box("m1", sx - 0.08, y, sx + 0.08, self.y if y < self.y else self.top, net)
+
+    def lane(self, parity, y, net, reach=None):
+        """Vias on every strip of one parity at height y, joined by Metal2 and carried on to x = reach."""
+        xs = [sx for n, sx in enumerate(self.strips) if n % 2 == parity]
+        for sx in xs:
+            via(net, sx, y, "m1", "m2")
+        ends = xs + ([reach] if reach is not None else [])
+        wire("m2", net, (min(ends), y), (max(ends), y))
+
+    def tie(self, parities):
+        """Join the strips of the given parities to the gate strap, widened to the device's full width."""
+        box("m1", self.x + 0.07, self.strap - 0.14, self.right - 0.07, self.strap + 0.14, self.gate)
+        for n, sx in enumerate(self.strips):
+            if n % 2 in parities:
+                box("m1", sx - 0.08, self.edge, sx + 0.08, self.strap, self.gate)
+
+
+def chain(upper, lower):
+    """Join the even strips of one device to the odd strips of the next one down with a Metal2 tee."""
+    node = upper.nets[0]
+    assert min(upper.h, lower.h) >= 3.0, f"{node}: fingers too short for two lanes"
+    upper.lane(0, upper.y + 1.0, node)
+    lower.lane(1, lower.top - 1.0, node)
+    wire("m2", node, (lower.strips[1], upper.y + 1.0), (lower.strips[1], lower.top - 1.0))
+
+
+def gate_lane(net, y, xs, track):
+    """Metal2 at strap height from a Metal3 track through vias on the straps at xs."""
+    for x in xs:
+        via(net, x, y, "m1", "m2")
+    ends = list(xs) + [track]
+    wire("m2", net, (min(ends), y), (max(ends), y))
+    via(net, track, y, "m2", "m3")
+
+
+# PMOS BLOCK
+# Every device with its bulk on VDD, in one n-well. Rows of stacks, each stack two devices side by side
+# with the first one's even strips on VDD; n-well ties between the rows carry VDD. Metal2 lanes over
+# the devices lead to Metal3 tracks left of the block (PB, vcn), between its columns (sa, pd, sb) and
+# right of it (VINT, NB, mid, vcp, VG).
+
+PMOS_LEFT = [("xmsa1", "xmsa2"), ("xmpd_1", "xmpd_2", "xmpd_c"), ("xmp_pb_1", "xmp_pb_2"), ("xmcb1", "xmcb2")]
+PMOS_RIGHT = [("xmsb1", "xmsb2"), ("xmpo_1", "xmpo_2", "xmpo_c"), ("xmp_nb_1", "xmp_nb_2"), ("xmcp",)]
+
+
+def pmos_tracks(x0, right_min):
+    xl = x0 + 4.8
+    sa = xl + max(row_width(*row) for row in PMOS_LEFT) + 0.66
+    xr = sa + 2.8
+    vint = max(right_min, xr + max(row_width(*row) for row in PMOS_RIGHT) + 0.66,
+               xl + row_width("xms1", "xms2") + 0.66)
+    track = {"PB": x0 + 1.2, "vcn": x0 + 2.0, "sa": sa, "pd": sa + 0.8, "sb": sa + 1.6}
+    track |= {net: vint + 0.8 * n for n, net in enumerate(("VINT", "NB", "mid", "vcp", "VG"))}
+    return xl, xr, track
+
+
+def pmos_block(x0, y0, right_min):
+    xl, xr, track = pmos_tracks(x0, right_min)
+    rungs = [y0]
+
+    def stack(first, second, x, top, out, reach):
+        inner, h = DEVICES[first][4], finger(first)
+        one = Mos(first, x, top - h, "VDD", inner)
+        two = Mos(second, x + one.aw + GAP, top - h, inner, out)
+        one.drop(range(0, one.ng + 1, 2), rungs[-1] + 0.3, "VDD")
+        one.lane(1, one.y + 0.25 * h, inner, two.strips[0])
+        two.lane(0, one.y + 0.25 * h, inner)
+        two.lane(1, one.y + 0.65 * h, out, reach)
+        box("m1", one.x + 0.34, one.strap - 0.14, two.right - 0.34, one.strap + 0.14, one.gate)
+        return one, two
+
+    # row A: the source devices of sa and sb, alike in every respect
+    top = rungs[-1] + 1.8 + max(finger("xmsa1"), finger("xmsb1"))
+    sa = stack("xmsa1", "xmsa2", xl, top, "sa", track["sa"])
+    sb = stack("xmsb1", "xmsb2", xr, top, "sb", track["sb"])
+    gate_lane("PB", sa[0].strap, (sa[0].x + 2.0, sb[0].x + 2.0), track["PB"])
+    highest = {"sa": sa[1].y + 0.65 * sa[1].h, "sb": sb[1].y + 0.65 * sb[1].h}
+    rungs.append(top + 1.1)
+
+    # row B: the PMOS mirror, bottoms aligned; its cascodes are flipped so that their gates face down
+    bottom = rungs[-1] + 1.8
+    pd = stack("xmpd_1", "xmpd_2", xl, bottom + finger("xmpd_1"), "ppd", None)
+    po = stack("xmpo_1", "xmpo_2", xr, bottom + finger("xmpo_1"), "ppo", None)
+    pdc = Mos("xmpd_c", pd[1].right + GAP, bottom, "ppd", "pd", flip=True)
+    poc = Mos("xmpo_c", po[1].right + GAP, bottom, "ppo", "VINT", flip=True)
+    assert poc.top > po[0].strap + 0.6, "the PMOS cascodes must reach past the mirror's gate strap"
+    for cascode, two in ((pdc, pd[1]), (poc, po[1])):
+        cascode.lane(0, two.y + 0.65 * two.h, cascode.nets[0], cascode.x - 1.0)
+    highest |= {"VINT": poc.top - 1.0, "pd": pd[0].strap}
+    poc.lane(1, highest["VINT"], "VINT", track["VINT"])
+    via("VINT", track["VINT"], highest["VINT"], "m2", "m3")
+    gate_lane("pd", pd[0].strap, (pd[0].x + 2.0, pdc.strips[1], po[0].x + 2.0), track["pd"])
+    gate_lane("vcp", pdc.strap, (pdc.x + 1.5, poc.x + 1.5), track["vcp"])
+    rungs.append(max(pd[0].strap + 0.22, poc.top + 0.4) + 0.52)
+
+    # row C: the sources of the PB and NB diodes
+    top = rungs[-1] + 1.8 + max(finger("xmp_pb_1"), finger("xmp_nb_1"))
+    pb = stack("xmp_pb_1", "xmp_pb_2", xl, top, "PB", track["PB"])
+    nb = stack("xmp_nb_1", "xmp_nb_2", xr, top, "NB", track["NB"])
+    gate_lane("PB", pb[0].strap, (pb[0].x + 2.0, nb[0].x + 2.0), track["PB"])
+    highest["NB"] = nb[1].y + 0.65 * nb[1].h
+    via("PB", track["PB"], pb[1].y + 0.65 * pb[1].h, "m2", "m3")
+    rungs.append(top + 1.1)
+
+    # row D: the cascode bias branch and the PMOS cascode diode
+    top = rungs[-1] + 1.8 + max(finger("xmcb1"), finger("xmcp"))
+    cb = stack("xmcb1", "xmcb2", xl, top, "vcn", track["vcn"])
+    gate_lane("PB", cb[0].strap, (cb[0].x + 2.0,), track["PB"])
+    highest["vcn"] = cb[1].y + 0.65 * cb[1].h
+    cp = Mos("xmcp", xr, top - finger("xmcp"), "VDD", "vcp")
+    cp.drop(range(0, cp.ng + 1, 2), rungs[-1] + 0.3, "VDD")
+    cp.tie((1,))
+    gate_lane("vcp", cp.strap, (cp.x + 2.0,), track["vcp"])
+    highest["vcp"] = cp.strap
+    rungs.append(top + 1.1)
+
+    # row E: the pseudo-resistor's source, as wide as both columns
+    top = rungs[-1] + 1.8 + finger("xms1")
+    ms = stack("xms1", "xms2", xl, top, "mid", track["mid"])
+    gate_lane("PB", ms[0].strap, (ms[0].x + 2.0,), track["PB"])
+    highest |= {"mid": ms[1].y + 0.65 * ms[1].h, "PB": ms[0].strap}
+    rungs.append(top + 1.1)
+
+    right = track["VG"] + 1.2
+    ladder("n", "VDD", x0, right, rungs)
+    box("nwell", x0 - 0.7, y0 - 0.7, right + 0.7, rungs[-1] + 1.3)
+    for net in ("sa", "sb", "NB", "mid", "vcn"):
+        via(net, track[net], highest[net], "m2", "m3")
+    for net, y in highest.items():
+        wire("m3", net, (track[net], y), (track[net], y0))
+    return track, rungs[-1] + 0.6
+
+
+# INPUT PAIR
+# A B B A in common centroid, each half a one-finger device, with a dummy at both ends. The A halves and
+# the dummies sit in two n-wells tied to sb, the B halves in one tied to sa. Gates face down.
+# Lanes over the devices, from the top: sa, sb, da, db (fractions of the finger).
+
+PAIR_LANES = {"sa": 0.85, "sb": 0.65, "da": 0.4, "db": 0.2}
+
+
+def pair_offsets():
+    """x of the six halves from the left end; wells of different nets stay 1.8 um apart (NW.b1)."""
+    unit, offsets = span("xm1a", 1), [0.0]
+    for step in (GAP, 3.2, GAP, 3.2, GAP):
+        offsets.append(offsets[-1] + unit + step)
+    return offsets
+
+
+def input_pair(x0, y0):
+    assert DEVICES["xm1a"][3] == DEVICES["xm1b"][3] == 2, "each input device is drawn as two one-finger halves"
+    h = finger("xm1a")
+    roles = ["dummy", "xm1a", "xm1b", "xm1b", "xm1a", "dummy"]
+    units = []
+    for dx, role in zip(pair_offsets(), roles):
+        if role == "dummy":
+            unit = Mos("xm1a", x0 + dx, y0, "sb", "sb", flip=True, width=h, fingers=1, gate="sb")
+            unit.tie((0, 1))
+        else:
+            drain, _, source = DEVICES[role][4:7]
+            unit = Mos(role, x0 + dx, y0, source, drain, flip=True, width=h, fingers=1)
+        units.append(unit)
+    tap_y = y0 + h + 0.6
+    for first, last, net in ((0, 1, "sb"), (2, 3, "sa"), (4, 5, "sb")):
+        left, right = units[first].x, units[last].right
+        tap("n", net, left, tap_y, right, tap_y + 0.6)
+        box("nwell", left - 0.62, y0 - 0.8, right + 0.62, tap_y + 1.3)
+    for dummy in (units[0], units[5]):
+        dummy.drop((0, 1), tap_y + 0.3, "sb")
+
+    lanes = {net: y0 + share * h for net, share in PAIR_LANES.items()}
+    for unit in units[1:5]:
+        unit.pin(0, unit.nets[0], lanes[unit.nets[0]])
+        unit.pin(1, unit.nets[1], lanes[unit.nets[1]])
+
+    # ties of the A wells, down to the sb lane in Metal3
+    middles = [unit.x + unit.aw / 2 for unit in units]
+    for cx in (middles[1], middles[4]):
+        via("sb", cx, tap_y + 0.3, "m1", "m3")
+        wire("m3", "sb", (cx, tap_y + 0.3), (cx, lanes["sb"]))
+        via("sb", cx, lanes["sb"], "m2", "m3")
+
+    # gates: inpf at strap height, innf a step lower through Metal1 stubs
+    for unit, cx in zip(units[1:5], middles[1:5]):
+        if unit.gate == "inpf":
+            via("inpf", cx, unit.strap, "m1", "m2")
+        else:
+            box("m1", cx - 0.14, y0 - 1.34, cx + 0.14, unit.strap, "innf")
+            via("innf", cx, y0 - 1.2, "m1", "m2")
+    ends = {net: [unit.strips[unit.nets.index(net)] for unit in units[1:5] if net in unit.nets] for net in lanes}
+    ends["sb"] += [middles[1], middles[4]]
+    return {"tap_y": tap_y, "ends": ends, "lanes": lanes, "top": y0 + h,
+            "inpf": (middles[1], middles[4], units[1].strap), "innf": (middles[2], middles[3], y0 - 1.2)}
+
+
+# PSEUDO-RESISTOR ELEMENT
+# Two composite blocks in mirror image about the bias device, each in an n-well on its own junction.
+# Tops aligned with the pair's, so that one strap carries VG over all five gates, and the pair's sa and
+# sb lanes run on to xma and xmc.
+
+def pres_element(x0, top, lanes):
+    ma = Mos("xma", x0, top - finger("xma"), "ja", "sa")
+    mb = Mos("xmb", ma.right + GAP, top - finger("xmb"), "ja", "mid")
+    mbias = Mos("xmbias", mb.right + 3.1, top - finger("xmbias"), "mid", "VG")
+    centre = mbias.x + mbias.aw / 2
+    md = Mos("xmd", 2 * centre - mb.right, top - finger("xmd"), "mid", "jb")
+    mc = Mos("xmc", 2 * centre - ma.right, top - finger("xmc"), "jb", "sb")
+    box("m1", ma.x + 0.34, ma.strap - 0.14, mc.right - 0.34, ma.strap + 0.14, "VG")
+    mbias.tie((1,))
+
+    tap_y = min(one.y for one in (ma, mb, mbias)) - 1.3
+    for device, parity in ((ma, 0), (mb, 0), (mbias, 0), (md, 1), (mc, 0)):
+        device.drop(range(parity, device.ng + 1, 2), tap_y + 0.3, device.nets[parity])
+    for left, right, net in ((ma.x, mb.right, "ja"), (mbias.x, mbias.right, "mid"), (md.x, mc.right, "jb")):
+        tap("n", net, left, tap_y, right, tap_y + 0.6)
+        box("nwell", left - 0.62, tap_y - 0.62, right + 0.62, top + 0.62)
+
+    ma.lane(1, lanes["sa"], "sa")
+    mc.lane(1, lanes["sb"], "sb")
+    mid = top - min(1.5, finger("xmb") / 2)
+    for device, parity in ((mb, 1), (mbias, 0), (md, 0)):
+        device.lane(parity, mid, "mid")
+    wire("m2", "mid", (mb.strips[1], mid), (md.strips[0], mid))
+    return {"mid": (md.strips[0], mid), "VG": (mc.right - 0.6, ma.strap), "sa": ma.strips[1], "sb": mc.strips[1]}
+
+
+def pres_width():
+    return 2 * (span("xma") + GAP + span("xmb") + 3.1 + span("xmbias") / 2)
+
+
+# NMOS MIRRORS
+# Columns D ad bd ao bo D, each a cascode over a four-device stack. A and B columns alternate, so that
+# a gradient along the row moves both mirrors alike. Every row has a dummy at both ends.
+
+def mirror_rows():
+    """Bottoms of the cascode row and of rows 1 to 4, and the array's height."""
+    step = finger("xmad_1") + 1.1
+    rows = [1.2 + step * n for n in range(4)][::-1]
+    cascode = rows[0] + step + 0.4
+    return [cascode] + rows, cascode + finger("xmad_c") + 1.2
+
+
+def mirror_width():
+    return 2.0 + 2 * span("xmad_1", 1) + 4 * span("xmad_1") + 5 * 1.4
+
+
+def mirrors(x0, y0):
+    rows, height = mirror_rows()
+    pitch, dummy = span("xmad_1") + 1.4, span("xmad_1", 1)
+    columns = {kind: x0 + 2.4 + dummy + n * pitch for n, kind in enumerate(("ad", "bd", "ao", "bo"))}
+    dummies = (x0 + 1.0, columns["bo"] + pitch)
+    ladder("p", "VSS", x0, x0 + mirror_width(), [y0, y0 + height - 0.6],
+           [x - 1.0 for x in list(columns.values()) + [dummies[1]]])
+    found = {}
+    for kind, cx in columns.items():
+        names = [f"xm{kind}_c"] + [f"xm{kind}_{n}" for n in range(1, 5)]
+        middle = span(names[1]) / 2 - span(names[0]) / 2
+        stack = []
+        for row, name in zip(rows, names):
+            drain, _, source = DEVICES[name][4:7]
+            cascode = name.endswith("_c")
+            stack.append(Mos(name, cx + middle * cascode, y0 + row, source, drain, flip=cascode))
+        for upper, lower in zip(stack, stack[1:]):
+            chain(upper, lower)
+        stack[-1].drop(range(0, stack[-1].ng + 1, 2), y0 + 0.3, "VSS")
+        gate_x = cx + 3.0
+        for device in stack[1:]:
+            via(device.gate, gate_x, device.strap, "m1", "m3")
+        bottom = y0 - (1.8 if kind[0] == "a" else 1.0)
+        wire("m3", stack[1].gate, (gate_x, stack[1].strap), (gate_x, bottom))
+        via(stack[1].gate, gate_x, bottom, "m3", "m4")
+        cascode = stack[0]
+        via("vcn", cascode.x + 0.6, cascode.strap, "m1", "m3")
+        riser = cascode.top - 1.0
+        cascode.lane(1, riser, cascode.nets[1])
+        via(cascode.nets[1], cascode.strips[1], riser, "m2", "m3")
+        found[kind] = {"gate": gate_x, "riser": cascode.strips[1], "top": riser, "strap": stack[1].strap,
+                       "vcn": (cascode.x + 0.6, cascode.strap), "link": y0 + height - 0.3}
+
+    # the diodes' own drains reach their gate lines in Metal4 over the cascode row
+    for kind, net in (("ad", "da"), ("bd", "db")):
+        one = found[kind]
+        via(net, one["gate"], one["strap"], "m3", "m4")
+        wire("m4", net, (one["gate"], one["strap"]), (one["gate"], one["link"]))
+        via(net, one["gate"], one["link"], "m3", "m4")
+        wire("m3", net, (one["gate"], one["link"]), (one["riser"], one["link"]))
+        wire("m3", net, (one["riser"], one["top"]), (one["riser"], one["link"]))
+    for net, first, second, y in (("da", "ad", "ao", y0 - 1.8), ("db", "bd", "bo", y0 - 1.0)):
+        wire("m4", net, (found[first]["gate"], y), (found[second]["gate"], y))
+
+    # dummies: all terminals on VSS, joined down the outer strip to the ring
+    for x, outer in zip(dummies, (0, 1)):
+        for n, row in enumerate(rows):
+            name = "xmad_c" if n == 0 else "xmad_1"
+            at = x + (dummy - span(name, 1)) * outer
+            unit = Mos(name, at, y0 + row, "VSS", "VSS", flip=n == 0, width=finger(name), fingers=1, gate="VSS")
+            unit.tie((0, 1))
+            unit.drop((outer,), y0 + 0.3, "VSS")
+    return found
+
+
+# BIAS
+# One column a stack, tops of each level aligned so that the gates of a family share a Metal3 lane.
+# One-finger devices zigzag: the lower node of one meets the upper node of the next on the same side.
+
+BIAS_STACKS = {"cn": ["xmcn1", "xmcn2", "xmcn3"], "ck": ["xmck1", "xmck2", "xmck3"],
+               "pb": ["xmn_pb_1", "xmn_pb_2"], "ref": ["xmn_ref_1", "xmn_ref_2"], "buf": ["xmn_buf_1", "xmn_buf_2"],
+               "str": ["xmn_str_1", "xmn_str_2"], "nb": ["xmn_nb_1", "xmn_nb_2"], "k": ["xmk1", "xmk2"]}
+FAMILIES = {"vcn": ("cn", "ck"), "IREF": ("pb", "ref", "buf", "str"), "NB": ("nb", "k")}
+
+
+def bias_width():
+    return 2.0 + sum(span(names[0]) for names in BIAS_STACKS.values()) + 1.4 * (len(BIAS_STACKS) - 1)
+
+
+def bias(x0, top):
+    levels = [top]
+    for n in (0, 1):
+        taller = [finger(names[n]) for names in BIAS_STACKS.values() if len(names) > n + 1]
+        levels.append(levels[-1] - max(taller) - 1.1)
+    bottom = min(levels[len(names) - 1] - finger(names[-1]) for names in BIAS_STACKS.values()) - 1.2
+    x, columns = x0 + 1.0, {}
+    for kind, names in BIAS_STACKS.items():
+        columns[kind] = x
+        x += span(names[0]) + 1.4
+    ladder("p", "VSS", x0, x0 + bias_width(), [bottom, top + 1.0], [x - 1.0 for x in list(columns.values())[1:]])
+    found = {}
+    for kind, cx in columns.items():
+        stack = []
+        for n, (name, level) in enumerate(zip(BIAS_STACKS[kind], levels)):
+            drain, _, source = DEVICES[name][4:7]
+            zig = DEVICES[name][3] == 1 and n == 1
+            even, odd = (drain, source) if zig else (source, drain)
+            stack.append(Mos(name, cx, level - finger(name), even, odd))
+        for n, (upper, lower) in enumerate(zip(stack, stack[1:])):
+            if upper.ng > 1:
+                chain(upper, lower)
+                continue
+            side = n % 2
+            node = upper.nets[side]
+            upper.pin(side, node, upper.y + 0.5)
+            lower.pin(side, node, lower.top - 0.5)
+            wire("m2", node, (upper.strips[side], upper.y + 0.5), (upper.strips[side], lower.top - 0.5))
+        last = stack[-1]
+        last.drop([n for n, net in enumerate(last.nets) if net == "VSS"], bottom + 0.3, "VSS")
+        if stack[0].nets[1] == stack[0].gate:
+            stack[0].tie((1,))
+        for device in stack:
+            via(device.gate, device.x + 1.0, device.strap, "m1", "m3")
+        found[kind] = stack
+
+    # gate families: a Metal3 lane at each level, the levels joined at the family's first column
+    for net, kinds in FAMILIES.items():
+        first, last = found[kinds[0]], found[kinds[-1]]
+        for n in range(len(first)):
+            wire("m3", net, (first[n].x + 1.0, first[n].strap), (last[n].x + 1.0, last[n].strap))
+        wire("m3", net, (first[0].x + 1.0, first[0].strap), (first[-1].x + 1.0, first[-1].strap))
+    return found, bottom
+
+
+# PASSIVES
+
+def resistors(x0, y0):
+    """The filter resistors as horizontal rungs, from the top xrfp, xrfn, xrfn2, xrfp2: the P side takes
+    the outer two, so that both sides share a centroid. Returns the Metal1 heads {net: [(x, y)]}."""
+    heads = defaultdict(list)
+    for n, name in enumerate(("xrfp", "xrfn", "xrfn2", "xrfp2")):
+        _, w, length, first, second = PASSIVES[name]
+        y = y0 - 2.0 * n
+        top.add(gdstk.Reference(pcell("rppd", w=w, l=length, b=0), (x0, y), rotation=-1.5707963267948966))
+        inner, outer = sorted((first, second), key=lambda net: net not in ("fp", "fn"))
+        heads[inner].append((x0 - 0.28, y - w / 2))
+        heads[outer].append((x0 + length + 0.28, y - w / 2))
+    for net, ends in heads.items():
+        for x, y in ends:
+            drawn["m1"][net].append((x - 0.15, y - 0.23, x + 0.15, y + 0.23))
+    return heads
+
+
+def capacitor(name, x0, y0):
+    """A cap_cmim with its MIM's lower left corner at (x0, y0); its Metal5 reaches 0.6 um further."""
+    _, w, length, plate, bottom = PASSIVES[name]
+    top.add(gdstk.Reference(pcell("cmim", w=w, l=length), (x0, y0)))
+    drawn["m5"][bottom].append((x0 - 0.6, y0 - 0.6, x0 + w + 0.6, y0 + length + 0.6))
+    drawn["tm1"][plate].append((x0 + 0.5, y0 + 0.5, x0 + w - 0.5, y0 + length - 0.5))
+
+
+def top_plate(net, x, y, plate_x):
+    """From Metal4 at (x, y) up to TopMetal1 and across into a top plate whose edge is at plate_x."""
+    via(net, x, y, "m4", "tm1")
+    box("tm1", x, y - 0.82, plate_x, y + 0.82, net)
+
+
+# CHECKS
+
+def spacing_faults():
+    """Shapes of different nets on one metal that touch or come closer than the metal's spacing."""
+    faults = []
+    for layer, nets in drawn.items():
+        regions = {net: db.Region([db.Box(*(round(value * 1000) for value in one)) for one in boxes]).merged()
+                   for net, boxes in nets.items()}
+        names = sorted(regions)
+        for n, first in enumerate(names):
+            grown = regions[first].sized(round(SPACE[layer] * 1000) - 1)
+            for second in names[n + 1:]:
+                common = grown & regions[second]
+                if not common.is_empty():
+                    centre = common.bbox().center()
+                    faults.append(f"{layer}: {first} and {second} at ({centre.x / 1000:.2f}, {centre.y / 1000:.2f})")
+    return faults
+
+
+def picture():
+    view = lay.LayoutView()
+    view.load_layout(str(GDS), True)
+    view.load_layer_props(str(KIT / "tech/sg13g2.lyp"))
+    view.max_hier()
+    view.zoom_fit()
+    PNG.parent.mkdir(parents=True, exist_ok=True)
+    view.save_image(str(PNG), 1000, 520)
+
+
+# TOP LEVEL
+
+PAIR_Y = -18.0  # bottom of the pair
+PD_Y, VINT_Y = -21.0, -21.8  # Metal4 lines between the pair and the mirrors
+MIRROR_TOP = -22.6
+
+
+def main():
+    # FLOORPLAN
+    # The pair sits under the tracks between the PMOS columns, so that the sa track lands on the B well's tie;
+    # the element follows it to the right. Mirrors and bias hang below, between the outer tracks. Cint is
+    # left of all this, the filter's capacitors right of it, and its resistors run underneath.
+    unit = span("xm1a", 1)
+    _, _, early = pmos_tracks(0, 0)
+    pair_x = early["sa"] - pair_offsets()[3] - unit + 1.3
+    pres_x = pair_x + pair_offsets()[5] + unit + 3.14
+    right = max(2.6 + mirror_width(), 2.6 + bias_width(), pres_x + pres_width() + 0.62) + 0.9
+    track, pmos_top = pmos_block(0, 0, right)
+    pair = input_pair(pair_x, PAIR_Y)
+    pres = pres_element(pres_x, pair["top"], pair["lanes"])
+    mirror_y = MIRROR_TOP - mirror_rows()[1]
+    mirror = mirrors(2.6, mirror_y)
+    biasing, bottom = bias(2.6, mirror_y - 3.2)
+    for x in (2.9, 2.3 + mirror_width()):
+        box("m1", x - 0.14, mirror_y - 2.5, x + 0.14, mirror_y + 0.3, "VSS")
+    box("tgo", -0.8, bottom - 0.4, track["VG"] + 2.0, pmos_top + 0.8)
+
+    inpf_x, innf_x = track["VG"] + 1.2, track["VG"] + 2.0
+    heads = resistors(inpf_x - PASSIVES["xrfp2"][2] - 2.0, bottom - 2.2)
+    cint, cf = PASSIVES["xcint1"][1], PASSIVES["xcfp"][1]
+    cint_x, cint_y = -4.6 - 2 * cint - 1.2, bottom + 0.6
+    for n in range(4):
+        capacitor(f"xcint{n + 1}", cint_x + (n % 2) * (cint + 1.2), cint_y + (n // 2) * (cint + 1.2))
+    for n in (0, 1):
+        middle = cint / 2 + n * (cint + 1.2)
+        box("tm1", cint_x + cint - 1.0, cint_y + middle - 5.0, cint_x + cint + 2.2, cint_y + middle + 5.0, "VINT")
+        box("tm1", cint_x + middle - 5.0, cint_y + cint - 1.0, cint_x + middle + 5.0, cint_y + cint + 2.2, "VINT")
+    cf_x = innf_x + 3.0
+    capacitor("xcfp", cf_x, bottom + 0.6)
+    capacitor("xcfn", cf_x, bottom + 0.6 + cf + 2.1)
+    box("m5", cf_x - 0.6, bottom + cf + 1.2, cf_x + cf + 0.6, bottom + cf + 2.1, "VSS")
+
+    # SOURCES TO THE PAIR AND THE ELEMENT
+    via("sa", track["sa"], pair["tap_y"] + 0.3, "m1", "m3")
+    for net in ("sa", "sb"):
+        y = pair["lanes"][net]
+        ends = pair["ends"][net] + [pres[net], track[net]]
+        wire("m2", net, (min(ends), y), (max(ends), y))
+        via(net, track[net], y, "m2", "m3")
+        wire("m3", net, (track[net], y), (track[net], 0))
+    via("VG", *pres["VG"], "m1", "m2")
+    for net in ("mid", "VG"):
+        x, y = pres[net]
+        wire("m2", net, (x, y), (track[net], y))
+        via(net, track[net], y, "m2", "m3")
+    wire("m3", "mid", (track["mid"], pres["mid"][1]), (track["mid"], 0))
+
+    # PAIR DRAINS TO THE MIRROR DIODES
+    for net, kind in (("da", "ad"), ("db", "bd")):
+        y, riser = pair["lanes"][net], mirror[kind]["riser"]
+        ends = pair["ends"][net] + [riser]
+        wire("m2", net, (min(ends), y), (max(ends), y))
+        via(net, riser, y, "m2", "m3")
+        wire("m3", net, (riser, mirror[kind]["link"]), (riser, y))
+
+    # MIRROR OUTPUTS: pd to the PMOS mirror, VINT to the PMOS cascode and to Cint
+    bo, ao = mirror["bo"], mirror["ao"]
+    via("pd", track["pd"], 0, "m3", "m4")
+    wire("m4", "pd", (track["pd"], 0), (track["pd"], PD_Y), (bo["riser"], PD_Y))
+    wire("m3", "pd", (bo["riser"], bo["top"]), (bo["riser"], PD_Y))
+    via("pd", bo["riser"], PD_Y, "m3", "m4")
+    wire("m3", "VINT", (track["VINT"], 0), (track["VINT"], VINT_Y))
+    via("VINT", track["VINT"], VINT_Y, "m3", "m4")
+    wire("m4", "VINT", (track["VINT"], VINT_Y), (-2.0, VINT_Y))
+    wire("m3", "VINT", (ao["riser"], ao["top"]), (ao["riser"], VINT_Y))
+    via("VINT", ao["riser"], VINT_Y, "m3", "m4")
+    top_plate("VINT", -2.0, VINT_Y, -5.6)
+
+    # BIAS LINES
+    vcn_x = max(one["vcn"][0] for one in mirror.values())
+    wire("m3", "vcn", (track["vcn"], mirror["ad"]["vcn"][1]), (vcn_x, mirror["ad"]["vcn"][1]))
+    cn, ck, pb, k, nb = (biasing[kind][0] for kind in ("cn", "ck", "pb", "k", "nb"))
+    wire("m3", "vcn", (track["vcn"], 0), (track["vcn"], cn.strap), (cn.x + 1.0, cn.strap))
+    wire("m3", "NB", (track["NB"], 0), (track["NB"], nb.strap), (nb.x + 1.0, nb.strap))
+    for net, device, y in (("PB", pb, pb.top - 2.0), ("vcp", ck, ck.top - 0.5)):
+        via(net, device.strips[1], y, "m1", "m4")
+        wire("m3", net, (track[net], 0), (track[net], y))
+        via(net, track[net], y, "m3", "m4")
+        wire("m4", net, (device.strips[1], y), (track[net], y))
+    k.lane(1, k.top - 0.5, "VG", track["VG"])
+    via("VG", track["VG"], k.top - 0.5, "m2", "m3")
+    wire("m3", "VG", (track["VG"], pres["VG"][1]), (track["VG"], k.top - 0.5))
+
+    # FILTER
+    for net, x, row in (("inpf", inpf_x, 0), ("innf", innf_x, 1)):
+        (hx, hy), = heads[net]
+        first, second, lane = pair[net]
+        plate_y = bottom + 0.6 + cf / 2 + row * (cf + 2.1)
+        via(net, hx, hy, "m1", "m2")
+        wire("m2", net, (hx, hy), (x, hy))
+        via(net, x, hy, "m2", "m4")
+        wire("m4", net, (x, hy), (x, max(lane, plate_y)))
+        via(net, x, lane, "m2", "m4")
+        wire("m2", net, (first, lane), (x, lane))
+        via(net, second, lane, "m1", "m2")
+        top_plate(net, x, plate_y, cf_x + 1.0)
+    for x, y in heads["fp"]:
+        via("fp", x, y, "m1", "m2")
+    wire("m2", "fp", *heads["fp"])
+    (fx, fy), (_, gy) = heads["fn"]
+    box("m1", fx - 0.15, min(fy, gy), fx + 0.15, max(fy, gy), "fn")
+
+    # SUBSTRATE TO THE CAPACITORS' BOTTOM PLATES
+    strap = bottom + 6.5
+    box("m5", -4.0, strap - 2.0, 3.2, strap + 2.0, "VSS")
+    via("VSS", 2.9, strap, "m1", "m5")
+    ring = 2.3 + bias_width()
+    box("m5", ring - 0.3, strap - 2.0, cf_x, strap + 2.0, "VSS")
+    via("VSS", ring, strap, "m1", "m5")
+
+    # PORTS
+    for net, x, y, layer in (("VDD", 0.3, 20.0, "m1"), ("VSS", 2.9, mirror_y + 10.0, "m1"),
+                             ("VINT", 50.0, VINT_Y, "m4"),
+                             ("IREF", biasing["ref"][0].x + 5.0, biasing["ref"][0].strap, "m3"),
+                             ("INP", *heads["INP"][0], "m1"), ("INN", *heads["INN"][0], "m1")):
+        label(net, x, y, layer)
+    for net, kind in (("IBUF", "buf"), ("ISTEER", "str")):
+        device = biasing[kind][0]
+        device.pin(1, net, device.top - 0.5)
+        label(net, device.strips[1], device.top - 0.5, "m2")
+
+    if faults := spacing_faults():
+        raise SystemExit("shorts or narrow gaps between nets:\n" + "\n".join(faults))
+    GDS.parent.mkdir(parents=True, exist_ok=True)
+    library.write_gds(str(GDS))
+    picture()
+
+
+if __name__ == "__main__":
+    main()
