@@ -20,6 +20,10 @@ CORNER_NAME := $(CORNER)_$(if $(HOT),hot,cold)
 endif
 AT = $(if $(VDD),--at vdd=$(VDD)) $(if $(TEMP),--at temp=$(TEMP))
 
+KIT_TECH := $(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout/tech
+CORE_GDS := build/layout/core.gds
+CORE_CELLS := cells/core.spice cells/ota.spice cells/pres.spice cells/bias.spice
+
 .PHONY: all tables stimuli sim test layout drc lvs pex model long datasheet clean
 
 all: stimuli
@@ -32,41 +36,19 @@ stimuli: build/stimuli/prbs7.inc
 build/stimuli/prbs7.inc: benches/stimuli.py
 	$(PYTHON) benches/stimuli.py --out build/stimuli
 
-sim: stimuli
+sim: stimuli layout
 	@set -e; for bench in $(BENCHES); do \
 		signoff sim $(CONFIG) $$bench --corner $(CORNER_NAME) $(AT) --out build/sim/$(CORNER_NAME)/$$bench; \
 	done
 
-test: stimuli
+test: stimuli layout
 	$(PYTHON) -m pytest -q tests
+	$(PYTHON) tools/kitrules.py $(CORE_GDS) --top core
 	@echo "Open items (signoff/pending):"; cat signoff/pending
 	@set -e; for config in $(CONFIGS); do signoff run $$config; done
 
 # LAYOUT
 # The kit's KLayout decks on one thread, for the designer; CI judges the core with signoff.
-KIT_TECH := $(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout/tech
-CORE_GDS := build/layout/core.gds
-CORE_CELLS := cells/core.spice cells/ota.spice cells/pres.spice cells/bias.spice
-
-define DRC_SUMMARY
-import collections, glob, sys
-import klayout.rdb as rdb
-reports = glob.glob("build/drc/*.lyrdb")
-if not reports:
-    sys.exit("make drc: the deck wrote no report")
-counts = collections.Counter()
-for path in reports:
-    report = rdb.ReportDatabase("")
-    report.load(path)
-    for item in report.each_item():
-        counts[report.category_by_id(item.category_id()).name()] += 1
-for rule, count in sorted(counts.items()):
-    print(f"{rule}: {count}")
-print(f"DRC of $(CORE_GDS): {sum(counts.values())} violations of {len(counts)} rules")
-sys.exit(1 if counts else 0)
-endef
-export DRC_SUMMARY
-
 layout:
 	$(PYTHON) layout/core.py
 
@@ -75,7 +57,7 @@ drc:
 	@rm -rf build/drc && mkdir -p build/drc
 	@status=0; $(PYTHON) $(KIT_TECH)/drc/run_drc.py --path=$(CORE_GDS) --topcell=core --run_dir=build/drc \
 		--mp=1 --density_thr=1 --no_density > build/drc/run.log 2>&1 || status=$$?; \
-	$(PYTHON) -c "$$DRC_SUMMARY" || status=1; \
+	$(PYTHON) tools/drc_summary.py $(CORE_GDS) || status=1; \
 	[ $$status -eq 0 ] || echo "make drc: failed, see build/drc/run.log" >&2; exit $$status
 
 # The kit's reader takes its devices as M, C and R elements, not as the subcircuit calls that ngspice needs.
@@ -90,7 +72,14 @@ lvs:
 	grep -qE "\| Status +\| PASS " build/lvs/run.log || status=1; \
 	[ $$status -eq 0 ] || echo "make lvs: failed, see build/lvs/run.log" >&2; exit $$status
 
-pex model long datasheet:
+# The extraction is what signoff simulates; the benches below pick it up through the core's layout key.
+pex: layout
+	signoff extract signoff/core.toml core
+	@set -e; for bench in ugf lin psrr; do \
+		signoff sim $(CONFIG) $$bench --corner $(CORNER_NAME) $(AT) --out build/pex/$(CORNER_NAME)/$$bench; \
+	done
+
+model long datasheet:
 	@echo "make $@: not built yet, listed in signoff/pending" >&2; exit 1
 
 clean:

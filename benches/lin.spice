@@ -1,9 +1,5 @@
 karlin lin: integrator DC transfer for linear range and HD3
 
-* The specification binds lin and hd3 on the extracted core at every corner. Until the core is
-* drawn, its schematic with estimated wire loads stands in, and the extracted run is listed as open.
-
-
 * SUPPLY AND REFERENCE
 vdd VDD 0 {vdd}
 iref VDD IREF 2u

@@ -1,6 +1,5 @@
 karlin offset: input offset of the integrator, one mismatch sample
 
-
 * SUPPLY AND REFERENCE
 vdd VDD 0 {vdd}
 iref VDD IREF 2u

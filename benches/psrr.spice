@@ -1,8 +1,5 @@
 karlin psrr: rail rejection to the buffer output, loop closed
 
-* The specification binds psrr on the extracted core joined to the schematic buffer and steering
-* pair. Until the core is drawn, its schematic with estimated wire loads stands in.
-
 .include cells/karlin.spice
 .include benches/tia.spice
 

@@ -1,9 +1,5 @@
 karlin ugf: integrator unity-gain frequency, DC gain and input filter corner
 
-* The specification binds ugf on the extracted core at every corner. Until the core is drawn,
-* its schematic with estimated wire loads stands in, and the extracted run is listed as open.
-
-
 * SUPPLY AND REFERENCE
 vdd VDD 0 {vdd}
 iref VDD IREF 2u
