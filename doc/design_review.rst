@@ -1,7 +1,7 @@
 Design review findings
 ======================
 
-Failing cases were worked through the plan before any circuit existed, and a second reading of the plan and the specification added one more case. Each finding below is a failing case that was worked through the plan, with the fix that went into the first cut and the bench that covers it. Status is taken from the CI run named in the README: met, missed, or not yet built.
+Failing cases were worked through the plan before any circuit existed, and a second reading of the plan and the specification added one more case (DR1 to DR8). The first cut was then read as netlists and benches and its benches were run again at single corners, which gave R1 to R5. Each row names the fix and the bench that covers it. Status is taken from the signoff run named in the README, in which the core is extracted and the buffer and steering pair are schematics.
 
 .. list-table::
    :header-rows: 1
@@ -22,13 +22,13 @@ Failing cases were worked through the plan before any circuit existed, and a sec
    * - DR2
      - Power-up with +35 uA. With the cap empty the reference side takes the tail, and VINT rises only if that side still sinks more than 35 uA.
      - Blocks start-up
-     - The tail reference unit sits under a pair unit driven from VREFS, so the tail holds its current at 0.15-0.35 V. The corr bench gives 46.7-46.9 uA on the reference side at VINT = 0 over the corners at 3.0 V.
+     - The tail reference unit sits under a pair unit driven from VREFS, so the tail holds its current at 0.15-0.35 V. The corr bench gives 46.7-46.9 uA on the reference side at VINT = 0 over the corners at 3.0 V, now held by its own row (R2).
      - startup at every corner. The corr bench reports the reference side's current at VINT = 0.
      - Met
    * - DR3
      - tt at +35 uA. Uncascoded mirrors give G_m r_out near 200, so the 1.4 V between VINT and the mirrors' balance point costs 7 mV at the input, and about 10.5 mV at 3.6 V.
      - Misses null at the fast corners
-     - Every OTA mirror is cascoded, with cascode gates made inside the OTA from PB. The ugf bench gives 87.1-89.0 dB of integrator DC gain over the corners (G_m r_out above 20,000).
+     - Every OTA mirror is cascoded, with cascode gates made inside the OTA from PB. The ugf bench gives 90.0-92.1 dB of integrator DC gain over the corners on the extracted core (G_m r_out above 30,000).
      - null and null_typ. The ugf bench reports a0_db at every corner.
      - Met
    * - DR4
@@ -40,7 +40,7 @@ Failing cases were worked through the plan before any circuit existed, and a sec
    * - DR5
      - tt. A narrow long M_b at 1 uA is in strong inversion, so the element came out at 52-67 kOhm and f_u at 118-145 kHz. Resized for 250 kOhm at 1 uA, the element rose 11-13% at 400 mV at 0 C.
      - Blocks the design
-     - M_b at an overdrive of 0.64 V. The first cut at I_PR = 2 uA gave only 3.3 uS, so I_PR is 3 uA with M_b at W/L = 0.33 (see notes on the pseudo-resistor).
+     - M_b at an overdrive of 0.64 V. The first cut at I_PR = 2 uA gave only 3.3 uS, so I_PR went to 3 uA with M_b at W/L = 0.33, and R1 later took it to 5 uA at W/L 0.51 (see notes on the pseudo-resistor and the loop corner).
      - lin, hd3 and ugf at every corner.
      - Met
    * - DR6
@@ -52,33 +52,33 @@ Failing cases were worked through the plan before any circuit existed, and a sec
    * - DR7
      - rhigh's spread and temperature coefficient with the MIM spread move a 500 kHz filter corner to 342-848 kHz, past the source-node bound at the fast corners.
      - Degrades margin
-     - R_F of about 190 kOhm rppd with 2 pF of cap_cmim on each input. The ugf bench gives 405 kHz at tt and 333-498 kHz over the corners.
-     - The ugf bench reports filter_khz at every corner. The source-node capacitance needs the extracted core.
-     - Met on the schematic, the extracted check not yet built
+     - R_F of about 190 kOhm rppd with 2 pF of cap_cmim on each input. The ugf bench gives 400 kHz at tt and 329-491 kHz over the corners on the extracted core. The source nodes carry 188-237 fF there, from an AC probe at 10 MHz, without the n-wells' junction to the substrate, which Magic does not extract.
+     - The ugf bench reports filter_khz at every corner, and the own rows sa_cap and sb_cap hold each source node to 0.5 pF on the extracted core.
+     - Met with the core extracted
    * - DR8
      - ugf, lin, hd3 and psrr are bound on the extracted core, but the plan benches them on the schematic core. Layout that adds 0.4 pF between VDD and VINT (2% of Cint) would take a 36 dB schematic rejection to 29 dB while the row still passes.
      - Misses psrr after layout
-     - The ugf, lin and psrr decks state that they must run on the extracted core, with psrr joining it to the schematic buffer and steering pair. Once the core is drawn it is listed as a cell with its layout, so every deck that includes it simulates the extraction.
+     - The core is drawn and listed in the configuration as one cell with its layout, so every bench that uses it, ugf, lin and psrr among them, simulates its extraction. psrr joins it to the schematic buffer and steering pair. Rail rejection at 100 kHz at tt is 54.9 dB extracted against 57.2 dB on the schematic.
      - ugf, lin, hd3 and psrr on the extracted core.
-     - Not yet built (listed as open)
+     - Met with the core extracted
    * - R1
      - ss_hot with the 5 kOhm bench TIA. The first cut's loop crossed unity at 16.9 kHz at +35 uA and 18.1 kHz at -35 uA, because R_T G_s falls to about 0.6 where the pair runs at 73% of its tail, while f_u sat low in its band (28.6-44.7 kHz).
      - Misses the product's loop corner
-     - G_m scaled by 1.44 to centre the corner. The pseudo-resistor runs at 5 uA with M_b, M_d and M_bias at W/L 0.51, which keeps their overdrive at 0.64 V. The loopstab bench reports the corner at balance and at +-35 uA, and the worst phase margin of the three.
+     - G_m scaled by 1.44 to centre the corner. The pseudo-resistor runs at 5 uA with M_b, M_d and M_bias at W/L 0.51, which keeps their overdrive at 0.64 V. The loopstab bench reports the corner at balance and at +-35 uA, and the worst phase margin of the three. The corner is now 24.2-64.5 kHz over the corners and the three states, and f_u 41.0-64.0 kHz.
      - Own rows loop_fc, loop_fc_pos and loop_fc_neg at every corner, with ugf still at every corner.
-     - Met on the schematic
+     - Met with the core extracted
    * - R2
      - Power-up with +35 uA. The loop climbs on the reference side's current at VINT = 0 less 35 uA, and only the startup row held that current.
      - Gap in start-up
      - The reference side's current at VINT = 0 is held by its own row at 43 uA or more at 3.0 V.
      - Own row startup_drive (corr.iref0_ua) at every corner, and startup.
-     - Met on the schematic
+     - Met with the core extracted
    * - R3
      - Each correction output is a 96 um NMOS drain on a TIA input. Its noise current and capacitance were not reported. The noise bench gave 28.5-28.8 pA/rtHz at 1 MHz at balance, mostly VREFS's noise times G_s.
      - Gap in the datasheet
-     - VREFS reaches the reference gate through 500 kOhm of rppd and 4 pF of cap_cmim (80 kHz). VREFS is outside the loop, so VCTL stays unfiltered. The density at 1 MHz at balance is held to 10 pA/rtHz.
+     - VREFS reaches the reference gate through 500 kOhm of rppd and 4 pF of cap_cmim (80 kHz). VREFS is outside the loop, so VCTL stays unfiltered. The density at 1 MHz at balance is 6.6-8.6 pA/rtHz, held to 10 pA/rtHz by its own row, and each output adds 43-54 fF to its TIA input.
      - The noise bench at every corner with its own row noise_1m. The corr bench reports ccorp_ff and ccorn_ff. Both are estimates from the schematic.
-     - Met on the schematic
+     - Met with the core extracted
    * - R4
      - The input devices' comment gave 80 um^2 and 0.7 mV, but the kit's w is the total width over all fingers, so each device is 40 um^2 and the pair's V_T mismatch is about 1.0 mV.
      - Documentation
@@ -88,6 +88,6 @@ Failing cases were worked through the plan before any circuit existed, and a sec
    * - R5
      - Once the core is drawn, every run's netlist holds its flat extraction and no subcircuit named bias, so a bench that biases the buffer from the bias block alone stops on an unknown subcircuit and buf_pm fails.
      - Blocks the drawn-core run
-     - bufstab and the noise bench instantiate the core with VINT held by a source and take IBUF and ISTEER from it.
+     - bufstab and the noise bench instantiate the core with VINT held by a source and take IBUF and ISTEER from it. buf_pm is 79.7-82.4 deg with the core extracted.
      - buf_pm at every corner with the core drawn.
-     - Met on the schematic
+     - Met with the core extracted

@@ -16,41 +16,82 @@ karlin is the DC-restore integrator for the optical receiver of a 3.3 V network-
 
 ## Results
 
-The figures below are from schematics with estimated wire loads, taken from spec/table.md of the CI run of 2026-12-23 (.ci/run, whose `signoff run signoff/karlin.toml` ended in SIGNOFF OPEN, five corners, 40 mismatch samples for the offset). No part of karlin is drawn yet.
+The figures below are from spec/table.md of `signoff run signoff/karlin.toml` at commit 8d2b95b (2026-12-23, five corners, 40 mismatch samples for the offset), which ended in SIGNOFF OPEN with model_ugf alone open. The core is drawn, so every bench simulates its extraction (Magic, capacitance only). The buffer and the steering pair are not drawn and stay schematics with estimated wire loads. signoff calls a figure "met on the schematic" whenever any block of its bench is a schematic, so the last column names what each row ran on.
 
-| Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
-|---|---|---|---|---|---|---|---|
-| Integrator unity-gain frequency with its 20 pF cap_cmim | at least 20, at most 80 | 28.572 | kHz | ss_hot | 28.572 | 44.674 | met on the schematic |
-| Differential input where incremental Gm is 10% below its zero-input value, smaller side | at least 400 | 708.18 | mV | ff_cold | 708.18 | 838.79 | met on the schematic |
-| HD3 of the integrator current at 400 mVpp differential, from the DC transfer | at most -40 | -66.059 | dBc | ff_cold | -68.252 | -66.059 | met on the schematic |
-| Input offset sigma, untrimmed, mismatch at typical | at most 6 | 3.3264 | mV | tt, sigma of 40 samples | 3.3264 | 3.3264 | met on the schematic |
-| Positive differential correction current over the buffer's output range, 3.0 V supply | at least 35 | 46.687 | uA | ff_hot vdd=3.0 | 46.687 | 46.947 | met on the schematic |
-| Negative differential correction current (magnitude) over the buffer's output range, 3.0 V supply | at least 35 | 49.286 | uA | ss_hot vdd=3.0 | 49.286 | 50.791 | met on the schematic |
-| Rejection from the supply rail to the buffer output at 100 kHz, loop closed | at least 30 | 51.593 | dB | ff_cold | 51.593 | 55.878 | met on the schematic |
-| Supply current including the steering tail, idle, from a transient | at most 180 | 116.21 | uA | tt | 116.21 | 116.21 | met on the schematic |
-| Mean TIA output after settling with +35 uA and -35 uA imbalance and data, typical | at most 10 | 0.029172 | mV | tt | 0.029172 | 0.029172 | met on the schematic |
-| Mean TIA output after settling with +35 uA and -35 uA imbalance and data, every corner | at most 10 | 0.2579 | mV | ff_hot | 0.011375 | 0.2579 | met on the schematic |
-| Supply ramp start to the loop held within 10 mV of balance, +35 uA imbalance and data running | at most 200 | 71.12 | us | ss_cold | 40.64 | 71.12 | met on the schematic |
-| Buffer phase margin as a unity-gain follower with its steering-pair load | at least 45 | 79.74 | deg | ff_cold | 79.74 | 82.384 | met on the schematic |
-| DC-restore loop phase margin through the TIA model | at least 60 | 82.998 | deg | ff_cold | 82.998 | 85.277 | met on the schematic |
-| Model against transistors on integrator unity-gain frequency, magnitude of the error | at most 10 |  | % |  |  |  | not measured |
-| Rail rejection at 1 MHz | at least 30 | 52.637 | dB | ss_hot | 52.637 | 55.4 | met on the schematic (stretch) |
-| HD3 of the integrator current at 800 mVpp differential, on the model | at most -40 |  | dBc |  |  |  | not measured (stretch) |
+| Row | Limit | Worst | Unit | Where | Least | Greatest | Status | Netlists |
+|---|---|---|---|---|---|---|---|---|
+| Integrator unity-gain frequency with its 20 pF cap_cmim | at least 20, at most 80 | 63.961 | kHz | ff_cold | 41.005 | 63.961 | met on the schematic | extracted core, buffer schematic as load |
+| Differential input where incremental Gm is 10% below its zero-input value, smaller side | at least 400 | 475.03 | mV | ff_cold | 475.03 | 583.09 | met | extracted core |
+| HD3 of the integrator current at 400 mVpp differential, from the DC transfer | at most -40 | -59.127 | dBc | ff_cold | -62.278 | -59.127 | met | extracted core |
+| Input offset sigma, untrimmed, mismatch at typical | at most 6 | 2.2134 | mV | tt, sigma of 40 samples | 2.2134 | 2.2134 | met | extracted core |
+| Positive differential correction current over the buffer's output range, 3.0 V supply | at least 35 | 46.687 | uA | ff_hot vdd=3.0 | 46.687 | 46.947 | met on the schematic | extracted core, buffer and steering pair schematics |
+| Negative differential correction current (magnitude) over the buffer's output range, 3.0 V supply | at least 35 | 49.286 | uA | ss_hot vdd=3.0 | 49.286 | 50.791 | met on the schematic | extracted core, buffer and steering pair schematics |
+| Rejection from the supply rail to the buffer output at 100 kHz, loop closed | at least 30 | 52.471 | dB | ff_cold | 52.471 | 57.286 | met on the schematic | extracted core, buffer and steering pair schematics |
+| Supply current including the steering tail, idle, from a transient | at most 180 | 118.26 | uA | tt | 118.26 | 118.26 | met on the schematic | extracted core, buffer and steering pair schematics |
+| Mean TIA output after settling with +35 uA and -35 uA imbalance and data, typical | at most 10 | 0.029401 | mV | tt | 0.029401 | 0.029401 | met on the schematic | extracted core, buffer and steering pair schematics |
+| Mean TIA output after settling with +35 uA and -35 uA imbalance and data, every corner | at most 10 | 0.17127 | mV | ff_hot | 0.016443 | 0.17127 | met on the schematic | extracted core, buffer and steering pair schematics |
+| Supply ramp start to the loop held within 10 mV of balance, +35 uA imbalance and data running | at most 200 | 50.8 | us | ss_cold | 30.48 | 50.8 | met on the schematic | extracted core, buffer and steering pair schematics |
+| Buffer phase margin as a unity-gain follower with its steering-pair load | at least 45 | 79.734 | deg | ff_cold | 79.734 | 82.381 | met on the schematic | extracted core as bias, buffer and steering pair schematics |
+| DC-restore loop phase margin through the TIA model | at least 60 | 75.955 | deg | ff_cold | 75.955 | 80.315 | met on the schematic | extracted core, buffer and steering pair schematics |
+| Model against transistors on integrator unity-gain frequency, magnitude of the error | at most 10 |  | % |  |  |  | not measured |  |
+| Rail rejection at 1 MHz | at least 30 | 53.983 | dB | ss_hot | 53.983 | 57.749 | met on the schematic (stretch) | extracted core, buffer and steering pair schematics |
+| HD3 of the integrator current at 800 mVpp differential, on the model | at most -40 |  | dBc |  |  |  | not measured (stretch) |  |
+| DC-restore loop corner at balance, with the bench TIA (5 kOhm) | at least 20, at most 80 | 32.929 | kHz | ss_hot | 32.929 | 64.542 | met on the schematic | extracted core, buffer and steering pair schematics |
+| DC-restore loop corner at +35 uA of imbalance, with the bench TIA (5 kOhm) | at least 20, at most 80 | 24.232 | kHz | ss_hot | 24.232 | 48.401 | met on the schematic | extracted core, buffer and steering pair schematics |
+| DC-restore loop corner at -35 uA of imbalance, with the bench TIA (5 kOhm) | at least 20, at most 80 | 25.962 | kHz | ss_hot | 25.962 | 51.764 | met on the schematic | extracted core, buffer and steering pair schematics |
+| Reference side's current at VINT = 0, 3.0 V supply | at least 43 | 46.687 | uA | ff_hot vdd=3.0 | 46.687 | 46.947 | met on the schematic | extracted core, buffer and steering pair schematics |
+| Capacitance on the transconductor's source node SA, from the extracted core | at most 500 | 233.46 | fF | ff_hot | 187.58 | 233.46 | met on the schematic | extracted core, buffer schematic as load |
+| Capacitance on the transconductor's source node SB, from the extracted core | at most 500 | 237.11 | fF | ff_hot | 190.73 | 237.11 | met on the schematic | extracted core, buffer schematic as load |
+| Differential noise current of the correction outputs at 1 MHz at balance, into AC-grounded TIA inputs | at most 10 | 8.5886 | pA/rtHz | ff_hot | 6.6091 | 8.5886 | met on the schematic | extracted core as bias, buffer and steering pair schematics |
 
-Reported figures, from `signoff sim signoff/karlin.toml BENCH --corner CORNER` runs of the ugf bench at each corner and of the corr bench at each corner at 3.0 V (schematics, 2026-12-23):
+Reported figures from the same run (extracted core, schematic buffer and steering pair):
 
 | Figure | Over the five corners | Bench |
 |---|---|---|
-| Integrator DC gain (a0_db) | 87.1-89.0 dB | ugf |
-| Input filter corner (filter_khz) | 333-498 kHz | ugf |
-| Reference side's current at VINT = 0 | 46.7-46.9 uA | corr |
-| Smallest steering or tail V_DS at +-35 uA | 0.165 V (tail, ff_hot) | corr |
+| Integrator DC gain (a0_db) | 90.0-92.1 dB | ugf |
+| Input filter corner (filter_khz) | 329-491 kHz | ugf |
+| Reference side's current at VINT = 0, 3.0 V | 46.7-46.9 uA | corr |
+| Smallest steering or tail V_DS at +-35 uA, 3.0 V | 0.165 V (tail, ff_hot) | corr |
 | Steering G_s at balance | 160-202 uS | corr |
 | Tail node at balance | 0.23-0.28 V | corr |
+| Capacitance added to the TIA input at balance, CORP and CORN (ccorp_ff, ccorn_ff) | 43.1-44.1 fF and 51.3-54.3 fF | corr |
+| Correction noise current at 1 MHz, +35 uA (in1m_pos_pa) | 7.8-9.7 pA/rtHz | noise |
+| Correction noise current at 100 MHz, balance (in100m_bal_pa) | 3.1-3.6 pA/rtHz | noise |
+| Correction noise current from 100 kHz to 1 GHz, balance (irms_bal_na) | 89-103 nA rms | noise |
+| Loop phase margin at balance, +35 uA and -35 uA (worst of the three is loop_pm) | 76.0-80.3, 79.4-82.9 and 78.7-82.4 deg | loopstab |
 
-The loop bench takes under 2 minutes a corner on one thread (1 min 47 s at tt, `signoff sim signoff/karlin.toml loop --corner tt`, 2026-12-23). At tt it reports wander_mv = 36.0 mV, the pattern wander that the scaled data rate brings and that is never judged.
+The correction figures of the corr and noise benches are estimates from the schematics of the buffer and the steering pair. The noise bench holds VINT with a noiseless source, so the integrator's own noise is not in it. It is small at 1 MHz but not at 100 kHz, so the 100 kHz densities it prints are lower bounds. The source-node capacitance is taken from an AC probe at 10 MHz on the extracted core. Magic's extraction has no n-well to substrate capacitance, and the wells on SA (92.7 um^2) and SB (185.4 um^2) add to it by that much junction area.
+
+The loop bench took 3 min 11 s at tt on one thread in that run, with the other four corners running beside it. At tt it reports wander_mv = 49.4 mV, the pattern wander that the scaled data rate brings and that is never judged. Rail rejection at 100 kHz is 54.9 dB at tt on the extracted core against 57.2 dB on the schematic, which is the layout's coupling from VDD into VINT.
+
+Each block's shortest bench was also run at the crossings of the specification's ranges (slow and cold, fast and hot at 3.0 V, slow devices with bcs passives and fast devices with wcs passives). Every row was met there. The table is in runs/crossings.md.
 
 Open items, including every part that is not built yet, are listed in signoff/pending and printed by every CI run.
+
+## Layout
+
+![core layout](doc/core_layout.png)
+
+The core (input filter, ota, pres, bias and Cint) is drawn by layout/core.py, which places the kit's PCells one at a time through the klayout module and wires them with gdstk. It measures 277 x 137 um (38,049 um^2). The buffer and the steering pair are not drawn.
+
+- The input pair is in common centroid, D A B B A D, each device drawn as two one-finger halves. The two A wells are tied to SB and the B well to SA. The dummies have every terminal on SB.
+- The NMOS mirrors stand in columns D ad bd ao bo D, each a cascode over its four-device stack, with dummies at both ends of every row. Side A and side B alternate, so a linear gradient shifts both mirrors alike.
+- The PMOS source stacks of SA and SB sit side by side in one orientation.
+- The two halves of the pseudo-resistor are mirror images about M_bias, with the ja, jb and mid wells each on their own node.
+- Cint is one 2 x 2 block of cap_cmim left of the active area. The filter resistors are laid in the order p, n, n, p so that both sides share a centroid, and their capacitors sit side by side on the right.
+- Substrate ties ring every column and n-well ties run between the PMOS rows.
+
+signoff/core.toml lists the core alone with its GDS and judges DRC, LVS, extraction and the lin row on it, with one planted fault (the B well tied to SB, a patch to layout/core.py that LVS must refuse). `signoff run signoff/core.toml` ended in SIGNOFF PASS (2026-12-23): zero DRC errors, 74 devices and 8 ports matched, 1127 fF of wiring capacitance, lin 475.0 mV at worst (ff_cold), and the fault caught by lvs.
+
+From a fresh clone at commit 8d2b95b, the designer's targets printed:
+
+| Target | What it printed |
+|---|---|
+| make drc | DRC of build/layout/core.gds: 0 violations of 0 rules (the kit's deck on one thread, density off, antennas not run) |
+| make lvs | Status PASS, "Comparison mode: PASS (netlists match)", Errors 0 (the kit's KLayout deck) |
+| make pex CORNER=tt | wrote build/extracted/core.spice; ugf 52.7 kHz with csa_ff 189.8 and csb_ff 193.0; lin 512.5 mV and hd3 -60.4 dBc; psrr 54.9 dB at 100 kHz and 56.5 dB at 1 MHz |
+
+tools/kitrules.py measures two of the kit's rules on the GDS in a script of our own: LU.b (every part of an N+ area outside a well within 20 um of a substrate tie) and the wide-line spacing on Metal1 to Metal5 and TopMetal2. On the core it gives 9.93 um as the largest distance to a tie, and no wide line has a neighbour within twice its rule. The kit's deck checks LU.b only as "no tie within 20 um of the whole area", so a long N+ strip with a tie at one end passes there and fails here.
 
 ## Blocks
 
@@ -64,14 +105,14 @@ Open items, including every part that is not built yet, are listed in signoff/pe
 | Core | cells/core.spice | VDD VSS IREF INP INN VINT IBUF ISTEER |
 | Top level | cells/karlin.spice | VDD VSS IREF INP INN CORP CORN |
 
-The core holds the input filter (R_F of rppd and C_F of cap_cmim, about 400 kHz), the transconductor, the pseudo-resistor, the bias block and Cint as four 5 pF cap_cmim units. The top level joins the core, the buffer (as a follower) and the steering pair, with estimated wire loads on the nets between them.
+The core holds the input filter (R_F of rppd and C_F of cap_cmim, about 400 kHz), the transconductor, the pseudo-resistor, the bias block and Cint as four 5 pF cap_cmim units. The top level joins the core, the buffer (as a follower) and the steering pair, with estimated wire loads on the nets between them. The core's own schematic carries no wire loads, because its extraction brings them.
 
-- Each input PMOS sits in its own n-well with its bulk on the other device's source. The pseudo-resistor between the two sources is two composite blocks in opposite series, each a wide short device and a narrow long one with their bulk on their junction. Its gate comes from a diode-connected copy of the narrow device, fed by matched 3 uA source and sink currents.
-- Every OTA mirror is cascoded, so the integrator's DC gain stays above 87 dB and the loop's residual stays under 0.3 mV at every corner.
-- The steering pair's reference gate VREFS comes from a scaled replica of one half, which holds the tail node at 0.23-0.28 V at balance.
+- Each input PMOS sits in its own n-well with its bulk on the other device's source. The pseudo-resistor between the two sources is two composite blocks in opposite series, each a wide short device and a narrow long one with their bulk on their junction. Its gate comes from a diode-connected copy of the narrow device, fed by matched 5 uA source and sink currents.
+- Every OTA mirror is cascoded, so the integrator's DC gain stays above 90 dB and the loop's residual stays under 0.2 mV at every corner.
+- The steering pair's reference VREFS comes from a scaled replica of one half, which holds the tail node at 0.23-0.28 V at balance. It reaches the reference device's gate through 500 kOhm of rppd and 4 pF of cap_cmim (80 kHz), which keeps the replica's noise off the TIA inputs. VCTL is inside the loop and is not filtered.
 - The buffer has complementary input pairs, a folded cascode summing stage, floating class-AB control and one Miller capacitor on the NMOS output gate. The PMOS output gate has its capacitor to VDD, which keeps the rail ripple out of the summing node.
 
-The benches are plain ngspice decks in benches/, with a shared TIA model (benches/tia.spice: 5 kOhm differential, 100 Ohm and 0.4 pF inputs at vtin, 50 Ohm outputs at vtcm). The ugf, lin and psrr rows are bound on the extracted core. Until the core is drawn they run on its schematic, and the extracted runs are listed as open. `make tables DEV=pmos L=20u` writes gm/ID, gm/gds and Cgg/gm tables of one device into build/tables/. Design failures met on the way are in notes/, and the review findings with their status are in doc/design_review.rst.
+The benches are plain ngspice decks in benches/, with a shared TIA model (benches/tia.spice: 5 kOhm differential, 100 Ohm and 0.4 pF inputs at vtin, 50 Ohm outputs at vtcm). Benches that need the buffer or the steering pair biased take IBUF and ISTEER from the core with VINT held by a source, because the extracted core has no bias subcircuit of its own. `make tables DEV=pmos L=20u` writes gm/ID, gm/gds and Cgg/gm tables of one device into build/tables/. Design failures met on the way are in notes/, and the review findings with their status are in doc/design_review.rst.
 
 ## Use
 
@@ -79,8 +120,17 @@ The main job runs every bench at one corner, moved to a supply and temperature i
 
     make sim CORNER=ss VDD=3.0 TEMP=0
 
-The tests run pytest on the measurement scripts, then `signoff run` on every configuration in signoff/:
+The tests build the core's layout, run pytest on the measurement scripts and the kit-rule script, measure the kit rules on the core, then run `signoff run` on every configuration in signoff/:
 
     make test
 
-The project needs ngspice 45, Python 3 with numpy and pytest, the IHP SG13G2 kit under PDK_ROOT, and `signoff`, the sign-off command. The last line of a `signoff run` is its verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is on the pending list. .ci/run installs the Python packages, clones the project afresh and runs `make test` with an empty HOME.
+The layout targets are the designer's tools, and CI's judgement of the core is signoff's:
+
+| Target | Does |
+|---|---|
+| make layout | draws build/layout/core.gds and doc/core_layout.png |
+| make drc | runs the kit's KLayout DRC deck on the core, one thread |
+| make lvs | runs the kit's KLayout LVS deck on the core against its four schematic files |
+| make pex CORNER=tt | extracts the core with Magic (`signoff extract`) and runs ugf, lin and psrr on the extraction at that corner |
+
+The project needs ngspice 45, KLayout, Magic and Netgen, Python 3 with numpy, pytest, gdstk and the klayout module, the IHP SG13G2 kit under PDK_ROOT, and `signoff`, the sign-off command. The last line of a `signoff run` is its verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is on the pending list. .ci/run installs the Python packages, clones the project afresh and runs `make test` with an empty HOME.
