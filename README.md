@@ -66,6 +66,8 @@ The loop bench took 3 min 11 s at tt on one thread in that run, with the other f
 
 Each block's shortest bench was also run at the crossings of the specification's ranges (slow and cold, fast and hot at 3.0 V, slow devices with bcs passives and fast devices with wcs passives). Every row was met there. The table is in runs/crossings.md.
 
+A whole CI run (.ci/run in a fresh clone with an empty HOME, at commit b22a7ea, 2026-12-23) took 3 min 54 s on 8 cores. It ended with SIGNOFF PASS for signoff/core.toml and SIGNOFF OPEN for signoff/karlin.toml, with model_ugf the one open row. Its figures equal those above.
+
 Open items, including every part that is not built yet, are listed in signoff/pending and printed by every CI run.
 
 ## Layout
