@@ -1,7 +1,7 @@
 Design review findings
 ======================
 
-Failing cases were worked through the plan before any circuit existed, and a second reading of the plan and the specification added one more case (DR1 to DR8). The first cut was then read as netlists and benches and its benches were run again at single corners, which gave R1 to R5. Each row names the fix and the bench that covers it. Status is taken from the signoff run named in the README, in which the core is extracted and the buffer and steering pair are schematics.
+Failing cases were worked through the plan before any circuit existed, and a second reading of the plan and the specification added one more case (DR1 to DR8). The first cut was then read as netlists and benches and its benches were run again at single corners, which gave R1 to R5. Each row names the fix and the bench that covers it. Figures in the failing cases come from schematic runs of the plan's first cut. Figures in the fixes and the status come from the signoff run named in the README, in which the core is extracted and the buffer and steering pair are schematics.
 
 .. list-table::
    :header-rows: 1
@@ -58,7 +58,7 @@ Failing cases were worked through the plan before any circuit existed, and a sec
    * - DR8
      - ugf, lin, hd3 and psrr are bound on the extracted core, but the plan benches them on the schematic core. Layout that adds 0.4 pF between VDD and VINT (2% of Cint) would take a 36 dB schematic rejection to 29 dB while the row still passes.
      - Misses psrr after layout
-     - The core is drawn and listed in the configuration as one cell with its layout, so every bench that uses it, ugf, lin and psrr among them, simulates its extraction. psrr joins it to the schematic buffer and steering pair. Rail rejection at 100 kHz at tt is 54.9 dB extracted against 57.2 dB on the schematic.
+     - The core is drawn and listed in the configuration as one cell with its layout, so every bench that uses it, ugf, lin and psrr among them, simulates its extraction. psrr joins it to the schematic buffer and steering pair. Rail rejection at 100 kHz at tt is 54.9 dB extracted, against 57.2 dB from a schematic run of the same commit (`signoff sim ... psrr --corner tt --schematic`).
      - ugf, lin, hd3 and psrr on the extracted core.
      - Met with the core extracted
    * - R1

@@ -62,7 +62,7 @@ Reported figures from the same run (extracted core, schematic buffer and steerin
 
 The correction figures of the corr and noise benches are estimates from the schematics of the buffer and the steering pair. The noise bench holds VINT with a noiseless source, so the integrator's own noise is not in it. It is small at 1 MHz but not at 100 kHz, so the 100 kHz densities it prints are lower bounds. The source-node capacitance is taken from an AC probe at 10 MHz on the extracted core. Magic's extraction has no n-well to substrate capacitance, and the wells on SA (92.7 um^2) and SB (185.4 um^2) add to it by that much junction area.
 
-The loop bench took 3 min 11 s at tt on one thread in that run, with the other four corners running beside it. At tt it reports wander_mv = 49.4 mV, the pattern wander that the scaled data rate brings and that is never judged. Rail rejection at 100 kHz is 54.9 dB at tt on the extracted core against 57.2 dB on the schematic, which is the layout's coupling from VDD into VINT.
+The loop bench took 3 min 11 s at tt on one thread in that run, with the other four corners running beside it. At tt it reports wander_mv = 49.4 mV, the pattern wander that the scaled data rate brings and that is never judged. Rail rejection at 100 kHz is 54.9 dB at tt on the extracted core, against 57.2 dB from `signoff sim signoff/karlin.toml psrr --corner tt --schematic` at commit 1ef48e6, where the core's schematic carries no wire loads. The 2.4 dB between them is what the extraction adds.
 
 Each block's shortest bench was also run at the crossings of the specification's ranges (slow and cold, fast and hot at 3.0 V, slow devices with bcs passives and fast devices with wcs passives). Every row was met there. The table is in runs/crossings.md.
 
