@@ -24,16 +24,16 @@ KIT_TECH := $(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout/tech
 CORE_GDS := build/layout/core.gds
 CORE_CELLS := cells/core.spice cells/ota.spice cells/pres.spice cells/bias.spice
 
-.PHONY: all tables stimuli sim test layout drc lvs pex model long datasheet clean
+.PHONY: all tables stimuli sim test layout drc lvs pex model long linerate records datasheet clean
 
 all: stimuli
 
 tables:
 	$(PYTHON) tools/tables.py --dev $(DEV) --length $(L)
 
-stimuli: build/stimuli/prbs7.inc
+stimuli: build/stimuli/prbs7.inc build/stimuli/prbs7_line.inc
 
-build/stimuli/prbs7.inc: benches/stimuli.py
+build/stimuli/prbs7.inc build/stimuli/prbs7_line.inc &: benches/stimuli.py
 	$(PYTHON) benches/stimuli.py --out build/stimuli
 
 sim: stimuli layout
@@ -79,8 +79,33 @@ pex: layout
 		signoff sim $(CONFIG) $$bench --corner $(CORNER_NAME) $(AT) --out build/pex/$(CORNER_NAME)/$$bench; \
 	done
 
-model long datasheet:
-	@echo "make $@: not built yet, listed in signoff/pending" >&2; exit 1
+# MODEL AND LONG RUNS
+# make model fits at one corner and leaves the parameters and the compiled model in build/model.
+model: layout
+	@rm -rf build/model && mkdir -p build/model
+	signoff sim $(CONFIG) model --corner $(CORNER_NAME) $(AT) --out build/model/run | tee build/model/run.log
+	@run=$$(ls -d build/model/run/spec/model/*/); \
+	for file in params.json karlin.model karlin.osdi; do \
+		cp $$run/$$file build/model/ || { echo "make model: the fit left no $$file, see $$run" >&2; exit 1; }; \
+	done
+	@cat build/model/karlin.model
+
+long: stimuli layout
+	$(PYTHON) model/long.py --corner $(CORNER_NAME) $(if $(VDD),--vdd $(VDD)) $(if $(TEMP),--temp $(TEMP))
+
+# The line-rate run is on transistors, with the core's extraction.
+linerate: stimuli layout
+	$(PYTHON) tools/record_linerate.py --corner $(CORNER_NAME) $(AT)
+
+# DATASHEET
+# make records copies a finished run's records into runs/ci, which is committed. .ci/run leaves
+# its run folders in build/ci/signoff.
+RUNS ?= build/signoff
+records:
+	$(PYTHON) tools/datasheet.py collect --build $(RUNS)
+
+datasheet:
+	$(PYTHON) tools/datasheet.py write
 
 clean:
 	rm -rf build

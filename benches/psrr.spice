@@ -15,11 +15,14 @@ iimb TIN_N TIN_P dc 17.5u
 
 .control
 save v(xdut.VCTL)
+set wr_singlescale
+set wr_vecnames
 op
 ac dec 20 1k 10meg
 let rejection = -vdb(xdut.VCTL)
 meas ac rej100k_pos find rejection at=100k
 meas ac rej1m_pos find rejection at=1meg
+wrdata psrr_pos.txt rejection
 set pos100k = "$&rej100k_pos"
 set pos1m = "$&rej1m_pos"
 
@@ -29,6 +32,7 @@ ac dec 20 1k 10meg
 let rejection = -vdb(xdut.VCTL)
 meas ac rej100k_neg find rejection at=100k
 meas ac rej1m_neg find rejection at=1meg
+wrdata psrr_neg.txt rejection
 
 * WORST OF THE TWO
 let psrr100k_db = $pos100k

@@ -103,3 +103,86 @@ wrdata out.txt rail idiff
     bits = np.array(list(stimuli.prbs7(140)))
     middle = np.interp((np.arange(140) + 0.5) * 80e-9, time, idiff)
     assert np.allclose(middle, np.where(bits == 1, 80e-6, -80e-6), rtol=1e-6)
+
+
+# LINE-RATE PWL
+
+def area(time, value):
+    return np.sum(np.diff(time) * (value[1:] + value[:-1]) / 2)
+
+
+def line_points(text, subckt):
+    block = text[text.index(f".subckt {subckt} "):text.index(f".ends {subckt}")]
+    return pwl_points(block)
+
+
+def test_line_pwl(tmp_path):
+    stimuli.write_line(tmp_path / "prbs7_line.inc")
+    text = (tmp_path / "prbs7_line.inc").read_text()
+    assert re.search(r"^idata N P PWL\(", text, re.M)
+    points = line_points(text, "data_line")
+    times, levels = points[:, 0], points[:, 1]
+    assert np.all(np.diff(times) > 0)
+
+    # Nothing until 500 ns, then one 80 ps edge to the first bit.
+    assert points[:3].tolist() == [[0.0, 0.0], [500.0, 0.0], [500.08, -40.0]]
+    assert set(np.round(levels[2:], 6)) == {40.0, -40.0}
+
+    # Every later edge is 80 ps long and starts on a bit boundary.
+    starts, ends = times[3::2] - 500.0, times[4::2] - 500.0
+    assert np.allclose(ends - starts, 0.08)
+    assert np.allclose(np.round(starts / 0.8) * 0.8, starts, atol=1e-9)
+    assert np.all(levels[3::2] == -levels[4::2])
+
+    count = 20 * 127
+    middle = 500.0 + (np.arange(count) + 0.5) * 0.8
+    level = np.interp(middle, times, levels)
+    assert np.array_equal(level, np.where(np.array(list(stimuli.prbs7(count))) == 1, 40.0, -40.0))
+    assert times[-1] < 500.0 + count * 0.8
+
+
+def test_line_mean_is_pattern_mean(tmp_path):
+    stimuli.write_line(tmp_path / "prbs7_line.inc")
+    text = (tmp_path / "prbs7_line.inc").read_text()
+    step = re.search(r"^imean N P PWL\((.*)\)$", text, re.M).group(1).split()
+    assert step[:5] == ["0", "0", "500.000n", "0", "500.080n"]
+    assert float(step[5].rstrip("u")) == pytest.approx(40.0 / 127, abs=1e-6)
+
+
+def test_line_in_ngspice(tmp_path):
+    stimuli.write_line(tmp_path / "prbs7_line.inc")
+    (tmp_path / "check.spice").write_text("""* line-rate stimuli in ngspice
+.include prbs7_line.inc
+.option num_threads=1
+xdata p n data_line
+xmean pm nm data_line_mean
+rp p 0 1k
+rn n 0 1k
+rpm pm 0 1k
+rnm nm 0 1k
+.control
+tran 10p 2.532u
+let idiff = (v(p) - v(n)) / 1k
+let imean = (v(pm) - v(nm)) / 1k
+set wr_singlescale
+set wr_vecnames
+wrdata out.txt idiff imean
+.endc
+.end
+""")
+    result = subprocess.run(["ngspice", "-b", "check.spice"], cwd=tmp_path, capture_output=True, text=True)
+    assert result.returncode == 0, result.stdout + result.stderr
+    time, columns = read_wrdata(tmp_path / "out.txt", ["idiff", "imean"], 1000)
+    idiff, imean = columns["idiff"], columns["imean"]
+
+    quiet = time < 500e-9
+    assert np.all(idiff[quiet] == 0) and np.all(imean[quiet] == 0)
+    assert np.max(idiff) == pytest.approx(80e-6, rel=1e-6)
+    assert np.min(idiff) == pytest.approx(-80e-6, rel=1e-6)
+
+    # Over the 20 whole periods the data carries the mean step's charge. The edges lag the bit
+    # boundaries by 40 ps, which takes 3 fC out of the window.
+    data = (time >= 500e-9) & (time <= 2.532e-6)
+    charge = area(time[data], idiff[data])
+    assert charge / 2.032e-6 == pytest.approx(80e-6 / 127, rel=5e-3)
+    assert area(time[data], imean[data]) == pytest.approx(charge, rel=5e-3)
