@@ -35,7 +35,7 @@ Failing cases were worked through the plan before any circuit existed, and a sec
      - The 12.5 Mb/s PRBS7 repeats every 10.16 us, next to f_c, so the loop tracks the pattern. A mean over a window that is not a whole number of periods is off by up to 9.6 mV from the data alone.
      - Misses null and startup through the bench
      - Every mean is taken over whole 127-bit periods aligned to the pattern. The step is at 213.36 us and the run ends at 335.28 us. wander_mv is reported and never judged.
-     - The loop post script's test with a synthetic PRBS7 of known offset and start. null, null_typ and startup.
+     - The loop post script's test with a synthetic PRBS7 of known offset and start. null, null_typ and startup. The short run at the line rate is make linerate, recorded in runs/long.md.
      - Met
    * - DR5
      - tt. A narrow long M_b at 1 uA is in strong inversion, so the element came out at 52-67 kOhm and f_u at 118-145 kHz. Resized for 250 kOhm at 1 uA, the element rose 11-13% at 400 mV at 0 C.
@@ -53,7 +53,7 @@ Failing cases were worked through the plan before any circuit existed, and a sec
      - rhigh's spread and temperature coefficient with the MIM spread move a 500 kHz filter corner to 342-848 kHz, past the source-node bound at the fast corners.
      - Degrades margin
      - R_F of about 190 kOhm rppd with 2 pF of cap_cmim on each input. The ugf bench gives 400 kHz at tt and 329-491 kHz over the corners on the extracted core. The source nodes carry 188-237 fF there, from an AC probe at 10 MHz, without the n-wells' junction to the substrate, which Magic does not extract.
-     - The ugf bench reports filter_khz at every corner, and the own rows sa_cap and sb_cap hold each source node to 0.5 pF on the extracted core.
+     - The ugf bench reports filter_khz at every corner, and the own rows sa_cap and sb_cap hold each source node to 0.5 pF on the extracted core. The line-rate run (make linerate, runs/long.md) reports how far the integrator's mean current moves under 1.25 Gb/s data, and the part of it that the edges rectify.
      - Met with the core extracted
    * - DR8
      - ugf, lin, hd3 and psrr are bound on the extracted core, but the plan benches them on the schematic core. Layout that adds 0.4 pF between VDD and VINT (2% of Cint) would take a 36 dB schematic rejection to 29 dB while the row still passes.

@@ -122,17 +122,25 @@ The main job runs every bench at one corner, moved to a supply and temperature i
 
     make sim CORNER=ss VDD=3.0 TEMP=0
 
-The tests build the core's layout, run pytest on the measurement scripts and the kit-rule script, measure the kit rules on the core, then run `signoff run` on every configuration in signoff/:
+The tests build the core's layout, run pytest on the measurement, model and record scripts, measure the kit rules on the core, print the open items, then run `signoff run` on every configuration in signoff/:
 
     make test
 
-The layout targets are the designer's tools, and CI's judgement of the core is signoff's:
-
 | Target | Does |
 |---|---|
+| make sim CORNER=... | runs every bench of signoff/karlin.toml at one corner into build/sim/ |
+| make test | the CI job: layout, pytest, kit rules, open items, `signoff run` on signoff/karlin.toml and signoff/core.toml |
+| make model CORNER=ss VDD=3.0 TEMP=0 | runs the model bench at that corner and leaves params.json, karlin.model and karlin.osdi in build/model/ |
+| make long CORNER=tt | fits the model at every corner and at the one given, runs the long patterns and the linearity sweeps on it, and records them in runs/long.md and runs/long/*.csv |
+| make linerate CORNER=tt | runs 2 us of 1.25 Gb/s PRBS7 through the settled loop on transistors and records it in runs/long.md |
+| make records RUNS=build/ci/signoff | copies a finished CI run's tables and small curves into runs/ci/ |
+| make datasheet | writes doc/datasheet.md and its plots from runs/ci/ and runs/long* |
 | make layout | draws build/layout/core.gds and doc/core_layout.png |
 | make drc | runs the kit's KLayout DRC deck on the core, one thread |
 | make lvs | runs the kit's KLayout LVS deck on the core against its four schematic files |
 | make pex CORNER=tt | extracts the core with Magic (`signoff extract`) and runs ugf, lin and psrr on the extraction at that corner |
+| make tables DEV=pmos L=20u | writes gm/ID, gm/gds and Cgg/gm tables of one device into build/tables/ |
 
-The project needs ngspice 45, KLayout, Magic and Netgen, Python 3 with numpy, pytest, gdstk and the klayout module, the IHP SG13G2 kit under PDK_ROOT, and `signoff`, the sign-off command. The last line of a `signoff run` is its verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is on the pending list. .ci/run installs the Python packages, clones the project afresh and runs `make test` with an empty HOME.
+A bare process name in CORNER takes the configured corner of that process nearest in temperature (ss with TEMP=0 is ss_cold). The layout targets are the designer's tools, and CI's judgement of the core is signoff's.
+
+The project needs ngspice 45, OpenVAF, KLayout, Magic and Netgen, Python 3 with numpy, pytest, gdstk, matplotlib and the klayout module, the IHP SG13G2 kit under PDK_ROOT, and `signoff`, the sign-off command. The last line of a `signoff run` is its verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is on the pending list. .ci/run installs the Python packages, clones the project afresh and runs `make test` with an empty HOME. It leaves the run's folders in build/ci/signoff for make records.
