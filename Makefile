@@ -49,7 +49,9 @@ test: stimuli layout
 
 # LAYOUT
 # The kit's KLayout decks on one thread, for the designer; CI judges the core with signoff.
-layout:
+layout: $(CORE_GDS)
+
+$(CORE_GDS): layout/core.py
 	$(PYTHON) layout/core.py
 
 drc:

@@ -115,3 +115,27 @@ def test_command_line_fails_on_missing_text(tmp_path):
     assert result.returncode != 0
     assert len(result.stderr.strip().splitlines()) == 1
     assert record.read_text() == HEAD
+
+
+def test_source_commit_ignores_the_records(tmp_path):
+    def git(*arguments):
+        subprocess.run(["git", *arguments], cwd=tmp_path, check=True, capture_output=True)
+
+    git("init", "-q")
+    for name in ("cells/a.spice", "runs/long.md", "doc/datasheet.md"):
+        (tmp_path / name).parent.mkdir(exist_ok=True)
+        (tmp_path / name).write_text("first\n")
+    git("add", ".")
+    git("-c", "user.name=ci", "-c", "user.email=ci@localhost", "commit", "-q", "-m", "first")
+    head = longrecord.source_commit(tmp_path)
+    assert len(head) >= 7 and " " not in head
+
+    (tmp_path / "runs/long.md").write_text("second\n")
+    (tmp_path / "doc/datasheet.md").write_text("second\n")
+    assert longrecord.source_commit(tmp_path) == head
+    (tmp_path / "cells/a.spice").write_text("second\n")
+    assert longrecord.source_commit(tmp_path) == f"{head} with local changes"
+
+
+def test_source_commit_outside_git(tmp_path):
+    assert longrecord.source_commit(tmp_path) == "unknown"

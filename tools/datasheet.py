@@ -308,8 +308,6 @@ def figure_value(figures, name, folder):
 
 def run_view(folder, bench):
     """What a run simulated, from the header line above each subcircuit of its cells.spice."""
-    if bench == "model":
-        return "model"
     path = folder / "cells.spice"
     extracted, schematics = [], []
     lines = read_text(path).splitlines()
@@ -321,7 +319,8 @@ def run_view(folder, bench):
             (extracted if match[2] else schematics).append(match[1])
     if not extracted and not schematics:
         raise DatasheetError(f"{relative(path)} holds no cell")
-    return describe_view(extracted, schematics)
+    view = describe_view(extracted, schematics)
+    return f"model fitted from the {view}" if bench == "model" else view
 
 
 def read_curve(path, names, minimum_rows):
@@ -1100,8 +1099,9 @@ class Writer:
                  "model/karlin.va holds the integrator as I = G_m0 V_L tanh(p(u) / V_L), with p an odd polynomial "
                  "of the filtered input u, into C_int and the output resistance r_o, the buffer as a gain A_0 with a "
                  "tanh slew limit, a one-pole rail coupling and an output resistance, and the steering pair as G_s "
-                 "with a tanh limit at I_tail. The model bench fits it at each corner from block runs of the same "
-                 f"netlists ({records.view('model')}, {records.run_name()}), compiles it with OpenVAF and compares "
+                 "with a tanh limit at I_tail. The model bench fits it at each corner from block runs of that "
+                 f"corner's netlists ({records.view('model').removeprefix('model fitted from the ')}, "
+                 f"{records.run_name()}), compiles it with OpenVAF and compares "
                  "its f_u with the transistors' f_u from an AC run of the same bench. G_m0 and the shape come from "
                  "the DC transfer, and C_int from the netlist's capacitors, never from that AC run.", ""]
         rows = [("Integrator f_u, transistors (fu_transistors_khz)", "fu_transistors_khz", "kHz"),
@@ -1125,14 +1125,24 @@ class Writer:
     def long_runs(self):
         lines = ["## Long patterns and line rate", "", "### Baseline error under long patterns", ""]
         baseline, commit = self.long["baseline"]
-        if baseline:
+        if baseline and "baseline" in self.sections:
             lines += [f"From make long ({self.commit_words(commit)}), on the model. Each pattern runs on karlin's "
-                      "fitted model and on the 150 mV model for comparison, as the Model column names.", "",
-                      "| Pattern | Model | Peak baseline error (mV) | Recovery (us) |", "|---|---|---|---|"]
-            lines += [f"| {row['pattern']} | {row['model']} | {show(row['peak_mv'])} | {show(row['recover_us'])} |"
-                      for row in baseline]
-            if "baseline" in self.sections:
-                lines += ["", self.sections["baseline"]]
+                      "fitted model and on the same model with its linear range cut to 150 mV at the same G_m0, "
+                      "which is what a smaller poly-degenerated integrator would give.", "",
+                      self.sections["baseline"]]
+            found = {(row["pattern"], row["model"]): row for row in baseline}
+            keys = [("prbs31", "fitted"), ("prbs31", "vl150"), ("step", "fitted"), ("step", "vl150")]
+            if all(key in found for key in keys):
+                stretch = [float(found[key]["peak_mv"]) for key in keys[:2]]
+                step = [float(found[key]["recover_us"]) for key in keys[2:]]
+                lines += ["", f"On the worst PRBS31 stretch the peak error is {show(stretch[0])} mV with the fitted "
+                              f"model and {show(stretch[1])} mV with the 150 mV one. After the imbalance step the "
+                              f"fitted model is back within 10 mV in {show(step[0])} us and the 150 mV one in "
+                              f"{show(step[1])} us."]
+        elif baseline:
+            self.missing.append("section baseline of runs/long.md")
+            lines.append(f"runs/long/baseline.csv ({self.commit_words(commit)}) has no section in runs/long.md "
+                         "to say how it was run.")
         else:
             lines.append("Not run yet (make long writes runs/long/baseline.csv).")
         lines += ["", "### Line rate", ""]

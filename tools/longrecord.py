@@ -1,6 +1,7 @@
 import argparse
 import os
 import re
+import subprocess
 import sys
 from pathlib import Path
 
@@ -9,6 +10,18 @@ NAME = re.compile(r"^[\w.=-]+$")
 
 class RecordError(Exception):
     pass
+
+
+def source_commit(root):
+    """Short HEAD, marked where a file outside the records (runs/, doc/) differs from it."""
+    try:
+        head = subprocess.run(["git", "rev-parse", "--short", "HEAD"], cwd=root, capture_output=True,
+                              text=True, check=True).stdout.strip()
+        changed = subprocess.run(["git", "status", "--porcelain", "--", ".", ":!runs", ":!doc"], cwd=root,
+                                 capture_output=True, text=True, check=True).stdout.strip()
+    except (OSError, subprocess.CalledProcessError):
+        return "unknown"
+    return f"{head} with local changes" if changed else head
 
 
 def markers(name):

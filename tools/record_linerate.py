@@ -9,7 +9,7 @@ import sys
 import time
 from pathlib import Path
 
-from longrecord import RecordError, write_section
+from longrecord import RecordError, source_commit, write_section
 
 ROOT = Path(__file__).resolve().parents[1]
 CONFIG = "runs/long.toml"
@@ -39,17 +39,6 @@ class RunError(Exception):
 def duration(seconds):
     minutes, seconds = divmod(int(round(float(seconds))), 60)
     return f"{minutes} min {seconds} s" if minutes else f"{seconds} s"
-
-
-def commit():
-    try:
-        head = subprocess.run(["git", "rev-parse", "--short", "HEAD"], cwd=ROOT, capture_output=True,
-                              text=True, check=True).stdout.strip()
-        changed = subprocess.run(["git", "status", "--porcelain", "--", "benches", "cells", "layout", "signoff",
-                                  CONFIG], cwd=ROOT, capture_output=True, text=True, check=True).stdout.strip()
-    except (OSError, subprocess.CalledProcessError):
-        return "unknown"
-    return f"{head} with local changes" if changed else head
 
 
 def parse(output, corner):
@@ -167,7 +156,7 @@ def main(argv=None):
     for value in args.at:
         command += ["--at", value]
     command += ["--out", "build/long/linerate/" + "-".join([args.corner] + args.at)]
-    row = {"place": " ".join([args.corner] + args.at), "commit": commit(),
+    row = {"place": " ".join([args.corner] + args.at), "commit": source_commit(ROOT),
            "date": datetime.date.today().isoformat(), "schematics": "", "reason": ""}
 
     start = time.monotonic()

@@ -16,7 +16,7 @@ karlin is the DC-restore integrator for the optical receiver of a 3.3 V network-
 
 ## Results
 
-The figures below are from spec/table.md of `signoff run signoff/karlin.toml` at commit 8d2b95b (2026-12-23, five corners, 40 mismatch samples for the offset), which ended in SIGNOFF OPEN with model_ugf alone open. The core is drawn, so every bench simulates its extraction (Magic, capacitance only). The buffer and the steering pair are not drawn and stay schematics with estimated wire loads. signoff calls a figure "met on the schematic" whenever any block of its bench is a schematic, so the last column names what each row ran on.
+The figures below are from spec/table.md of `signoff run signoff/karlin.toml` in the CI run at commit 4e14f20 (2026-12-24, five corners, 40 mismatch samples for the offset), which ended in SIGNOFF PASS with nothing pending. The core is drawn, so every bench simulates its extraction (Magic, capacitance only). The buffer and the steering pair are not drawn and stay schematics with estimated wire loads. signoff calls a figure "met on the schematic" whenever any block of its bench is a schematic, so the last column names what each row ran on.
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status | Netlists |
 |---|---|---|---|---|---|---|---|---|
@@ -33,9 +33,9 @@ The figures below are from spec/table.md of `signoff run signoff/karlin.toml` at
 | Supply ramp start to the loop held within 10 mV of balance, +35 uA imbalance and data running | at most 200 | 50.8 | us | ss_cold | 30.48 | 50.8 | met on the schematic | extracted core, buffer and steering pair schematics |
 | Buffer phase margin as a unity-gain follower with its steering-pair load | at least 45 | 79.734 | deg | ff_cold | 79.734 | 82.381 | met on the schematic | extracted core as bias, buffer and steering pair schematics |
 | DC-restore loop phase margin through the TIA model | at least 60 | 75.955 | deg | ff_cold | 75.955 | 80.315 | met on the schematic | extracted core, buffer and steering pair schematics |
-| Model against transistors on integrator unity-gain frequency, magnitude of the error | at most 10 |  | % |  |  |  | not measured |  |
+| Model against transistors on integrator unity-gain frequency, magnitude of the error | at most 10 | 0.58347 | % | ff_cold | 0.38361 | 0.58347 | met on the schematic | extracted core, buffer and steering pair schematics, and the model fitted from them |
 | Rail rejection at 1 MHz | at least 30 | 53.983 | dB | ss_hot | 53.983 | 57.749 | met on the schematic (stretch) | extracted core, buffer and steering pair schematics |
-| HD3 of the integrator current at 800 mVpp differential, on the model | at most -40 |  | dBc |  |  |  | not measured (stretch) |  |
+| HD3 of the integrator current at 800 mVpp differential, on the model | at most -40 | -47.09 | dBc | ss_cold | -49.391 | -47.09 | met on the schematic (stretch) | model fitted from the extracted core |
 | DC-restore loop corner at balance, with the bench TIA (5 kOhm) | at least 20, at most 80 | 32.929 | kHz | ss_hot | 32.929 | 64.542 | met on the schematic | extracted core, buffer and steering pair schematics |
 | DC-restore loop corner at +35 uA of imbalance, with the bench TIA (5 kOhm) | at least 20, at most 80 | 24.232 | kHz | ss_hot | 24.232 | 48.401 | met on the schematic | extracted core, buffer and steering pair schematics |
 | DC-restore loop corner at -35 uA of imbalance, with the bench TIA (5 kOhm) | at least 20, at most 80 | 25.962 | kHz | ss_hot | 25.962 | 51.764 | met on the schematic | extracted core, buffer and steering pair schematics |
@@ -43,6 +43,7 @@ The figures below are from spec/table.md of `signoff run signoff/karlin.toml` at
 | Capacitance on the transconductor's source node SA, from the extracted core | at most 500 | 233.46 | fF | ff_hot | 187.58 | 233.46 | met on the schematic | extracted core, buffer schematic as load |
 | Capacitance on the transconductor's source node SB, from the extracted core | at most 500 | 237.11 | fF | ff_hot | 190.73 | 237.11 | met on the schematic | extracted core, buffer schematic as load |
 | Differential noise current of the correction outputs at 1 MHz at balance, into AC-grounded TIA inputs | at most 10 | 8.5886 | pA/rtHz | ff_hot | 6.6091 | 8.5886 | met on the schematic | extracted core as bias, buffer and steering pair schematics |
+| Integrator unity-gain frequency of the fitted model, from the transistors' DC transfer and the netlist's capacitors | at least 20, at most 80 | 64.292 | kHz | ff_cold | 41.112 | 64.292 | met on the schematic | model fitted from the extracted core |
 
 Reported figures from the same run (extracted core, schematic buffer and steering pair):
 
@@ -62,13 +63,43 @@ Reported figures from the same run (extracted core, schematic buffer and steerin
 
 The correction figures of the corr and noise benches are estimates from the schematics of the buffer and the steering pair. The noise bench holds VINT with a noiseless source, so the integrator's own noise is not in it. It is small at 1 MHz but not at 100 kHz, so the 100 kHz densities it prints are lower bounds. The source-node capacitance is taken from an AC probe at 10 MHz on the extracted core. Magic's extraction has no n-well to substrate capacitance, and the wells on SA (92.7 um^2) and SB (185.4 um^2) add to it by that much junction area.
 
-The loop bench took 3 min 11 s at tt on one thread in that run, with the other four corners running beside it. At tt it reports wander_mv = 49.4 mV, the pattern wander that the scaled data rate brings and that is never judged. Rail rejection at 100 kHz is 54.9 dB at tt on the extracted core, against 57.2 dB from `signoff sim signoff/karlin.toml psrr --corner tt --schematic` at commit 1ef48e6, where the core's schematic carries no wire loads. The 2.4 dB between them is what the extraction adds.
+The transistor figures equal those of the run at commit 8d2b95b, where the circuits were the same. In that run the loop bench took 3 min 11 s at tt on one thread, with the other four corners running beside it. At tt it reports wander_mv = 49.4 mV, the pattern wander that the scaled data rate brings and that is never judged. Rail rejection at 100 kHz is 54.9 dB at tt on the extracted core, against 57.2 dB from `signoff sim signoff/karlin.toml psrr --corner tt --schematic` at commit 1ef48e6, where the core's schematic carries no wire loads. The 2.4 dB between them is what the extraction adds.
 
 Each block's shortest bench was also run at the crossings of the specification's ranges (slow and cold, fast and hot at 3.0 V, slow devices with bcs passives and fast devices with wcs passives). Every row was met there. The table is in runs/crossings.md.
 
-A whole CI run (.ci/run in a fresh clone with an empty HOME, at commit b22a7ea, 2026-12-23) took 3 min 54 s on 8 cores. It ended with SIGNOFF PASS for signoff/core.toml and SIGNOFF OPEN for signoff/karlin.toml, with model_ugf the one open row. Its figures equal those above.
+The CI run (.ci/run in a fresh clone with an empty HOME, at commit 4e14f20, 2026-12-24) took 5 min 33 s on 8 cores, with 28 CPU-minutes, and ended with SIGNOFF PASS for both signoff/karlin.toml and signoff/core.toml, the three planted faults caught. runs/ci holds its tables and the small curves of the datasheet, taken by `make records RUNS=build/ci/signoff`. signoff/pending is empty. Any open item would be listed there and printed by every CI run.
 
-Open items, including every part that is not built yet, are listed in signoff/pending and printed by every CI run.
+## Model
+
+model/karlin.va holds three modules, compiled by OpenVAF into one OSDI library. The integrator is I = G_m0 V_L tanh(p(u) / V_L), where u is the input behind the core's RC filter less its offset and p(u) = u + c3 u^3 + c5 u^5, into C_int with the output resistance r_o that sets the DC gain. The buffer is a tanh-limited transconductor into one internal node, which gives its A_0, unity-gain frequency and slew rate, with an output resistance and a rail coupling that rises as a one-pole high-pass. The steering pair is G_s with a tanh limit at I_tail.
+
+The model bench (model/bench.py, a command bench of signoff/karlin.toml with the core, buffer and steering pair in its cell list) runs at every corner of CI. It simulates the blocks from the run's own netlists, so the core is its extraction. G_m0, V_L, the polynomial and the offset come from the DC transfer, r_o from a sweep of VINT, C_int and the filter's R and C from the netlist's own capacitors and resistors (simulated alone at that corner), the buffer's figures from an open-loop AC run, a follower step and a rail AC run, and the steering pair's from a DC sweep. It then compiles the model, runs it, and compares its f_u with the f_u of an AC run of the transistors in the same bench, which the fit never reads. In the CI run at commit 4e14f20:
+
+| Figure | Over the five corners |
+|---|---|
+| f_u, transistors and model | 41.0-63.9 kHz and 41.1-64.3 kHz |
+| Error of the model's f_u (model_ugf) | 0.38-0.58% |
+| G_m0 from the DC transfer | 5.74-7.35 uS |
+| V_L of the tanh | 716-996 mV |
+| Rms error of the fit over +-1 V | 0.011-0.25% of the largest current |
+| C_int from the netlist's capacitors | 18.1-22.1 pF |
+| HD3 at 800 mVpp on the model (hd3_800, stretch) | -49.4 to -47.1 dBc |
+| Buffer A_0, unity-gain frequency and slew rate | 117-124 dB, 5.2-8.0 MHz, 2.5-3.1 V/us |
+| Steering G_s and I_tail | 160-202 uS, 50.2-51.0 uA |
+
+The own row model_fu holds the fitted model's f_u within the integrator's 20-80 kHz band, because the long runs use it. At 400 mVpp the model's HD3 is about 4 dB above the transistors' at tt (-56.5 dBc in runs/long/hd3.csv from make long, against -60.4 dBc from the lin bench), because the odd polynomial fits the current, not its third harmonic, so the model's HD3 figures lean to the pessimistic side.
+
+`make model CORNER=ss VDD=3.0 TEMP=0` runs the same bench at that corner and leaves params.json, karlin.model (the .model cards) and karlin.osdi in build/model/.
+
+## Planted faults
+
+Each fault is a patch that signoff applies to a copy of the project, whose first lines say that it is a deliberate test bug. The two circuit faults change the schematic and layout/core.py alike, so LVS still matches and the catch is a figure. In the CI run at commit 4e14f20 all three were caught:
+
+| Fault | Slip | Caught by |
+|---|---|---|
+| pres_bias_wide (signoff/karlin.toml) | the pseudo-resistor's bias diode drawn at the wide element device's size, 20/1 instead of 4.6/9 | model_fu: the fitted model's f_u falls to 6.2-9.3 kHz, with G_m0 near 1 uS |
+| bulk_on_own_source (signoff/core.toml) | each input PMOS with its bulk on its own source, which removes the bulk degeneration | lin: 266-330 mV against at least 400 mV |
+| bwell_on_sb (signoff/core.toml) | the B input device's well tied to its own source node in the layout only | LVS of the core |
 
 ## Layout
 
@@ -83,7 +114,7 @@ The core (input filter, ota, pres, bias and Cint) is drawn by layout/core.py, wh
 - Cint is one 2 x 2 block of cap_cmim left of the active area. The filter resistors are laid in the order p, n, n, p so that both sides share a centroid, and their capacitors sit side by side on the right.
 - Substrate ties ring every column and n-well ties run between the PMOS rows.
 
-signoff/core.toml lists the core alone with its GDS and judges DRC, LVS, extraction and the lin row on it, with one planted fault (the B well tied to SB, a patch to layout/core.py that LVS must refuse). `signoff run signoff/core.toml` ended in SIGNOFF PASS (2026-12-23): zero DRC errors, 74 devices and 8 ports matched, 1127 fF of wiring capacitance, lin 475.0 mV at worst (ff_cold), and the fault caught by lvs.
+signoff/core.toml lists the core alone with its GDS and judges DRC, LVS, extraction and the lin row on it, with two of the planted faults. In the CI run at commit 4e14f20 it ended in SIGNOFF PASS: zero DRC errors, 74 devices and 8 ports matched, lin 475.0 mV at worst (ff_cold), and both faults caught.
 
 From a fresh clone at commit 8d2b95b, the designer's targets printed:
 
