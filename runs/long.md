@@ -5,8 +5,8 @@ These records are too long for CI. make long writes the section on the model (ba
 <!-- begin linerate -->
 `make linerate` runs benches/linerate.spice through `signoff sim runs/long.toml linerate`, on transistors with the core's extraction, one corner at a time on one thread. Each run starts settled at the operating point with +35 uA of imbalance, and 2.032 us of 1.25 Gb/s PRBS7 at +-40 uA per input follow 0.5 us of quiet. The deck runs the pattern, the pattern inverted and the pattern's mean current alone (0.315 uA per input), each from the same operating point. The integrator's current is the capacitance on VINT times VINT's mean slope over each stretch.
 
-The tt run at commit d4abafe on 2026-12-24 took 4 min 36 s, with the schematics of buf, steer.
-The ss_hot run at commit d4abafe on 2026-12-24 took 4 min 41 s, with the schematics of buf, steer.
+The tt run at commit 5e50eec on 2026-12-24 took 4 min 48 s, with the schematics of buf, steer.
+The ss_hot run at commit 5e50eec on 2026-12-24 took 4 min 39 s, with the schematics of buf, steer.
 
 | Figure | Unit | tt | ss_hot |
 |---|---|---|---|
@@ -24,7 +24,7 @@ The linear part is half the difference between the pattern and its inverse. Beyo
 <!-- end linerate -->
 
 <!-- begin baseline -->
-`make long CORNER=tt` ran model/long.py at commit d4abafe with uncommitted changes on 2026-12-24, in 12.6 min. It fitted the model with the model bench (transistors with the extracted core) at every corner and at tt, and ran these records on the compiled model. The tables are in runs/long/*.csv.
+`make long CORNER=tt` ran model/long.py at commit 5e50eec on 2026-12-24, in 12.7 min. It fitted the model with the model bench (transistors with the extracted core) at every corner and at tt, and ran these records on the compiled model. The tables are in runs/long/*.csv.
 
 The model's loop corner at tt is 48.7 kHz (f_u R_T G_s with R_T = 5 kOhm), so one loop time constant is 4085 bits at 1.25 Gb/s. The worst stretch of that length in the first 10^7 bits of PRBS31 starts at bit 262061 with a disparity of -1279. Each event follows 30 us of PRBS7 with +35 uA of imbalance and is followed by 30 us more. The baseline error is R_T times the move of the differential correction current from its mean over the 0.5 us before the event, taken over one PRBS7 period. The step reverses the imbalance to -35 uA with the PRBS7 running, and its error is taken from the mean over the run's last 0.5 us.
 
