@@ -1,4 +1,5 @@
 import os
+import shutil
 import sys
 import tempfile
 from collections import defaultdict
@@ -11,7 +12,13 @@ sys.path[:0] = [str(KIT / "python"), str(KIT / "python/pycell4klayout-api/source
                 str(KIT / "python/sg13g2_pycell_lib")]
 import klayout.db as db  # noqa: E402
 import klayout.lay as lay  # noqa: E402
+
+# The kit's PCell library writes and deletes fixed file names in the temporary folder while it
+# loads, so two layouts built at once (the planted faults) race. It loads in a folder of its own.
+tempfile.tempdir = tempfile.mkdtemp(prefix="karlin_kit_")
 import sg13g2_pycell_lib  # noqa: E402,F401
+shutil.rmtree(tempfile.tempdir)
+tempfile.tempdir = None
 
 ROOT = Path(__file__).resolve().parent.parent
 GDS = ROOT / "build/layout/core.gds"
