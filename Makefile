@@ -92,7 +92,7 @@ model: layout
 	done
 	@cat build/model/karlin.model
 
-long: stimuli layout
+long: layout
 	$(PYTHON) model/long.py --corner $(CORNER_NAME) $(if $(VDD),--vdd $(VDD)) $(if $(TEMP),--temp $(TEMP))
 
 # The line-rate run is on transistors, with the core's extraction.

@@ -51,6 +51,13 @@ let ugf_khz = ugf_hz / 1e3
 let filter_khz = filter_hz / 1e3
 print ugf_khz a0_db filter_khz
 
+* TRANSFER FOR THE MODEL BENCH
+let hre = real(v(VINT))
+let him = imag(v(VINT))
+set wr_singlescale
+set wr_vecnames
+wrdata ugf_ac.txt hre him
+
 * SOURCE-NODE CAPACITANCE
 alter @vid[acmag] = 0
 alter @isa[acmag] = 1

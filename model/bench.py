@@ -20,17 +20,15 @@ HD3_AMPLITUDE = 0.4     # V, 800 mVpp differential
 FREQ = 1e4              # Hz, for the passives' capacitance
 
 # TRANSISTOR DECKS
-# Every block comes from the run's netlist, so the core is its extraction. The core's bias
+# The integrator's DC transfer and its AC run are the lin and ugf benches' own decks. Every block
+# comes from the run's netlist, so the core is its extraction. In the decks below the core's bias
 # feeds the buffer and the steering pair, as in karlin, and the outputs sit at the TIA's input level.
 HARNESS = """
 vdd VDD 0 dc {vdd} ac {rail_ac}
 iref VDD IREF 2u
 vcm cm 0 {vtcm}
-vid id 0 dc 0 ac {input_ac}
-ep sp cm id 0 0.5
-en sn cm id 0 -0.5
-rsp sp INP 50
-rsn sn INN 50
+rsp cm INP 50
+rsn cm INN 50
 xcore VDD 0 IREF INP INN VINT IBUF ISTEER core
 xbuf VDD 0 VINT VCTL VCTL IBUF buf
 xsteer VDD 0 VCTL CORP CORN ISTEER steer
@@ -38,20 +36,16 @@ vcorp CORP 0 {vtin}
 vcorn CORN 0 {vtin}
 """
 
-DC_DECK = """karlin model fit: DC transfers of the core and the steering pair
+DC_DECK = """karlin model fit: core output and steering pair DC transfers
 .include {header}
 .include {netlist}
 {harness}
 vhold VINT 0 {vout0}
 
 .control
-save v(id) v(VINT) i(vhold) v(VCTL) i(vcorp) i(vcorn)
+save v(VINT) i(vhold) v(VCTL) i(vcorp) i(vcorn)
 set wr_singlescale
 set wr_vecnames
-dc vid -1.2 1.2 2m
-let vid = v(id)
-let iout = i(vhold)
-wrdata core_dc.txt vid iout
 dc vhold {out_low} {out_high} 5m
 let vint = v(VINT)
 let iout = i(vhold)
@@ -60,31 +54,6 @@ dc vhold 0.2 {ctl_high} 5m
 let vctl = v(VCTL)
 let idiff = i(vcorp) - i(vcorn)
 wrdata steer_dc.txt vctl idiff
-.endc
-.end
-"""
-
-# The ugf bench's procedure: null the input with VINT held, then open the hold.
-UGF_DECK = """karlin model fit: integrator AC on transistors
-.include {header}
-.include {netlist}
-{harness}
-vhold hold 0 {vout0}
-rhold hold VINT 1
-
-.control
-save v(VINT) i(vhold)
-set wr_singlescale
-set wr_vecnames
-dc vid -20m 20m 0.1m
-meas dc vnull when i(vhold)=0
-alter vid dc = vnull
-alter rhold = 1e18
-op
-ac dec 50 1 10meg
-let hre = real(v(VINT))
-let him = imag(v(VINT))
-wrdata ugf_ac.txt hre him
 .endc
 .end
 """
@@ -268,6 +237,12 @@ def ngspice(folder, name, text):
     return content
 
 
+def project_deck(name, header, netlist):
+    """A bench of the project with the run's header and netlist included under its title line."""
+    title, body = (ROOT / f"benches/{name}.spice").read_text().split("\n", 1)
+    return f"{title}\n.include {header}\n.include {netlist}\n{body}"
+
+
 def printed(log, name):
     match = re.findall(rf"^{name}\s*=\s*(\S+)", log, flags=re.MULTILINE)
     if len(match) != 1:
@@ -345,7 +320,7 @@ def passives(folder, env, lines):
 
 # BLOCK FITS
 def integrator(folder):
-    _, dc = read_wrdata(folder / "core_dc.txt", ["vid", "iout"], 101)
+    _, dc = read_wrdata(folder / "lin.txt", ["vid", "iout"], 101)
     shape = fit.fit_transfer(dc["vid"], dc["iout"])
     _, out = read_wrdata(folder / "core_out.txt", ["vint", "iout"], 21)
     shape["ro"] = fit.output_resistance(out["vint"], out["iout"], VOUT0)
@@ -399,11 +374,12 @@ def run(folder, env):
     vdd = float(env["SIGNOFF_VDD"])
     values = {"header": env["SIGNOFF_HEADER"], "netlist": env["SIGNOFF_NETLIST"], "vout0": VOUT0,
               "vtcm": env["SIGNOFF_VTCM"], "vtin": env["SIGNOFF_VTIN"], "vdd": vdd}
-    harness = lambda rail_ac=0, input_ac=0: HARNESS.format(rail_ac=rail_ac, input_ac=input_ac, **values)
+    harness = lambda rail_ac=0: HARNESS.format(rail_ac=rail_ac, **values)
 
+    ngspice(folder, "lin", project_deck("lin", env["SIGNOFF_HEADER"], env["SIGNOFF_NETLIST"]))
+    ngspice(folder, "ugf", project_deck("ugf", env["SIGNOFF_HEADER"], env["SIGNOFF_NETLIST"]))
     ngspice(folder, "dc", DC_DECK.format(harness=harness(), out_low=VOUT0 - 0.3, out_high=VOUT0 + 0.3,
                                          ctl_high=round(vdd - 0.6, 3), **values))
-    ngspice(folder, "ugf", UGF_DECK.format(harness=harness(input_ac=1), **values))
     ngspice(folder, "rail", RAIL_DECK.format(harness=harness(rail_ac=1), **values))
     ngspice(folder, "slew", SLEW_DECK.format(harness=harness(), **values))
     ngspice(folder, "open", OPEN_DECK.format(**values))

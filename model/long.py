@@ -1,5 +1,6 @@
 import argparse
 import datetime
+import json
 import subprocess
 import sys
 import time
@@ -191,9 +192,9 @@ def corners():
 
 
 def loop_time_constant(folder):
-    cards = (folder / "karlin.model").read_text()
-    values = dict(field.split("=") for field in cards.split() if "=" in field)
-    fc = float(values["gm0"]) / (2 * np.pi * float(values["cint"])) * R_T * float(values["gs"])
+    parameters = json.loads((folder / "params.json").read_text())
+    gm0, cint = parameters["integrator"]["gm0"], parameters["passives"]["cint"]
+    fc = gm0 / (2 * np.pi * cint) * R_T * parameters["steering"]["gs"]
     return fc, 1 / (2 * np.pi * fc)
 
 
@@ -218,8 +219,10 @@ def main(argv=None):
     started, failures, commit = time.time(), [], source_commit(ROOT)
 
     # FITS AT EVERY CORNER
+    # The given corner is fitted apart only where it is moved.
     jobs = {name: ({}, out / "fit" / name) for name in table}
-    jobs["given"] = (at, out / "fit/given")
+    if at:
+        jobs["given"] = (at, out / "fit/given")
     fits = {}
     with ThreadPoolExecutor(max_workers=args.jobs) as pool:
         futures = {key: pool.submit(fit_corner, table[key]["name"] if key != "given" else args.corner, *job)
@@ -229,6 +232,8 @@ def main(argv=None):
                 fits[key] = future.result()
             except MeasureError as error:
                 failures.append(f"fit {key}: {error}")
+    if not at and args.corner in fits:
+        fits["given"] = fits[args.corner]
 
     # LINEARITY SWEEPS
     gm_rows, hd3_rows = [], []
@@ -252,8 +257,9 @@ def main(argv=None):
         cards = (folder / "karlin.model").read_text()
         fc, tau = loop_time_constant(folder)
         length = int(round(tau / (BIT_NS * 1e-9)))
-        start31, disparity = worst_stretch(prbs31(PRBS31_BITS), length)
-        stretch = prbs31(start31 + length)[start31:]
+        bits31 = prbs31(PRBS31_BITS)
+        start31, disparity = worst_stretch(bits31, length)
+        stretch = bits31[start31:start31 + length]
         settle, recover = int(SETTLE_US * 1e3 / BIT_NS), int(RECOVER_US * 1e3 / BIT_NS)
         events = {"cid72": [1] * CID_BITS, "prbs31": list(stretch), "step": []}
         for label, event in events.items():

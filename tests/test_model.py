@@ -125,7 +125,7 @@ def test_missing_block_result_fails(tmp_path):
 
 
 def test_garbled_block_result_fails(tmp_path):
-    (tmp_path / "core_dc.txt").write_text((CASES / "lin_garbled.txt").read_text())
+    (tmp_path / "lin.txt").write_text((CASES / "lin_garbled.txt").read_text())
     with pytest.raises(MeasureError):
         bench.integrator(tmp_path)
 
