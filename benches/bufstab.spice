@@ -4,7 +4,8 @@ karlin bufstab: buffer loop gain as a follower, loop broken at INM
 * The buffer and the pair take their currents from the core, whose bias block is not a
 * subcircuit of its own once the core is extracted. VINT is held, and the inputs sit at vtcm.
 vdd VDD 0 {vdd}
-iref VDD IREF 2u
+.param iref=2u
+iref VDD IREF {iref}
 vcm INCM 0 {vtcm}
 xcore VDD 0 IREF INCM INCM VINT IBUF ISTEER core
 vhold VINT 0 1.0

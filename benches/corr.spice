@@ -4,7 +4,8 @@ karlin corr: steering range over the buffer's output range, VINT forced from 0 V
 
 * SUPPLY AND REFERENCE
 vdd VDD 0 {vdd}
-iref VDD IREF 2u
+.param iref=2u
+iref VDD IREF {iref}
 
 * CORE, BUFFER AND STEERING PAIR
 xcore VDD 0 IREF INP INN VINT IBUF ISTEER core

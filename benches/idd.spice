@@ -6,7 +6,8 @@ karlin idd: idle supply current with the steering tail
 * SUPPLY AND REFERENCE
 vdd VDD 0 PWL(0 0 2u {vdd})
 vss VSS 0 0
-iref VDD IREF 2u
+.param iref=2u
+iref VDD IREF {iref}
 
 * LOOP
 xdut VDD VSS IREF TOUT_P TOUT_N TIN_P TIN_N karlin

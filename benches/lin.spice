@@ -2,7 +2,8 @@ karlin lin: integrator DC transfer for linear range and HD3
 
 * SUPPLY AND REFERENCE
 vdd VDD 0 {vdd}
-iref VDD IREF 2u
+.param iref=2u
+iref VDD IREF {iref}
 vbuf VDD IBUF 0
 vsteer VDD ISTEER 0
 

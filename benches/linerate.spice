@@ -6,7 +6,8 @@ karlin linerate: integrator mean current under 1.25 Gb/s PRBS7, loop settled
 
 * SUPPLY AND REFERENCE
 vdd VDD 0 {vdd}
-iref VDD IREF 2u
+.param iref=2u
+iref VDD IREF {iref}
 
 * LOOP
 xdut VDD 0 IREF TOUT_P TOUT_N TIN_P TIN_N karlin

@@ -7,7 +7,8 @@ karlin loop: imbalance nulling from power-up with data and rail ripple
 
 * SUPPLY AND REFERENCE
 xrail VDD rail
-iref VDD IREF 2u
+.param iref=2u
+iref VDD IREF {iref}
 
 * LOOP
 xdut VDD 0 IREF TOUT_P TOUT_N TIN_P TIN_N karlin

@@ -4,7 +4,8 @@ karlin loopstab: DC-restore loop gain, opened at the steering gate
 
 * SUPPLY AND REFERENCE
 vdd VDD 0 {vdd}
-iref VDD IREF 2u
+.param iref=2u
+iref VDD IREF {iref}
 
 * LOOP
 * The test source sits between the buffer output and the steering gate. The gate's

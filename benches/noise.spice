@@ -2,7 +2,8 @@ karlin noise: differential noise current of the correction outputs into AC-groun
 
 * SUPPLY AND REFERENCE
 vdd VDD 0 {vdd}
-iref VDD IREF 2u
+.param iref=2u
+iref VDD IREF {iref}
 
 * BIAS
 * The buffer and the pair take their currents from the core, with VINT held and the inputs at vtcm.

@@ -5,7 +5,8 @@ karlin psrr: rail rejection to the buffer output, loop closed
 
 * SUPPLY AND REFERENCE
 vdd VDD 0 dc {vdd} ac 1
-iref VDD IREF 2u
+.param iref=2u
+iref VDD IREF {iref}
 
 * LOOP
 * The imbalance is set to each end of the correction range in turn.

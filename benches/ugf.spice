@@ -2,7 +2,8 @@ karlin ugf: integrator unity-gain frequency, DC gain and input filter corner
 
 * SUPPLY AND REFERENCE
 vdd VDD 0 {vdd}
-iref VDD IREF 2u
+.param iref=2u
+iref VDD IREF {iref}
 vsteer VDD ISTEER 0
 
 * INPUTS

@@ -25,7 +25,8 @@ FREQ = 1e4              # Hz, for the passives' capacitance
 # feeds the buffer and the steering pair, as in karlin, and the outputs sit at the TIA's input level.
 HARNESS = """
 vdd VDD 0 dc {vdd} ac {rail_ac}
-iref VDD IREF 2u
+.param iref=2u
+iref VDD IREF {{iref}}
 vcm cm 0 {vtcm}
 rsp cm INP 50
 rsn cm INN 50
@@ -99,7 +100,8 @@ OPEN_DECK = """karlin model fit: buffer open loop with its steering-pair load
 .include {header}
 .include {netlist}
 vdd VDD 0 {vdd}
-iref VDD IREF 2u
+.param iref=2u
+iref VDD IREF {{iref}}
 vcm cm 0 {vtcm}
 rsp cm INP 50
 rsn cm INN 50
