@@ -21,8 +21,19 @@ endif
 AT = $(if $(VDD),--at vdd=$(VDD)) $(if $(TEMP),--at temp=$(TEMP))
 
 KIT_TECH := $(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout/tech
-CORE_GDS := build/layout/core.gds
-CORE_CELLS := cells/core.spice cells/ota.spice cells/pres.spice cells/bias.spice
+
+# DRAWN BLOCKS
+# Every script in layout/ but the shared kit module draws one block. BLOCK picks one of them.
+BLOCKS := $(sort $(basename $(notdir $(filter-out layout/kit.py,$(wildcard layout/*.py)))))
+BLOCK ?=
+DRAWN := $(or $(BLOCK),$(BLOCKS))
+GDS := $(BLOCKS:%=build/layout/%.gds)
+CELLS_core := cells/core.spice cells/ota.spice cells/pres.spice cells/bias.spice
+CELLS_buf := cells/buf.spice
+CELLS_steer := cells/steer.spice
+PEX_core := ugf lin psrr
+PEX_buf := bufstab psrr
+PEX_steer := corr noise
 
 .PHONY: all tables stimuli sim test layout drc lvs pex model long linerate records datasheet clean
 
@@ -43,42 +54,51 @@ sim: stimuli layout
 
 test: stimuli layout
 	$(PYTHON) -m pytest -q tests
-	$(PYTHON) tools/kitrules.py $(CORE_GDS) --top core
+	@set -e; for block in $(BLOCKS); do $(PYTHON) tools/kitrules.py build/layout/$$block.gds --top $$block; done
 	@echo "Open items (signoff/pending):"; cat signoff/pending
 	@set -e; for config in $(CONFIGS); do signoff run $$config; done
 
 # LAYOUT
-# The kit's KLayout decks on one thread, for the designer; CI judges the core with signoff.
-layout: $(CORE_GDS)
+# The kit's KLayout decks on one thread, for the designer; CI judges each drawn block with signoff.
+layout: $(GDS)
 
-$(CORE_GDS): layout/core.py
-	$(PYTHON) layout/core.py
+build/layout/%.gds: layout/%.py layout/kit.py
+	$(PYTHON) layout/$*.py
 
 drc:
-	@test -f $(CORE_GDS) || { echo "make drc: $(CORE_GDS) is missing, run make layout" >&2; exit 1; }
-	@rm -rf build/drc && mkdir -p build/drc
-	@status=0; $(PYTHON) $(KIT_TECH)/drc/run_drc.py --path=$(CORE_GDS) --topcell=core --run_dir=build/drc \
-		--mp=1 --density_thr=1 --no_density > build/drc/run.log 2>&1 || status=$$?; \
-	$(PYTHON) tools/drc_summary.py $(CORE_GDS) || status=1; \
-	[ $$status -eq 0 ] || echo "make drc: failed, see build/drc/run.log" >&2; exit $$status
+	@status=0; for block in $(DRAWN); do \
+		gds=build/layout/$$block.gds; run=build/drc/$$block; \
+		test -f $$gds || { echo "make drc: $$gds is missing, run make layout" >&2; status=1; continue; }; \
+		rm -rf $$run && mkdir -p $$run; \
+		$(PYTHON) $(KIT_TECH)/drc/run_drc.py --path=$$gds --topcell=$$block --run_dir=$$run \
+			--mp=1 --density_thr=1 --no_density > $$run/run.log 2>&1 || status=1; \
+		$(PYTHON) tools/drc_summary.py $$gds $$run || status=1; \
+	done; [ $$status -eq 0 ] || echo "make drc: failed, see build/drc/*/run.log" >&2; exit $$status
 
 # The kit's reader takes its devices as M, C and R elements, not as the subcircuit calls that ngspice needs.
 lvs:
-	@test -f $(CORE_GDS) || { echo "make lvs: $(CORE_GDS) is missing, run make layout" >&2; exit 1; }
-	@rm -rf build/lvs && mkdir -p build/lvs
-	@cat $(CORE_CELLS) | sed -E -e 's/^x(\S+ .*\bsg13_hv_[np]mos\b)/M\1/I' -e 's/^x(\S+ .*\bcap_cmim\b)/C\1/I' \
-		-e 's/^x(\S+ .*\brppd\b)/R\1/I' > build/lvs/core.spice
-	@status=0; $(PYTHON) $(KIT_TECH)/lvs/run_lvs.py --layout=$(CORE_GDS) --netlist=build/lvs/core.spice \
-		--topcell=core --run_dir=build/lvs/run > build/lvs/run.log 2>&1 || status=$$?; \
-	grep -E "\| (Status|Outcome|Errors) " build/lvs/run.log | sed -E 's/^.*\| INFO +\| //'; \
-	grep -qE "\| Status +\| PASS " build/lvs/run.log || status=1; \
-	[ $$status -eq 0 ] || echo "make lvs: failed, see build/lvs/run.log" >&2; exit $$status
+	@status=0; for block in $(DRAWN); do \
+		gds=build/layout/$$block.gds; run=build/lvs/$$block; \
+		test -f $$gds || { echo "make lvs: $$gds is missing, run make layout" >&2; status=1; continue; }; \
+		rm -rf $$run && mkdir -p $$run; \
+		case $$block in core) cells="$(CELLS_core)";; buf) cells="$(CELLS_buf)";; steer) cells="$(CELLS_steer)";; \
+			*) echo "make lvs: no schematic files for $$block" >&2; status=1; continue;; esac; \
+		cat $$cells | sed -E -e 's/^x(\S+ .*\bsg13_hv_[np]mos\b)/M\1/I' -e 's/^x(\S+ .*\bcap_cmim\b)/C\1/I' \
+			-e 's/^x(\S+ .*\brppd\b)/R\1/I' > $$run/$$block.spice; \
+		$(PYTHON) $(KIT_TECH)/lvs/run_lvs.py --layout=$$gds --netlist=$$run/$$block.spice \
+			--topcell=$$block --run_dir=$$run/run > $$run/run.log 2>&1 || status=1; \
+		echo "LVS of $$gds:"; grep -E "\| (Status|Outcome|Errors) " $$run/run.log | sed -E 's/^.*\| INFO +\| //'; \
+		grep -qE "\| Status +\| PASS " $$run/run.log || status=1; \
+	done; [ $$status -eq 0 ] || echo "make lvs: failed, see build/lvs/*/run.log" >&2; exit $$status
 
-# The extraction is what signoff simulates; the benches below pick it up through the core's layout key.
+# The extraction is what signoff simulates; the benches below pick it up through each block's layout key.
 pex: layout
-	signoff extract signoff/core.toml core
-	@set -e; for bench in ugf lin psrr; do \
-		signoff sim $(CONFIG) $$bench --corner $(CORNER_NAME) $(AT) --out build/pex/$(CORNER_NAME)/$$bench; \
+	@set -e; for block in $(DRAWN); do \
+		signoff extract signoff/$$block.toml $$block; \
+		case $$block in core) benches="$(PEX_core)";; buf) benches="$(PEX_buf)";; steer) benches="$(PEX_steer)";; esac; \
+		for bench in $$benches; do \
+			signoff sim $(CONFIG) $$bench --corner $(CORNER_NAME) $(AT) --out build/pex/$(CORNER_NAME)/$$bench; \
+		done; \
 	done
 
 # MODEL AND LONG RUNS

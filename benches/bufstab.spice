@@ -1,4 +1,4 @@
-karlin bufstab: buffer loop gain as a follower, loop broken at INM
+karlin bufstab: buffer loop gain as a follower, loop broken at INM, at the VINT levels of balance and +-35 uA
 
 * BIAS
 * The buffer and the pair take their currents from the core, whose bias block is not a
@@ -18,23 +18,56 @@ xdut VDD 0 INP INM OUT IBUF buf
 vloop OUT INM dc 0 ac 1
 
 * STEERING PAIR LOAD
-* The pair's outputs sit at the TIA inputs, so the gate sees its real bias and Miller load.
+* The pair's outputs sit at the TIA inputs, so the gate sees its real bias and Miller load, and
+* the difference of their currents tells which input level holds which correction. Each
+* source's current flows from the TIA side into the pair, so a sunk current reads negative.
 xsteer VDD 0 OUT CORP CORN ISTEER steer
 vcorp CORP 0 {vtin}
 vcorn CORN 0 {vtin}
 
 .control
-save v(OUT) v(INM) v(INP)
+save v(OUT) v(INM) v(INP) i(vcorp) i(vcorn)
+set wr_singlescale
+set wr_vecnames
+
+* INPUT LEVELS
+* The loop holds VINT where the pair's correction equals the imbalance, so the follower is
+* checked at balance and at both ends of the correction range. The NMOS input pair nears
+* cut-off at the lowest of these levels.
+dc vinp 0.3 2.0 2m
+let icorr = 1e6*(i(vcorn) - i(vcorp))
+meas dc vin_pos_v find v(INP) when icorr=35
+meas dc vin_bal_v find v(INP) when icorr=0
+meas dc vin_neg_v find v(INP) when icorr=-35
+let vpos = vin_pos_v
+let vbal = vin_bal_v
+let vneg = vin_neg_v
+set vpos = "$&vpos"
+set vbal = "$&vbal"
+set vneg = "$&vneg"
+
+alter vinp dc = $vbal
 op
 let verr_mv = 1000*(v(OUT) - v(INP))
 print verr_mv
-
 ac dec 40 1 1g
 let tloop = -v(OUT)/v(INM)
 let tre = real(tloop)
 let tim = imag(tloop)
-set wr_singlescale
-set wr_vecnames
-wrdata loopgain.txt tre tim
+wrdata loopgain_bal.txt tre tim
+
+alter vinp dc = $vpos
+ac dec 40 1 1g
+let tloop = -v(OUT)/v(INM)
+let tre = real(tloop)
+let tim = imag(tloop)
+wrdata loopgain_pos.txt tre tim
+
+alter vinp dc = $vneg
+ac dec 40 1 1g
+let tloop = -v(OUT)/v(INM)
+let tre = real(tloop)
+let tim = imag(tloop)
+wrdata loopgain_neg.txt tre tim
 .endc
 .end

@@ -1,21 +1,24 @@
 import collections
-import glob
 import sys
+from pathlib import Path
 
 import klayout.rdb as rdb
 
-reports = glob.glob("build/drc/*.lyrdb")
+if len(sys.argv) != 3:
+    sys.exit("usage: drc_summary.py GDS RUN_FOLDER")
+gds, folder = sys.argv[1], Path(sys.argv[2])
+reports = sorted(folder.glob("*.lyrdb"))
 if not reports:
-    sys.exit("make drc: the deck wrote no report")
+    sys.exit(f"make drc: the deck wrote no report in {folder}")
 
 counts = collections.Counter()
 for path in reports:
     report = rdb.ReportDatabase("")
-    report.load(path)
+    report.load(str(path))
     for item in report.each_item():
         counts[report.category_by_id(item.category_id()).name()] += 1
 
 for rule, count in sorted(counts.items()):
     print(f"{rule}: {count}")
-print(f"DRC of {sys.argv[1]}: {sum(counts.values())} violations of {len(counts)} rules")
+print(f"DRC of {gds}: {sum(counts.values())} violations of {len(counts)} rules")
 sys.exit(1 if counts else 0)
