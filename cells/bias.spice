@@ -5,15 +5,15 @@ xmn_ref_1 IREF IREF nr1 VSS sg13_hv_nmos w=5u l=10u ng=1     ; 2 uA near 0.2 V o
 xmn_ref_2 nr1 IREF VSS VSS sg13_hv_nmos w=5u l=10u ng=1      ; lower half
 
 * PB DIODE
-* The PMOS diode is the OTA's source device, so PB sets I_B = 2.5 uA in the OTA at every corner.
-xmn_pb_1 PB IREF np1 VSS sg13_hv_nmos w=6.25u l=10u ng=1     ; 1.25 x reference, 2.5 uA
-xmn_pb_2 np1 IREF VSS VSS sg13_hv_nmos w=6.25u l=10u ng=1
-xmp_pb_1 pp1 PB VDD VDD sg13_hv_pmos w=24u l=6.5u ng=3       ; 312 um^2 stack, 0.25 V overdrive
+* The PMOS diode is the OTA's source device, so PB sets I_B = 3 uA in the OTA at every corner.
+xmn_pb_1 PB IREF np1 VSS sg13_hv_nmos w=7.5u l=10u ng=1       ; 1.5 x reference, 3 uA, which centres the loop corner over IREF +-10%
+xmn_pb_2 np1 IREF VSS VSS sg13_hv_nmos w=7.5u l=10u ng=1
+xmp_pb_1 pp1 PB VDD VDD sg13_hv_pmos w=24u l=6.5u ng=3       ; 312 um^2 stack, about 0.27 V overdrive
 xmp_pb_2 PB PB pp1 VDD sg13_hv_pmos w=24u l=6.5u ng=3
 
 * NB DIODE
 * Fed from PB rather than IREF, so the pseudo-resistor's source and sink come from one PMOS reference.
-xmp_nb_1 pn1 PB VDD VDD sg13_hv_pmos w=19.2u l=6.5u ng=3     ; 0.8 x PB device, 2 uA
+xmp_nb_1 pn1 PB VDD VDD sg13_hv_pmos w=19.2u l=6.5u ng=3     ; 0.8 x PB device, 2.4 uA
 xmp_nb_2 NB PB pn1 VDD sg13_hv_pmos w=19.2u l=6.5u ng=3
 xmn_nb_1 NB NB nn1 VSS sg13_hv_nmos w=5u l=10u ng=1          ; the pseudo-resistor sink is this device
 xmn_nb_2 nn1 NB VSS VSS sg13_hv_nmos w=5u l=10u ng=1

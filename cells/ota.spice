@@ -6,26 +6,26 @@ xm1a da INP SA SB sg13_hv_pmos w=20u l=2u ng=2       ; weak inversion, 40 um^2 a
 xm1b db INN SB SA sg13_hv_pmos w=20u l=2u ng=2
 
 * SOURCE CURRENTS
-xmsa1 sa1 PB VDD VDD sg13_hv_pmos w=24u l=6.5u ng=3  ; 2.5 uA copy of the PB diode, 312 um^2 at 0.25 V overdrive
+xmsa1 sa1 PB VDD VDD sg13_hv_pmos w=24u l=6.5u ng=3  ; 3 uA copy of the PB diode, 312 um^2 at about 0.27 V overdrive
 xmsa2 SA PB sa1 VDD sg13_hv_pmos w=24u l=6.5u ng=3
 xmsb1 sb1 PB VDD VDD sg13_hv_pmos w=24u l=6.5u ng=3
 xmsb2 SB PB sb1 VDD sg13_hv_pmos w=24u l=6.5u ng=3
 
 * CASCODE BIAS
-* Two 1.25 uA branches set the cascode gates about one overdrive above the mirrors' own gates.
+* Two 1.5 uA branches set the cascode gates about one overdrive above the mirrors' own gates.
 xmcb1 cb1 PB VDD VDD sg13_hv_pmos w=12u l=6.5u ng=3  ; half the source current
 xmcb2 vcn PB cb1 VDD sg13_hv_pmos w=12u l=6.5u ng=3
 xmcn1 vcn vcn cn1 VSS sg13_hv_nmos w=1u l=9u ng=1    ; W/L 0.037, twice the mirrors' overdrive
 xmcn2 cn1 vcn cn2 VSS sg13_hv_nmos w=1u l=9u ng=1
 xmcn3 cn2 vcn VSS VSS sg13_hv_nmos w=1u l=9u ng=1
-xmck1 vcp vcn ck1 VSS sg13_hv_nmos w=1u l=9u ng=1    ; 1.25 uA copy of the branch above
+xmck1 vcp vcn ck1 VSS sg13_hv_nmos w=1u l=9u ng=1    ; 1.5 uA copy of the branch above
 xmck2 ck1 vcn ck2 VSS sg13_hv_nmos w=1u l=9u ng=1
 xmck3 ck2 vcn VSS VSS sg13_hv_nmos w=1u l=9u ng=1
 xmcp vcp vcp VDD VDD sg13_hv_pmos w=2u l=9u ng=1     ; W/L 0.22, twice the PMOS mirror's overdrive
 
 * SIDE A MIRROR
 xmad_c da vcn nad VSS sg13_hv_nmos w=10u l=1u ng=2   ; cascode, low overdrive
-xmad_1 nad da ad1 VSS sg13_hv_nmos w=11u l=9u ng=2   ; 4 x 9 um stack, 396 um^2 at 0.3 V overdrive
+xmad_1 nad da ad1 VSS sg13_hv_nmos w=11u l=9u ng=2   ; 4 x 9 um stack, 396 um^2 at about 0.33 V overdrive
 xmad_2 ad1 da ad2 VSS sg13_hv_nmos w=11u l=9u ng=2
 xmad_3 ad2 da ad3 VSS sg13_hv_nmos w=11u l=9u ng=2
 xmad_4 ad3 da VSS VSS sg13_hv_nmos w=11u l=9u ng=2
