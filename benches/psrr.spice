@@ -1,4 +1,4 @@
-karlin psrr: rail rejection to the buffer output, loop closed
+karlin psrr: rail rejection to the buffer output and rail coupling into the correction current, loop closed
 
 .include cells/karlin.spice
 .include benches/tia.spice
@@ -9,41 +9,98 @@ vdd VDD 0 dc {vdd} ac 1
 iref VDD IREF {iref}
 
 * LOOP
-* The imbalance is set to each end of the correction range in turn.
-xdut VDD 0 IREF TOUT_P TOUT_N TIN_P TIN_N karlin
+* The zero-volt sources read the current that each correction output sinks from its TIA input.
+xdut VDD 0 IREF TOUT_P TOUT_N CORP CORN karlin
+vcorp TIN_P CORP 0
+vcorn TIN_N CORN 0
 xtia TIN_P TIN_N TOUT_P TOUT_N tia
-iimb TIN_N TIN_P dc 17.5u
+iimb TIN_N TIN_P dc 0
 
 .control
-save v(xdut.VCTL)
+save v(xdut.VCTL) i(vcorp) i(vcorn)
 set wr_singlescale
 set wr_vecnames
+
+* THREE STATES
+* Balance, then each end of the correction range. The differential correction current per volt of
+* ripple is what the TIA sees of the rail; the loop takes part of it back below its corner. Each
+* figure is copied to a variable, because the next analysis starts a new plot.
+alter iimb dc = 0
 op
 ac dec 20 1k 10meg
 let rejection = -vdb(xdut.VCTL)
+let coupling = 1e9*mag(i(vcorp) - i(vcorn))
+meas ac rej100k_bal find rejection at=100k
+meas ac rej1m_bal find rejection at=1meg
+meas ac coup100k_bal find coupling at=100k
+meas ac coup1m_bal find coupling at=1meg
+wrdata psrr_bal.txt rejection coupling
+set rej100k_bal = "$&rej100k_bal"
+set rej1m_bal = "$&rej1m_bal"
+set coup100k_bal = "$&coup100k_bal"
+set coup1m_bal = "$&coup1m_bal"
+
+alter iimb dc = 17.5u
+op
+ac dec 20 1k 10meg
+let rejection = -vdb(xdut.VCTL)
+let coupling = 1e9*mag(i(vcorp) - i(vcorn))
 meas ac rej100k_pos find rejection at=100k
 meas ac rej1m_pos find rejection at=1meg
-wrdata psrr_pos.txt rejection
-set pos100k = "$&rej100k_pos"
-set pos1m = "$&rej1m_pos"
+meas ac coup100k_pos find coupling at=100k
+meas ac coup1m_pos find coupling at=1meg
+wrdata psrr_pos.txt rejection coupling
+set rej100k_pos = "$&rej100k_pos"
+set rej1m_pos = "$&rej1m_pos"
+set coup100k_pos = "$&coup100k_pos"
+set coup1m_pos = "$&coup1m_pos"
 
 alter iimb dc = -17.5u
 op
 ac dec 20 1k 10meg
 let rejection = -vdb(xdut.VCTL)
+let coupling = 1e9*mag(i(vcorp) - i(vcorn))
 meas ac rej100k_neg find rejection at=100k
 meas ac rej1m_neg find rejection at=1meg
-wrdata psrr_neg.txt rejection
+meas ac coup100k_neg find coupling at=100k
+meas ac coup1m_neg find coupling at=1meg
+wrdata psrr_neg.txt rejection coupling
+set rej100k_neg = "$&rej100k_neg"
+set rej1m_neg = "$&rej1m_neg"
+set coup100k_neg = "$&coup100k_neg"
+set coup1m_neg = "$&coup1m_neg"
 
-* WORST OF THE TWO
-let psrr100k_db = $pos100k
-if rej100k_neg < psrr100k_db
-  let psrr100k_db = rej100k_neg
+* WORST OF THE THREE
+let psrr100k_bal_db = $rej100k_bal
+let psrr1m_bal_db = $rej1m_bal
+let psrr100k_db = $rej100k_bal
+let psrr1m_db = $rej1m_bal
+let icoup100k_na = $coup100k_bal
+let icoup1m_na = $coup1m_bal
+if $rej100k_pos < psrr100k_db
+  let psrr100k_db = $rej100k_pos
 end
-let psrr1m_db = $pos1m
-if rej1m_neg < psrr1m_db
-  let psrr1m_db = rej1m_neg
+if $rej100k_neg < psrr100k_db
+  let psrr100k_db = $rej100k_neg
 end
-print psrr100k_db psrr1m_db
+if $rej1m_pos < psrr1m_db
+  let psrr1m_db = $rej1m_pos
+end
+if $rej1m_neg < psrr1m_db
+  let psrr1m_db = $rej1m_neg
+end
+if $coup100k_pos > icoup100k_na
+  let icoup100k_na = $coup100k_pos
+end
+if $coup100k_neg > icoup100k_na
+  let icoup100k_na = $coup100k_neg
+end
+if $coup1m_pos > icoup1m_na
+  let icoup1m_na = $coup1m_pos
+end
+if $coup1m_neg > icoup1m_na
+  let icoup1m_na = $coup1m_neg
+end
+print psrr100k_db psrr1m_db psrr100k_bal_db psrr1m_bal_db icoup100k_na icoup1m_na
 .endc
 .end

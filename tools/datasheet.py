@@ -35,7 +35,7 @@ REPORTED = {
     "corr": ["ipos_ua", "ineg_ua", "iref0_ua", "gs_us", "vtail_v", "ccorp_ff", "ccorn_ff",
              "vds_ref_pos_v", "vds_ctl_pos_v", "vds_tail_pos_v", "vds_ref_neg_v", "vds_ctl_neg_v",
              "vds_tail_neg_v"],
-    "psrr": ["psrr100k_db", "psrr1m_db"],
+    "psrr": ["psrr100k_db", "psrr1m_db", "psrr100k_bal_db", "psrr1m_bal_db", "icoup100k_na", "icoup1m_na"],
     "idd": ["idd_ua"],
     "loop": ["resid_mv", "start_us", "wander_mv"],
     "bufstab": ["pm_deg"],
@@ -52,7 +52,7 @@ GM_STEP_MV = 10
 LOOP_POINTS_PER_PERIOD = 10
 LOOPGAIN_PER_DECADE = 10
 LOOPGAIN_FILES = {"bal": "loopgain_bal.txt", "pos": "loopgain_pos.txt", "neg": "loopgain_neg.txt"}
-PSRR_FILES = {"pos": "psrr_pos.txt", "neg": "psrr_neg.txt"}
+PSRR_FILES = {"bal": "psrr_bal.txt", "pos": "psrr_pos.txt", "neg": "psrr_neg.txt"}
 STATES = {"bal": "balance", "pos": "+35 uA", "neg": "-35 uA"}
 
 # MAKE LONG
@@ -111,11 +111,23 @@ def corner_of(where):
     return where.split(",")[0].split()[0]
 
 
+def reference_of(where):
+    """The reference current that a values.csv place sets with iref=, or None at the deck's own 2 uA."""
+    match = re.search(r"\biref=(\S+)", where)
+    return match[1].rstrip(",") if match else None
+
+
 def condition_of(where):
-    """What a values.csv place adds to its corner, in words: "tt vdd=3.0" gives "vdd = 3.0 V"."""
+    """What a values.csv place adds to its corner, in words: "tt iref=1.8u vdd=3.0" gives
+    "IREF = 1.8 uA, vdd = 3.0 V"."""
     rest = where[len(corner_of(where)):].lstrip(", ").strip()
     units = {"vdd": " V", "temp": " C"}
-    return re.sub(r"(\w+)=(\S+)", lambda match: f"{match[1]} = {match[2]}{units.get(match[1], '')}", rest)
+
+    def words(token):
+        key, _, value = token.rstrip(",").partition("=")
+        return f"IREF = {value.rstrip('u')} uA" if key == "iref" else f"{key} = {value}{units.get(key, '')}"
+    tokens = rest.split()
+    return ", ".join(words(token) for token in tokens) if tokens and all("=" in t for t in tokens) else rest
 
 
 def join_words(words):
@@ -265,6 +277,10 @@ class Run:
                 raise DatasheetError(f"{relative(folder)} is missing")
         return folders
 
+    def nominal_places(self, bench):
+        """The places of a bench at the deck's own reference current, one for each corner."""
+        return [where for where in self.places(bench) if reference_of(where) is None]
+
     def places(self, bench):
         """Every place (values.csv where) at which a bench was judged, samples left out."""
         names = {row["name"] for row in self.rows if row["figure"].split(".")[0] == bench}
@@ -387,7 +403,7 @@ def wide_rows(scale_name, scale, columns, digits=5):
 
 def gm_record(run):
     columns, grid = {}, None
-    for where in run.places("lin"):
+    for where in run.nominal_places("lin"):
         path = run.folders("lin", where)[0] / "lin.txt"
         _, data = read_curve(path, ["vid", "iout"], 21)
         try:
@@ -402,7 +418,7 @@ def gm_record(run):
 
 def loop_record(run):
     columns, times = {}, None
-    for where in run.places("loop"):
+    for where in run.nominal_places("loop"):
         path = run.folders("loop", where)[0] / "loop.txt"
         time, data = read_curve(path, ["vout"], 1000)
         try:
@@ -414,7 +430,7 @@ def loop_record(run):
 
 def loopgain_record(run):
     columns, grid = {}, None
-    for where in run.places("loopstab"):
+    for where in run.nominal_places("loopstab"):
         for state, name in LOOPGAIN_FILES.items():
             path = run.folders("loopstab", where)[0] / name
             frequency, data = read_curve(path, ["tre", "tim"], 10)
@@ -431,7 +447,7 @@ def loopgain_record(run):
 def psrr_record(run):
     """Rail rejection curves, or None while the bench writes none. Some but not all is an error."""
     paths = {(where, state): run.folders("psrr", where)[0] / name
-             for where in run.places("psrr") for state, name in PSRR_FILES.items()}
+             for where in run.nominal_places("psrr") for state, name in PSRR_FILES.items()}
     missing = [relative(path) for path in paths.values() if not path.is_file()]
     if len(missing) == len(paths):
         return None
@@ -658,7 +674,7 @@ def readme_design():
 PORTS = {
     "VDD": ("supply", "3.0-3.6 V with 50 mVpp of logic ripple", "Supply of every block"),
     "VSS": ("ground", "0 V", "Ground and substrate"),
-    "IREF": ("current input", "2 uA, sunk into an NMOS diode", "Reference of every bias current"),
+    "IREF": ("current input", "2 uA +-10%, sunk into an NMOS diode", "Reference of every bias current"),
     "INP": ("input", "common mode 1.1-1.3 V, +-400 mV differential linear, +-1 V tolerated", "Positive TIA output"),
     "INN": ("input", "as INP", "Negative TIA output"),
     "CORP": ("current output", "0.75-1.0 V, 0-48 uA",
@@ -709,12 +725,14 @@ class Records:
         run = self.by_config[config or self.main]
         return f"the run of {run['config_file']} at commit {run['commit'][:7]}"
 
-    def figure(self, bench, name):
-        """A reported figure of the main run, by corner."""
+    def figure(self, bench, name, iref=None):
+        """A reported figure of the main run, by corner, at one reference current (None: the deck's own)."""
         found = {corner_of(row["where"]): float(row["value"]) for row in self.figures
-                 if row["config"] == self.main and row["bench"] == bench and row["figure"] == name}
+                 if row["config"] == self.main and row["bench"] == bench and row["figure"] == name
+                 and reference_of(row["where"]) == iref}
         if not found:
-            raise DatasheetError(f"{relative(self.folder / 'figures.csv')} has no {bench}.{name}")
+            at = f" at iref = {iref}" if iref else ""
+            raise DatasheetError(f"{relative(self.folder / 'figures.csv')} has no {bench}.{name}{at}")
         return found
 
     def view(self, bench):
@@ -824,7 +842,7 @@ class Writer:
                  "| Condition | Range |", "|---|---|",
                  "| Supply | 3.0-3.6 V, 3.3 V typical, with 50 mVpp of ripple at 100 kHz and 1 MHz in the benches |",
                  "| Temperature | 0-85 C |",
-                 "| Reference current into IREF | 2 uA |",
+                 "| Reference current into IREF | 2 uA +-10%, 2 uA in every row that names no other |",
                  f"| Input common mode (bench TIA outputs) | {min(vtcm):.2f}-{max(vtcm):.2f} V |",
                  f"| Correction output voltage (bench TIA inputs) | {min(vtin):.2f}-{max(vtin):.2f} V |",
                  "| Photocurrent imbalance nulled | +-35 uA differential |",
@@ -864,13 +882,16 @@ class Writer:
                       "| Row | Description | Limit | " + " | ".join(corners) + " | Unit | Status |",
                       "|---" * (len(corners) + 5) + "|"]
             for row, values in rows:
-                by_corner = {corner_of(value["where"]): value["value"] for value in values}
-                conditions = sorted({condition_of(value["where"]) for value in values} - {""})
-                about = ", ".join([row["about"]] + [condition for condition in conditions
-                                                    if condition.split(" = ")[-1] not in row["about"]])
+                # One line for each condition that the row sets with at, such as each reference current.
+                conditions = {}
+                for value in values:
+                    conditions.setdefault(condition_of(value["where"]), {})[corner_of(value["where"])] = value["value"]
                 status = row["status"] + (f": {row['note']}" if row["note"] else "")
-                cells = " | ".join(show(by_corner.get(corner)) for corner in corners)
-                lines.append(f"| {row['row']} | {about} | {row['limit']} | {cells} | {row['unit']} | {status} |")
+                for condition, by_corner in (conditions or {"": {}}).items():
+                    words = [part for part in condition.split(", ") if part and part.split(" = ")[-1] not in row["about"]]
+                    about = ", ".join([row["about"]] + words)
+                    cells = " | ".join(show(by_corner.get(corner)) for corner in corners)
+                    lines.append(f"| {row['row']} | {about} | {row['limit']} | {cells} | {row['unit']} | {status} |")
         return lines
 
     def transconductance(self):
@@ -1025,15 +1046,23 @@ class Writer:
             self.save(figure, "psrr")
             lines += ["![Rail rejection](datasheet_psrr.png)", "",
                       f"The psrr bench ({records.view('psrr')}, {records.run_name()}) closes the loop and drives the "
-                      "supply with an AC source, at each end of the correction range. Each curve is the worse of the "
-                      "two ends at each frequency, and the dotted line is the 30 dB limit.", ""]
+                      "supply with an AC source, at balance and at each end of the correction range. Each curve is "
+                      "the worst of the three at each frequency, and the dotted line is the 30 dB limit. The bench "
+                      "also reads the differential correction current that the rail drives into the TIA inputs, per "
+                      "volt of ripple, which the TIA turns into an output error of R_T times that current.", ""]
         else:
             lines += [f"The psrr bench ({records.view('psrr')}, {records.run_name()}) writes no curve, so only its "
-                      "figures at 100 kHz and 1 MHz are given. Each is the worse of the two ends of the correction "
-                      "range.", ""]
+                      "figures at 100 kHz and 1 MHz are given. Each is the worst of balance and the two ends of "
+                      "the correction range.", ""]
         return lines + self.corner_table([
-            ("Rejection at 100 kHz (psrr100k_db)", records.figure("psrr", "psrr100k_db"), "dB"),
-            ("Rejection at 1 MHz (psrr1m_db)", records.figure("psrr", "psrr1m_db"), "dB")])
+            ("Rejection at 100 kHz, worst state (psrr100k_db)", records.figure("psrr", "psrr100k_db"), "dB"),
+            ("Rejection at 1 MHz, worst state (psrr1m_db)", records.figure("psrr", "psrr1m_db"), "dB"),
+            ("Rejection at 100 kHz, balance (psrr100k_bal_db)", records.figure("psrr", "psrr100k_bal_db"), "dB"),
+            ("Rejection at 1 MHz, balance (psrr1m_bal_db)", records.figure("psrr", "psrr1m_bal_db"), "dB"),
+            ("Rail to differential correction current at 100 kHz, worst state (icoup100k_na)",
+             records.figure("psrr", "icoup100k_na"), "nA/V"),
+            ("Rail to differential correction current at 1 MHz, worst state (icoup1m_na)",
+             records.figure("psrr", "icoup1m_na"), "nA/V")])
 
     def offset(self):
         records = self.records

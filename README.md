@@ -14,6 +14,18 @@ karlin is the DC-restore integrator for the optical receiver of a 3.3 V network-
  IREF 2 uA --> bias --> every block's bias current
 ```
 
+## Ports
+
+| Port | Kind | Range | Use |
+|---|---|---|---|
+| VDD | supply | 3.0-3.6 V, 50 mVpp of logic ripple | every block |
+| VSS | ground | 0 V | ground and substrate |
+| IREF | current input | 2 uA +-10%, sunk into an NMOS diode | every bias current derives from it |
+| INP, INN | inputs | common mode 1.1-1.3 V, +-400 mV differential linear, +-1 V tolerated | TIA outputs |
+| CORP, CORN | current outputs | 0.75-1.0 V, 0-48 uA each, 48 uA together | TIA inputs |
+
+The tail and every bias current follow IREF, so the rows at the ends of its range (1.8 uA and 2.2 uA) hold the correction range, the start-up and the loop corner. The start-up drive row stays at 2 uA, because a 43.2 uA tail can't leave 43 uA on the reference side.
+
 ## Results
 
 The figures below are from spec/table.md of `signoff run signoff/karlin.toml` in the CI run at commit 8895e18 (2026-12-24, five corners, 40 mismatch samples for the offset), which ended in SIGNOFF PASS with nothing pending. The core is drawn, so every bench simulates its extraction (Magic, capacitance only). The buffer and the steering pair are not drawn and stay schematics with estimated wire loads. signoff calls a figure "met on the schematic" whenever any block of its bench is a schematic, so the last column names what each row ran on.
@@ -156,7 +168,7 @@ tools/kitrules.py measures two of the kit's rules on the GDS in a script of our 
 
 The core holds the input filter (R_F of rppd and C_F of cap_cmim, about 400 kHz), the transconductor, the pseudo-resistor, the bias block and Cint as four 5 pF cap_cmim units. The top level joins the core, the buffer (as a follower) and the steering pair, with estimated wire loads on the nets between them. The core's own schematic carries no wire loads, because its extraction brings them.
 
-- Each input PMOS sits in its own n-well with its bulk on the other device's source. The pseudo-resistor between the two sources is two composite blocks in opposite series, each a wide short device and a narrow long one with their bulk on their junction. Its gate comes from a diode-connected copy of the narrow device, fed by matched 5 uA source and sink currents.
+- Each input PMOS sits in its own n-well with its bulk on the other device's source. The pseudo-resistor between the two sources is two composite blocks in opposite series, each a wide short device and a narrow long one with their bulk on their junction. Its gate comes from a diode-connected copy of the narrow device, fed by matched 6 uA source and sink currents. The transconductor's source currents I_B are 3 uA.
 - Every OTA mirror is cascoded, so the integrator's DC gain stays above 90 dB and the loop's residual stays under 0.2 mV at every corner.
 - The steering pair's reference VREFS comes from a scaled replica of one half, which holds the tail node at 0.23-0.28 V at balance. It reaches the reference device's gate through 500 kOhm of rppd and 4 pF of cap_cmim (80 kHz), which keeps the replica's noise off the TIA inputs. VCTL is inside the loop and is not filtered.
 - The buffer has complementary input pairs, a folded cascode summing stage, floating class-AB control and one Miller capacitor on the NMOS output gate. The PMOS output gate has its capacitor to VDD, which keeps the rail ripple out of the summing node.
