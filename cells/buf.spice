@@ -25,8 +25,8 @@ xmp_tail ptail IBIAS VDD VDD sg13_hv_pmos w=6u l=4u ng=1                     ; 3
 xmp_inp fold_nr INP ptail ptail sg13_hv_pmos w=20u l=1u ng=2                 ; 26 uS at 1.5 uA, own n-well
 xmp_inm fold_nl INM ptail ptail sg13_hv_pmos w=20u l=1u ng=2                 ; as xmp_inp
 xmn_tail ntail nbias VSS VSS sg13_hv_nmos w=12u l=2u ng=2                    ; 3 uA
-xmn_inp fold_pr INP ntail VSS sg13_hv_nmos w=10u l=1u ng=1                   ; 32 uS at 1.5 uA
-xmn_inm fold_pl INM ntail VSS sg13_hv_nmos w=10u l=1u ng=1                   ; as xmn_inp
+xmn_inp fold_pr INP ntail VSS sg13_hv_nmos w=10u l=1u ng=2                   ; 32 uS at 1.5 uA
+xmn_inm fold_pl INM ntail VSS sg13_hv_nmos w=10u l=1u ng=2                   ; as xmn_inp
 
 * SUMMING STAGE
 xmp_top_l fold_pl mirror VDD VDD sg13_hv_pmos w=16u l=1u ng=2                ; 2.5-5.5 uA, density of the output PMOS
@@ -45,8 +45,8 @@ xmp_class gate_n pclass gate_p VDD sg13_hv_pmos w=4u l=1u ng=1               ; a
 xmn_class gate_p nclass gate_n VSS sg13_hv_nmos w=1u l=1u ng=1               ; about 1.0 uA
 
 * OUTPUT STAGE
-xmp_out OUT gate_p VDD VDD sg13_hv_pmos w=24u l=0.5u ng=3                    ; 19 uA quiescent, 6 x replica
-xmn_out OUT gate_n VSS VSS sg13_hv_nmos w=6u l=0.5u ng=1                     ; 6 x replica
+xmp_out OUT gate_p VDD VDD sg13_hv_pmos w=24u l=0.5u ng=6                    ; 19 uA quiescent, 6 x replica
+xmn_out OUT gate_n VSS VSS sg13_hv_nmos w=6u l=0.5u ng=6                     ; 6 x replica
 
 * COMPENSATION
 * Only the NMOS gate has a Miller capacitor. gate_p follows VDD, so a capacitor from it to OUT would
