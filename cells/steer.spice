@@ -15,8 +15,13 @@ xmn_tail tail ntref VSS VSS sg13_hv_nmos w=480u l=2u ng=48    ; 24 units, gm/ID 
 * STEERING PAIR
 xmn_ref OUTP refgate srcp VSS sg13_hv_nmos w=96u l=0.5u ng=12 ; 12 pair units, gm/ID near 22 at 24 uA
 xmn_ctl OUTN CTL srcn VSS sg13_hv_nmos w=96u l=0.5u ng=12
-xrs_ref srcp tail VSS rppd w=1u l=11.3u b=0                   ; R_S 3.0 kOhm, G_s 160-200 uS with the pair's body effect
-xrs_ctl srcn tail VSS rppd w=1u l=11.3u b=0
+
+* SOURCE RESISTORS
+* Each R_S is two halves in series, so that the layout can interleave the two sides A B B A.
+xrs_ref_1 srcp srcp_mid VSS rppd w=1u l=5.65u b=0             ; R_S 3.0 kOhm as two halves, G_s 158-198 uS with the pair's body effect
+xrs_ref_2 srcp_mid tail VSS rppd w=1u l=5.65u b=0
+xrs_ctl_1 srcn srcn_mid VSS rppd w=1u l=5.65u b=0
+xrs_ctl_2 srcn_mid tail VSS rppd w=1u l=5.65u b=0
 
 * REPLICA HALF
 * One pair unit at 2 uA over twelve R_S units has the current density of a pair half at
@@ -43,9 +48,13 @@ xrf_4 floor3 VSS VSS rppd w=1u l=125u b=0
 * The replica, its 2 uA and the bias block put about 150 nV/rtHz on VREFS at 1 MHz, which G_s made
 * into 29 pA/rtHz at the outputs. VREFS is outside the loop, so the reference gate takes it through
 * a low-pass. The tail cascode stays on VREFS because its gate noise hardly reaches the tail.
-xrv_1 vrefs refgate1 VSS rppd w=0.5u l=243u b=0               ; 4 x 125 kOhm, high so that 4 pF sets the corner
-xrv_2 refgate1 refgate2 VSS rppd w=0.5u l=243u b=0
-xrv_3 refgate2 refgate3 VSS rppd w=0.5u l=243u b=0
-xrv_4 refgate3 refgate VSS rppd w=0.5u l=243u b=0
+xrv_1 vrefs refgate1 VSS rppd w=0.5u l=121.5u b=0            ; 8 x 62.5 kOhm, high so that 4 pF sets the corner
+xrv_2 refgate1 refgate2 VSS rppd w=0.5u l=121.5u b=0
+xrv_3 refgate2 refgate3 VSS rppd w=0.5u l=121.5u b=0
+xrv_4 refgate3 refgate4 VSS rppd w=0.5u l=121.5u b=0
+xrv_5 refgate4 refgate5 VSS rppd w=0.5u l=121.5u b=0
+xrv_6 refgate5 refgate6 VSS rppd w=0.5u l=121.5u b=0
+xrv_7 refgate6 refgate7 VSS rppd w=0.5u l=121.5u b=0
+xrv_8 refgate7 refgate VSS rppd w=0.5u l=121.5u b=0
 xcv refgate VSS cap_cmim w=51.6u l=51.6u                      ; 4 pF, 80 kHz with 500 kOhm, so 12x down at 1 MHz
 .ends steer
