@@ -18,10 +18,10 @@ xmn_ctl OUTN CTL srcn VSS sg13_hv_nmos w=96u l=0.5u ng=12
 
 * SOURCE RESISTORS
 * Each R_S is two halves in series, so that the layout can interleave the two sides A B B A.
-xrs_ref_1 srcp srcp_mid VSS rppd w=1u l=5.65u b=0             ; R_S 3.0 kOhm as two halves, G_s 158-198 uS with the pair's body effect
-xrs_ref_2 srcp_mid tail VSS rppd w=1u l=5.65u b=0
-xrs_ctl_1 srcn srcn_mid VSS rppd w=1u l=5.65u b=0
-xrs_ctl_2 srcn_mid tail VSS rppd w=1u l=5.65u b=0
+xrs_ref_1 srcp srcp_mid VSS rppd w=1u l=5.515u b=0             ; R_S 3.0 kOhm as two halves, each 35 Ohm of end resistance shorter than half a replica unit
+xrs_ref_2 srcp_mid tail VSS rppd w=1u l=5.515u b=0
+xrs_ctl_1 srcn srcn_mid VSS rppd w=1u l=5.515u b=0
+xrs_ctl_2 srcn_mid tail VSS rppd w=1u l=5.515u b=0
 
 * REPLICA HALF
 * One pair unit at 2 uA over twelve R_S units has the current density of a pair half at

@@ -25,10 +25,10 @@ DEVICES = {
 
 #          name: (w, l, first node, second node)
 RESISTORS = {
-    "xrs_ref_1": (1, 5.65, "srcp", "srcp_mid"),
-    "xrs_ref_2": (1, 5.65, "srcp_mid", "tail"),
-    "xrs_ctl_1": (1, 5.65, "srcn", "srcn_mid"),
-    "xrs_ctl_2": (1, 5.65, "srcn_mid", "tail"),
+    "xrs_ref_1": (1, 5.515, "srcp", "srcp_mid"),
+    "xrs_ref_2": (1, 5.515, "srcp_mid", "tail"),
+    "xrs_ctl_1": (1, 5.515, "srcn", "srcn_mid"),
+    "xrs_ctl_2": (1, 5.515, "srcn_mid", "tail"),
     **{f"xrr_{n}": (1, 11.3, f"rep{n - 1}", "reptail" if n == 12 else f"rep{n}") for n in range(1, 13)},
     **{f"xrf_{n}": (1, 125, "reptail" if n == 1 else f"floor{n - 1}", "VSS" if n == 4 else f"floor{n}")
        for n in range(1, 5)},

@@ -10,4 +10,4 @@ We tried to flatten G_s first:
 - A tail twice and four times as wide, and a floor resistor 12% longer. The corner at +35 uA rose by 1-2%.
 - The pair at half and a quarter of its width, so that it runs nearer moderate inversion at balance. The hv NMOS stays in weak inversion there, and the spread did not change (3.83 and 3.86).
 
-So the compression at the end of the range comes from the light half's U_T/I and can't be flattened within the stack's headroom. The fix recentres G_m instead. The PB diode goes from 1.25 to 1.5 times the reference, so I_B is 3 uA and the pseudo-resistor's source and sink are 6 uA, and M_b, M_d and M_bias go from W/L 0.51 to 0.54. G_m rises by 13%. Because I_B rises faster than G_m, lin rises too, from 475 to 515 mV at ff_cold. The loop corner then lies within 20.3-77.7 kHz over every corner, state and reference current, and its phase margin stays above 74 deg. The margin is about 2% at the low end and 3% at the high end, and the record keeps both worst cases as rows.
+So the compression at the end of the range comes from the light half's U_T/I and can't be flattened within the stack's headroom. The fix recentres G_m instead. The PB diode goes from 1.25 to 1.5 times the reference, so I_B is 3 uA and the pseudo-resistor's source and sink are 6 uA, and M_b, M_d and M_bias go from W/L 0.51 to 0.56. G_m rises by about 14%. Because I_B rises faster than G_m, lin rises too, from 475 to 515 mV at ff_cold. With the buffer and the steering pair drawn and extracted too, the loop corner then lies within 20.5-78.1 kHz over every corner, state and reference current, and its phase margin stays above 74 deg. The margin is about 2.5% at each end, and the own rows hold both worst cases.
