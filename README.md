@@ -181,23 +181,23 @@ The main job runs every bench at one corner, moved to a supply and temperature i
 
     make sim CORNER=ss VDD=3.0 TEMP=0
 
-The tests build the core's layout, run pytest on the measurement, model and record scripts, measure the kit rules on the core, print the open items, then run `signoff run` on every configuration in signoff/:
+The tests draw every block, run pytest on the measurement, model and record scripts, measure the kit rules on every block, print the open items, then run `signoff run` on every configuration in signoff/:
 
     make test
 
 | Target | Does |
 |---|---|
 | make sim CORNER=... | runs every bench of signoff/karlin.toml at one corner into build/sim/ |
-| make test | the CI job: layout, pytest, kit rules, open items, `signoff run` on signoff/karlin.toml and signoff/core.toml |
+| make test | the CI job: layout, pytest, kit rules, open items, `signoff run` on signoff/karlin.toml, core.toml, buf.toml and steer.toml |
 | make model CORNER=ss VDD=3.0 TEMP=0 | runs the model bench at that corner and leaves params.json, karlin.model and karlin.osdi in build/model/ |
 | make long CORNER=tt | fits the model at every corner and at the one given, runs the long patterns and the linearity sweeps on it, and records them in runs/long.md and runs/long/*.csv |
 | make linerate CORNER=tt | runs 2 us of 1.25 Gb/s PRBS7 through the settled loop on transistors and records it in runs/long.md |
 | make records RUNS=build/ci/signoff | copies a finished CI run's tables and small curves into runs/ci/ |
 | make datasheet | writes doc/datasheet.md and its plots from runs/ci/ and runs/long* |
-| make layout | draws build/layout/core.gds and doc/core_layout.png |
-| make drc | runs the kit's KLayout DRC deck on the core, one thread |
-| make lvs | runs the kit's KLayout LVS deck on the core against its four schematic files |
-| make pex CORNER=tt | extracts the core with Magic (`signoff extract`) and runs ugf, lin and psrr on the extraction at that corner |
+| make layout | draws build/layout/core.gds, buf.gds and steer.gds and their pictures doc/*_layout.png |
+| make drc BLOCK=buf | runs the kit's KLayout DRC deck on one block, one thread; every block without BLOCK |
+| make lvs BLOCK=buf | runs the kit's KLayout LVS deck on one block against its schematic files; every block without BLOCK |
+| make pex BLOCK=core CORNER=tt | extracts a block with Magic (`signoff extract`) and runs the benches of signoff/karlin.toml that lean on it at that corner (core: ugf, lin, psrr; buf: bufstab, psrr; steer: corr, noise); every block without BLOCK |
 | make tables DEV=pmos L=20u | writes gm/ID, gm/gds and Cgg/gm tables of one device into build/tables/ |
 
 A bare process name in CORNER takes the configured corner of that process nearest in temperature (ss with TEMP=0 is ss_cold). The layout targets are the designer's tools, and CI's judgement of the core is signoff's.
