@@ -131,9 +131,19 @@ Each fault is a patch that signoff applies to a copy of the project, whose first
 
 ## Layout
 
+Every block is drawn by a short script of its own in layout/, which places the kit's PCells one at a time through the klayout module and wires them with gdstk. layout/kit.py holds what the three scripts share: the kit's loading, the layer table, the drawing primitives and tie rows, the transistor helper and a spacing check between nets. The top level is not drawn yet, so the nets between the blocks (VCTL, CORP, CORN, IBUF and ISTEER) carry the estimated wire loads of cells/karlin.spice in every bench.
+
+| Block | Script | Size | Area |
+|---|---|---|---|
+| Core | layout/core.py | 276.9 x 139.9 um | 38,741 um^2 |
+| Buffer | layout/buf.py | 86.0 x 60.4 um | 5,194 um^2 |
+| Steering pair | layout/steer.py | 149.6 x 74.7 um | 11,171 um^2 |
+
+### Core
+
 ![core layout](doc/core_layout.png)
 
-The core (input filter, ota, pres, bias and Cint) is drawn by layout/core.py, which places the kit's PCells one at a time through the klayout module and wires them with gdstk. It measures 277 x 137 um (38,049 um^2). The buffer and the steering pair are not drawn.
+The core holds the input filter, ota, pres, bias and Cint.
 
 - The input pair is in common centroid, D A B B A D, each device drawn as two one-finger halves. The two A wells are tied to SB and the B well to SA. The dummies have every terminal on SB.
 - The NMOS mirrors stand in columns D ad bd ao bo D, each a cascode over its four-device stack, with dummies at both ends of every row. Side A and side B alternate, so a linear gradient shifts both mirrors alike.
@@ -141,6 +151,25 @@ The core (input filter, ota, pres, bias and Cint) is drawn by layout/core.py, wh
 - The two halves of the pseudo-resistor are mirror images about M_bias, with the ja, jb and mid wells each on their own node.
 - Cint is one 2 x 2 block of cap_cmim left of the active area. The filter resistors are laid in the order p, n, n, p so that both sides share a centroid, and their capacitors sit side by side on the right.
 - Substrate ties ring every column and n-well ties run between the PMOS rows.
+
+### Buffer
+
+![buffer layout](doc/buf_layout.png)
+
+- Each input pair is one active area with a shared source, its fingers A B B A. The PMOS pair sits in an n-well of its own, tied to its tail node, which is its bulk.
+- Each class-AB replica sits beside its output device in one row, at the same finger width, length and orientation, because the 1:6 ratio sets the quiescent current. The output devices are drawn as six fingers so that each finger equals its replica.
+- The Miller and supply capacitors are stacked right of the output stage.
+- Substrate ties run as rungs above and below the NMOS rows with rails at the sides, and the VDD well has rungs of its own.
+
+### Steering pair
+
+![steering pair layout](doc/steer_layout.png)
+
+- The 12 units of each half stand in one row of one-finger units, D A B A B ... | ... B A B A D, so both halves share a centroid and a gradient shifts them alike.
+- Each R_S is two series halves, stacked A B B A. The replica's 12 R_S units sit directly above them at the same width and orientation, with the floor's four units above those. Each half is 5.515 um long, so that two halves with their four ends simulate as one 11.3 um replica unit with its two ends.
+- The 24 tail units, both halves of the tail reference unit on opposite diagonals, the tail cascode and the replica's pair unit form one array of two rows with dummies, whose centroid is common in x and y. The tail mirror's ratio sets the correction range.
+- The PMOS references (xmp_rep, xmp_in, xmp_tail) sit in one row between dummies, not in common centroid: xmp_tail is one 11.4 um pitch from xmp_in.
+- The VREFS filter (eight rppd units, 500 kOhm, and 4 pF of cap_cmim) runs along the top edge.
 
 signoff/core.toml lists the core alone with its GDS and judges DRC, LVS, extraction and the lin row on it, with two of the planted faults. In the CI run at commit 8895e18 it ended in SIGNOFF PASS: zero DRC errors, 74 devices and 8 ports matched, lin 475.0 mV at worst (ff_cold), and both faults caught.
 
