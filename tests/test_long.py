@@ -1,7 +1,10 @@
+import shutil
+
 import numpy as np
 import pytest
 
 import long as runs
+from postrun import CASES
 from wrdata import MeasureError
 
 
@@ -85,3 +88,148 @@ def test_step_error_is_taken_from_the_new_level(tmp_path):
     peak, back = runs.baseline(tmp_path, 10e3, 10e3)
     assert peak == pytest.approx(350, rel=0.01)
     assert np.isnan(back)
+
+
+def test_linear_model_keeps_gm0_and_drops_the_shape():
+    cards = ".model integrator karlin_int gm0=6.7e-06 vl=0.77 c3=0.39 c5=0.77 vos=0 ro=6e9"
+    fields = runs.linear(cards).split()
+    assert "gm0=6.7e-06" in fields and "vl=1000" in fields and "c3=0" in fields and "c5=0" in fields
+    assert not any(field in fields for field in ("vl=0.77", "c3=0.39", "c5=0.77"))
+
+
+def test_cards_without_integrator_fail():
+    with pytest.raises(MeasureError, match="integrator"):
+        runs.linear(".model buffer karlin_buf a0=1e5")
+
+
+# SPLIT INTO LINEAR AND EVEN PARTS
+STEP = 0.8e-9
+TIME = np.arange(0, 20e-6, STEP)
+SMOOTHING = (1 - np.exp(-127 * STEP / 1e-6)) / (127 * STEP / 1e-6)
+
+
+def bump(start_us, amplitude):
+    """A step of the correction current at start_us that decays with 1 us."""
+    return np.where(TIME >= start_us * 1e-6, amplitude * np.exp(-(TIME - start_us * 1e-6) / 1e-6), 0)
+
+
+def pair(tmp_path, odd, even):
+    traces = []
+    for name, sign in (("pattern", 1), ("inverse", -1)):
+        (tmp_path / name).mkdir()
+        write_record(tmp_path / name, TIME, -35e-6 + sign * odd + even)
+        traces.append(runs.error_trace(tmp_path / name, 10e3, 10e3))
+    return traces
+
+
+def test_linear_response_has_no_even_part(tmp_path):
+    scores = runs.scores(*pair(tmp_path, bump(10, 6e-6), 0))
+    assert scores["linear_mv"] == pytest.approx(30 * SMOOTHING, rel=1e-3)
+    assert abs(scores["even_mv"]) < 1e-9
+    assert scores["peak_mv"] == pytest.approx(scores["peak_inverse_mv"], rel=1e-9)
+
+
+def test_split_gives_half_the_difference_and_half_the_sum(tmp_path):
+    # 6 uA that follows the data and 2 uA that does not, so 30 mV and 10 mV at their peaks
+    scores = runs.scores(*pair(tmp_path, bump(10, 6e-6), bump(12, 2e-6)))
+    assert scores["linear_mv"] == pytest.approx(30 * SMOOTHING, rel=1e-3)
+    assert scores["even_mv"] == pytest.approx(10 * SMOOTHING, rel=1e-3)
+    assert scores["peak_mv"] > scores["peak_inverse_mv"]
+
+
+def test_swapped_inverse_turns_the_linear_part(tmp_path):
+    trace, opposite = pair(tmp_path, bump(10, 6e-6), bump(12, 2e-6))
+    right, swapped = runs.scores(trace, opposite), runs.scores(opposite, trace)
+    assert swapped["linear_mv"] == pytest.approx(-right["linear_mv"], rel=1e-9)
+    assert swapped["even_mv"] == pytest.approx(right["even_mv"], rel=1e-9)
+    assert (swapped["peak_mv"], swapped["peak_inverse_mv"]) == (right["peak_inverse_mv"], right["peak_mv"])
+
+
+def test_negative_parts_keep_their_sign(tmp_path):
+    scores = runs.scores(*pair(tmp_path, bump(10, -6e-6), bump(12, -2e-6)))
+    assert scores["linear_mv"] == pytest.approx(-30 * SMOOTHING, rel=1e-3)
+    assert scores["even_mv"] == pytest.approx(-10 * SMOOTHING, rel=1e-3)
+
+
+def test_split_refuses_unlike_runs(tmp_path):
+    trace, opposite = pair(tmp_path, bump(10, 6e-6), 0)
+    short = runs.Trace(opposite.time[:-5], opposite.error_mv[:-5], opposite.start, opposite.end)
+    with pytest.raises(MeasureError, match="time grid"):
+        runs.split(trace, short)
+    moved = runs.Trace(opposite.time, opposite.error_mv, opposite.start, opposite.end + 1e-6)
+    with pytest.raises(MeasureError, match="event"):
+        runs.split(trace, moved)
+
+
+def test_missing_inverse_fails(tmp_path):
+    with pytest.raises(MeasureError, match="missing"):
+        runs.error_trace(tmp_path / "inverse", 10e3, 10e3)
+
+
+@pytest.mark.parametrize("case, words", [("long_loop_garbled.txt", "fields"), ("long_loop_nan.txt", "NaN")])
+def test_garbled_loop_record_fails(tmp_path, case, words):
+    shutil.copyfile(CASES / case, tmp_path / "loop.txt")
+    with pytest.raises(MeasureError, match=words):
+        runs.error_trace(tmp_path, 10e3, 10e3)
+
+
+# COMPARISONS
+def row(pattern, model, linear_mv, peak_mv=None, rate=1250):
+    peak = abs(linear_mv) if peak_mv is None else peak_mv
+    return {"rate_mbps": rate, "pattern": pattern, "model": model, "peak_mv": peak, "peak_inverse_mv": peak,
+            "linear_mv": linear_mv, "even_mv": 0.0, "recover_us": 1.0, "recover_inverse_us": 1.0}
+
+
+def test_added_is_taken_against_the_linear_integrator():
+    rows = runs.added([row("cid72", "fitted", -3.0), row("cid72", "vl150", -1.5), row("cid72", "linear", -2.0),
+                       row("prbs31", "fitted", 5.0), row("prbs31", "vl150", 8.0), row("prbs31", "linear", 6.0),
+                       row("step", "fitted", 1.0)])
+    added = {(r["pattern"], r["model"]): r["added_mv"] for r in rows}
+    assert added[("cid72", "fitted")] == pytest.approx(1.0)
+    assert added[("cid72", "vl150")] == pytest.approx(-0.5)
+    assert added[("prbs31", "fitted")] == pytest.approx(-1.0)
+    assert added[("prbs31", "vl150")] == pytest.approx(2.0)
+    assert added[("prbs31", "linear")] == 0
+    assert np.isnan(added[("step", "fitted")])
+
+
+@pytest.mark.parametrize("narrow, fitted", [(49.8, 61.1), (61.1, 49.8)])
+def test_findings_compare_in_both_orders(narrow, fitted):
+    rows = runs.added([row("prbs31", "fitted", fitted), row("prbs31", "vl150", narrow),
+                       row("prbs31", "linear", 60.0)])
+    text = " ".join(runs.findings(rows))
+    pair_words = f"({narrow:.1f} against {fitted:.1f} mV)"
+    assert pair_words in text
+    if narrow > fitted:
+        assert "shows more baseline error" in text and "do not show" not in text
+    else:
+        assert "shows no more baseline error" in text and "do not show what the linear range buys" in text
+
+
+def test_findings_take_the_worse_polarity():
+    rows = runs.added([row("cid72", "fitted", 2.0, peak_mv=2.5), row("cid72", "vl150", 2.0, peak_mv=2.4),
+                       row("cid72", "linear", 2.0)])
+    rows[1]["peak_inverse_mv"] = 3.0
+    assert "(3.0 against 2.5 mV)" in " ".join(runs.findings(rows))
+
+
+# EVENTS
+def test_slow_events_follow_the_time_constant():
+    tau = 41 * runs.SLOW.bit_ns * 1e-9
+    found, length, notes = runs.events(runs.SLOW, tau)
+    assert length == 41
+    assert found["cid72"] == [1] * 72
+    for label in ("density8", "density16"):
+        word = runs.DENSITY_WORDS[label]
+        bits = found[label]
+        assert len(bits) % len(word) == 0 and 20 * 41 <= len(bits) < 20 * 41 + len(word)
+        assert 8 * sum(bits) == 5 * len(bits)
+    assert len(found["prbs31"]) == 41 and "41-bit" in notes["prbs31"]
+
+
+def test_clock_lead_and_inverse():
+    bits, start, end = runs.pattern([1, 1, 1], 4, 2, runs.SLOW)
+    assert bits == [1, 0, 1, 0, 1, 1, 1, 1, 0] and (start, end) == (4, 7)
+    assert runs.inverse(bits) == [0, 1, 0, 1, 0, 0, 0, 0, 1]
+    line, _, _ = runs.pattern([], 7, 0)
+    assert line == list(runs.stimuli.prbs7(7))

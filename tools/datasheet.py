@@ -57,7 +57,10 @@ STATES = {"bal": "balance", "pos": "+35 uA", "neg": "-35 uA"}
 
 # MAKE LONG
 LONG_TABLES = {"hd3": ["corner", "vpp_mv", "hd3_dbc"], "gm": ["corner", "vin_mv", "gm_us"],
-               "baseline": ["pattern", "model", "peak_mv", "recover_us"]}
+               "baseline": ["rate_mbps", "pattern", "model", "peak_mv", "peak_inverse_mv", "linear_mv", "even_mv",
+                            "added_mv", "recover_us", "recover_inverse_us"]}
+# An empty recovery is a run still outside 10 mV at its end, and an empty added_mv one whose linear run failed.
+LONG_BLANKS = {"baseline": ("added_mv", "recover_us", "recover_inverse_us")}
 LONG_SECTIONS = ["baseline", "linerate"]
 BENCH_TIA_KOHM = 5.0
 TIA_GAINS_KOHM = (2.5, 5.0, 10.0)
@@ -629,8 +632,11 @@ def read_record(folder, name, required=True):
     return rows
 
 
-def read_long_table(path, columns):
-    """A table of make long: # lines, then a header of the given columns. The first commit named is its run's."""
+def read_long_table(path, columns, blanks=()):
+    """A table of make long: # lines, then a header of the given columns. The first commit named is its run's.
+
+    Columns in blanks may be empty, which is read as None.
+    """
     if not path.is_file():
         return None, None
     text = path.read_text()
@@ -642,8 +648,10 @@ def read_long_table(path, columns):
     if not rows:
         raise DatasheetError(f"{relative(path)} holds no rows")
     for line_number, row in enumerate(rows, start=2):
-        for column in columns[1:]:
-            if column.endswith(("_mv", "_dbc", "_us")):
+        for column in columns:
+            if column in blanks and row[column] == "":
+                row[column] = None
+            elif column.endswith(("_mv", "_dbc", "_us", "_mbps")):
                 try:
                     row[column] = float(row[column])
                 except (TypeError, ValueError):
@@ -759,6 +767,31 @@ def plot_module():
     return pyplot
 
 
+def baseline_summary(rows):
+    """Sentences on the baseline rows that the datasheet quotes; any row it lacks leaves its sentence out."""
+    found = {(float(row["rate_mbps"]), row["pattern"], row["model"]): row for row in rows}
+    worst = lambda row: max(row["peak_mv"], row["peak_inverse_mv"])
+    text = []
+    keys = [(1250.0, "prbs31", model) for model in ("fitted", "vl150", "linear")]
+    if all(key in found for key in keys):
+        fitted, narrow, linear = (worst(found[key]) for key in keys)
+        text.append(f"On the worst PRBS31 stretch at 1.25 Gb/s the peak error is {show(fitted)} mV with the fitted "
+                    f"model, {show(narrow)} mV with the 150 mV one and {show(linear)} mV with the linear one.")
+    keys = [(12.5, "density16", model) for model in ("fitted", "vl150", "linear")]
+    if all(key in found for key in keys):
+        fitted, narrow, linear = (worst(found[key]) for key in keys)
+        text.append(f"At 12.5 Mb/s, five ones in eight with runs of ten ones move the baseline by {show(fitted)} mV "
+                    f"on the fitted model, {show(narrow)} mV on the 150 mV one and {show(linear)} mV on the linear "
+                    f"one.")
+    keys = [(1250.0, "step", model) for model in ("fitted", "vl150")]
+    if all(key in found for key in keys):
+        times = [found[key]["recover_us"] for key in keys]
+        words = ["not within the run" if value is None else f"in {show(value)} us" for value in times]
+        text.append(f"After the imbalance step the fitted model is back within 10 mV {words[0]} and the 150 mV one "
+                    f"{words[1]}.")
+    return ["", " ".join(text)] if text else []
+
+
 class Writer:
     def __init__(self, records, long_md, long_data, folder):
         self.records = records
@@ -778,7 +811,7 @@ class Writer:
         self.long = {}
         for name, columns in LONG_TABLES.items():
             path = long_data / f"{name}.csv"
-            self.long[name] = read_long_table(path, columns)
+            self.long[name] = read_long_table(path, columns, LONG_BLANKS.get(name, ()))
             if self.long[name][0] is None:
                 self.missing.append(relative(path))
 
@@ -1159,18 +1192,11 @@ class Writer:
         baseline, commit = self.long["baseline"]
         if baseline and "baseline" in self.sections:
             lines += [f"From make long ({self.commit_words(commit)}), on the model. Each pattern runs on karlin's "
-                      "fitted model and on the same model with its linear range cut to 150 mV at the same G_m0, "
-                      "which is what a smaller poly-degenerated integrator would give.", "",
+                      "fitted model, on the same model with its linear range cut to 150 mV at the same G_m0, which is "
+                      "what a smaller poly-degenerated integrator would give, and on a linear integrator of the same "
+                      "G_m0, each with its data bits as given and inverted.", "",
                       self.sections["baseline"]]
-            found = {(row["pattern"], row["model"]): row for row in baseline}
-            keys = [("prbs31", "fitted"), ("prbs31", "vl150"), ("step", "fitted"), ("step", "vl150")]
-            if all(key in found for key in keys):
-                stretch = [float(found[key]["peak_mv"]) for key in keys[:2]]
-                step = [float(found[key]["recover_us"]) for key in keys[2:]]
-                lines += ["", f"On the worst PRBS31 stretch the peak error is {show(stretch[0])} mV with the fitted "
-                              f"model and {show(stretch[1])} mV with the 150 mV one. After the imbalance step the "
-                              f"fitted model is back within 10 mV in {show(step[0])} us and the 150 mV one in "
-                              f"{show(step[1])} us."]
+            lines += baseline_summary(baseline)
         elif baseline:
             self.missing.append("section baseline of runs/long.md")
             lines.append(f"runs/long/baseline.csv ({self.commit_words(commit)}) has no section in runs/long.md "
