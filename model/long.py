@@ -35,7 +35,7 @@ BAND_MV = 10.0
 CID_BITS = 72
 PRBS31_BITS = 10**7
 NARROW_VL = 0.15        # V, the smaller integrator's linear range
-LINEAR_VL = 1e3         # V, where V_L tanh(u / V_L) is u within 1e-7 over +-1 V
+LINEAR_VL = 1e3         # V, where V_L tanh(u / V_L) is u within 4e-7 over +-1 V
 DENSITY_WORDS = {"density8": (1, 1, 1, 1, 1, 0, 0, 0), "density16": (1,) * 10 + (0,) * 6}
 DENSITY_TAUS = 20       # length of a 5-in-8 stretch in loop time constants
 AMPLITUDES_MV = np.arange(50, 501, 25)      # 100 to 1000 mVpp
@@ -552,7 +552,7 @@ def main(argv=None):
             f"- fitted: V_L = {parameters['vl'] * 1e3:.0f} mV, c3 = {parameters['c3']:.3g}, "
             f"c5 = {parameters['c5']:.3g}\n"
             f"- linear range cut to 150 mV: V_L = 150 mV with no polynomial\n"
-            f"- tanh removed: V_L = 1 kV with c3 = c5 = 0, so that I = G_m0 u within 1e-7 over +-1 V\n\n"
+            f"- tanh removed: V_L = 1 kV with c3 = c5 = 0, so that I = G_m0 u within 4e-7 over +-1 V\n\n"
             f"The last one is the tanh-removed form of both other models. For the fitted model it drops the odd "
             f"polynomial along with the tanh, because the polynomial alone would change the current at 400 mV by "
             f"{100 * growth:+.0f}% from G_m0 u. The 150 mV model has no polynomial.\n")
