@@ -355,10 +355,11 @@ def findings(rows):
             fitted, small = found.get((rate.mbps, label, "fitted")), found.get((rate.mbps, label, "vl150"))
             if label == "step" or not fitted or not small:
                 continue
-            words = f"{EVENTS[label]} ({worst(small):.1f} against {worst(fitted):.1f} mV)"
+            words = f"{phrase(label)} ({figure(worst(small))} against {figure(worst(fitted))} mV)"
             (more if worst(small) > worst(fitted) else less).append(words)
             if math.isfinite(small["added_mv"]):
-                changes.append(f"{signed(small['added_mv'], 1)} mV on {EVENTS[label]}")
+                changes.append(f"{signed(small['added_mv'], 1 if abs(small['added_mv']) >= 10 else 2)} mV on "
+                               f"{phrase(label)}")
             if math.isfinite(fitted["added_mv"]):
                 fitted_added.append(abs(fitted["added_mv"]))
             even += [(abs(row["even_mv"]), row) for row in (fitted, small)]
@@ -376,11 +377,14 @@ def findings(rows):
             text.append(f"Against the linear integrator, compression changes the peak of the 150 mV model's linear "
                         f"part at {rate.name} by {join(changes)}.")
     if fitted_added:
-        text.append(f"On the fitted model it changes that peak by at most {max(fitted_added):.1f} mV.")
+        text.append(f"On the fitted model it changes that peak by at most {figure(max(fitted_added))} mV.")
     if even:
         size, row = max(even, key=lambda item: item[0])
-        text.append(f"The even part of the data patterns is at most {size:.2f} mV ({EVENTS[row['pattern']]} at "
-                    f"{rate_name(row['rate_mbps'])}, {MODELS[row['model']]} model).")
+        text.append(f"The even part of the data patterns is at most {figure(size)} mV, on {phrase(row['pattern'])} "
+                    f"at {rate_name(row['rate_mbps'])} ({MODELS[row['model']]} model)")
+        reference = found.get((row["rate_mbps"], row["pattern"], "linear"))
+        text[-1] += (f", where the linear integrator gives {figure(abs(reference['even_mv']))} mV." if reference
+                     else ".")
     steps = [found.get((LINE.mbps, "step", model)) for model in MODELS]
     if all(steps):
         times = [f"more than {RECOVER_US:g} us" if not math.isfinite(row["recover_us"]) else
@@ -391,6 +395,14 @@ def findings(rows):
         text.append("On no data pattern does the 150 mV model show more baseline error than the fitted one, so these "
                     "records do not show what the linear range buys.")
     return text
+
+
+def phrase(label):
+    return EVENTS[label] if label == "cid72" else f"the {EVENTS[label]}"
+
+
+def figure(value):
+    return f"{value:.1f}" if abs(value) >= 10 else f"{value:.2f}"
 
 
 def rate_name(mbps):

@@ -210,7 +210,7 @@ def test_findings_take_the_worse_polarity():
     rows = runs.added([row("cid72", "fitted", 2.0, peak_mv=2.5), row("cid72", "vl150", 2.0, peak_mv=2.4),
                        row("cid72", "linear", 2.0)])
     rows[1]["peak_inverse_mv"] = 3.0
-    assert "(3.0 against 2.5 mV)" in " ".join(runs.findings(rows))
+    assert "(3.00 against 2.50 mV)" in " ".join(runs.findings(rows))
 
 
 # EVENTS
@@ -233,3 +233,16 @@ def test_clock_lead_and_inverse():
     assert runs.inverse(bits) == [0, 1, 0, 1, 0, 0, 0, 0, 1]
     line, _, _ = runs.pattern([], 7, 0)
     assert line == list(runs.stimuli.prbs7(7))
+
+
+def test_findings_name_the_largest_even_part_and_the_step():
+    rows = [row("prbs31", "fitted", 51.0), row("prbs31", "vl150", 42.7), row("prbs31", "linear", 51.2),
+            row("step", "fitted", -1.4), row("step", "vl150", -2.2), row("step", "linear", -1.3)]
+    for model, even in (("fitted", 10.11), ("vl150", -12.5), ("linear", 10.16)):
+        rows[["fitted", "vl150", "linear"].index(model)]["even_mv"] = even
+    rows[3]["even_mv"] = -349.0
+    rows[3]["recover_us"], rows[4]["recover_us"], rows[5]["recover_us"] = 13.95, float("nan"), 13.92
+    text = " ".join(runs.findings(runs.added(rows)))
+    assert ("even part of the data patterns is at most 12.5 mV, on the worst PRBS31 stretch at 1.25 Gb/s "
+            "(linear range cut to 150 mV model), where the linear integrator gives 10.2 mV.") in text
+    assert "in 13.9 us on the fitted model, more than 30 us on the 150 mV one and 13.9 us on the linear one" in text
