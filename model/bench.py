@@ -171,6 +171,7 @@ print cint cfp
 # MODEL DECKS
 MODEL_AC_DECK = """karlin model: integrator AC
 {cards}
+.option num_threads=1
 vcm cm 0 {vtcm}
 vid id 0 dc {vos} ac 1
 ep sp cm id 0 0.5
@@ -194,6 +195,7 @@ wrdata model_ac.txt hre him
 
 MODEL_DC_DECK = """karlin model: integrator DC transfer
 {cards}
+.option num_threads=1
 vcm cm 0 {vtcm}
 vid id 0 0
 ep sp cm id 0 0.5
