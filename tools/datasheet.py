@@ -1070,10 +1070,15 @@ class Writer:
         records = self.records
         lines = ["## Rail rejection", ""]
         if records.psrr:
+            # Records taken before the bench ran at balance hold the two ends only; that is said, not hidden.
+            states = [state for state in PSRR_FILES if f"{records.corners[0]}_{state}_db" in records.psrr[0]]
+            if len(states) < len(PSRR_FILES):
+                self.missing.append("the rail rejection curves at " + join_words(
+                    [STATES[state] for state in PSRR_FILES if state not in states]) + " in runs/ci")
             figure, axes = self.pyplot.subplots(figsize=(6.4, 4.0))
             frequency = records.curve("psrr", "frequency_hz")
             for corner in records.corners:
-                worse = np.min([records.curve("psrr", f"{corner}_{state}_db") for state in PSRR_FILES], axis=0)
+                worse = np.min([records.curve("psrr", f"{corner}_{state}_db") for state in states], axis=0)
                 axes.semilogx(frequency, worse, label=corner)
             axes.axhline(30, color="k", linewidth=0.8, linestyle=":")
             axes.set_xlabel("Frequency (Hz)")
@@ -1083,22 +1088,27 @@ class Writer:
             lines += ["![Rail rejection](datasheet_psrr.png)", "",
                       f"The psrr bench ({records.view('psrr')}, {records.run_name()}) closes the loop and drives the "
                       "supply with an AC source, at balance and at each end of the correction range. Each curve is "
-                      "the worst of the three at each frequency, and the dotted line is the 30 dB limit. The bench "
+                      f"the worst of {join_words([STATES[state] for state in states])} at each frequency, and the "
+                      "dotted line is the 30 dB limit. The bench "
                       "also reads the differential correction current that the rail drives into the TIA inputs, per "
                       "volt of ripple, which the TIA turns into an output error of R_T times that current.", ""]
         else:
             lines += [f"The psrr bench ({records.view('psrr')}, {records.run_name()}) writes no curve, so only its "
                       "figures at 100 kHz and 1 MHz are given. Each is the worst of balance and the two ends of "
                       "the correction range.", ""]
-        return lines + self.corner_table([
-            ("Rejection at 100 kHz, worst state (psrr100k_db)", records.figure("psrr", "psrr100k_db"), "dB"),
-            ("Rejection at 1 MHz, worst state (psrr1m_db)", records.figure("psrr", "psrr1m_db"), "dB"),
-            ("Rejection at 100 kHz, balance (psrr100k_bal_db)", records.figure("psrr", "psrr100k_bal_db"), "dB"),
-            ("Rejection at 1 MHz, balance (psrr1m_bal_db)", records.figure("psrr", "psrr1m_bal_db"), "dB"),
-            ("Rail to differential correction current at 100 kHz, worst state (icoup100k_na)",
-             records.figure("psrr", "icoup100k_na"), "nA/V"),
-            ("Rail to differential correction current at 1 MHz, worst state (icoup1m_na)",
-             records.figure("psrr", "icoup1m_na"), "nA/V")])
+        rows = [("Rejection at 100 kHz, worst state (psrr100k_db)", records.figure("psrr", "psrr100k_db"), "dB"),
+                ("Rejection at 1 MHz, worst state (psrr1m_db)", records.figure("psrr", "psrr1m_db"), "dB")]
+        for label, name, unit in (("Rejection at 100 kHz, balance", "psrr100k_bal_db", "dB"),
+                                  ("Rejection at 1 MHz, balance", "psrr1m_bal_db", "dB"),
+                                  ("Rail to differential correction current at 100 kHz, worst state", "icoup100k_na",
+                                   "nA/V"),
+                                  ("Rail to differential correction current at 1 MHz, worst state", "icoup1m_na",
+                                   "nA/V")):
+            if any(row["bench"] == "psrr" and row["figure"] == name for row in records.figures):
+                rows.append((f"{label} ({name})", records.figure("psrr", name), unit))
+            else:
+                self.missing.append(f"psrr.{name} in runs/ci")
+        return lines + self.corner_table(rows)
 
     def offset(self):
         records = self.records
