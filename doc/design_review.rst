@@ -91,6 +91,12 @@ Failing cases were worked through the plan before any circuit existed, and a sec
      - bufstab and the noise bench instantiate the core with VINT held by a source and take IBUF and ISTEER from it. buf_pm is 79.7-82.4 deg with the core extracted.
      - buf_pm at every corner with the core drawn.
      - Met with the core extracted
+   * - R6
+     - The long records compared the fitted model with one whose linear range is cut to 150 mV, and scored the move of the correction current over one PRBS7 period, which is the loop's linear tracking of the pattern's mean. The worst PRBS31 stretch gave 61.1 mV on the fitted model and 49.8 mV on the narrow one, so the narrow model, which tracks less, scored better, and at 1.25 Gb/s the 400 kHz input filter keeps the data away from the transconductor, so compression hardly arose.
+     - Wrong claim
+     - model/long.py runs every pattern and its inverse and splits the move into its linear part (half the difference) and its even part (half the sum), and runs each model again as a linear integrator of the same G_m0, so that what compression adds stands apart. The unbalanced patterns also run at 12.5 Mb/s, where the filter passes the data, as long stretches at five ones in eight. make long at commit 4f03ec6 (tt, model fitted on transistors with every block extracted): at 12.5 Mb/s compression adds 10.2 mV to the 150 mV model on five ones in eight with runs of ten ones, and 1.22 mV with runs of five, and at most 0.69 mV to the fitted model on any pattern. At 1.25 Gb/s it adds nothing to either. The even parts, at most 12.2 mV, are the same on the linear integrator, so they come from the rest of the loop. After the step from +35 to -35 uA the 150 mV model is back within 10 mV in 15.1 us against 12.3 us.
+     - make long records in runs/long.md, with pytest cases of known answer for the split (a linear response has no even part, a swapped inverse turns the linear part, unlike runs are refused).
+     - Records rerun
    * - R7
      - IREF at 1.8 uA, ss_hot and 3.0 V. Every bench fed an ideal 2 uA, but the receiver's reference is 2 uA +-10%. At 1.8 uA the reference side gives 42.2 uA at VINT = 0, under the 43 uA of the start-up drive row, and the tail's V_DS at +35 uA falls to 0.14 V (ff_hot).
      - Gap at the ends of IREF

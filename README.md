@@ -107,15 +107,19 @@ The own row model_fu holds the fitted model's f_u within the integrator's 20-80 
 
 Records too long for CI are make targets, and runs/long.md keeps what they printed, with the commit and corner of each run and any failure.
 
-`make long CORNER=tt` fits the model at every corner and at the corner given, then runs on the compiled model. Each pattern runs through the whole loop at 1.25 Gb/s with the bench TIA and +35 uA of imbalance, after 30 us of PRBS7, and once more on the same model with its linear range cut to 150 mV at the same G_m0, which is what a smaller poly-degenerated integrator would give. The baseline error is 5 kOhm times the move of the differential correction current, taken over one PRBS7 period. In the run recorded at commit 5e50eec (tt):
+`make long CORNER=tt` fits the model at every corner and at the corner given, then runs on the compiled model. Each pattern runs through the whole loop with the bench TIA, with its bits as given and inverted, on three integrators of the same G_m0: the fitted model, the same with its linear range cut to 150 mV (what a smaller poly-degenerated integrator would give), and a linear integrator with the tanh removed. The baseline error is 5 kOhm times the move of the differential correction current. Half the difference of a pattern and its inverse is the linear part, the loop's tracking of the pattern's own content, and half their sum is the even part. What compression adds is the growth of the linear part's peak over the linear integrator. At 1.25 Gb/s each pattern follows PRBS7 at +35 uA of imbalance. At 12.5 Mb/s, where the 400 kHz input filter passes the data, each pattern sits in a clock pattern at balance, and the unbalanced ones are long stretches at five ones in eight. In the run recorded at commit 4f03ec6 (tt, the model fitted on transistors with every block extracted), peaks of the worse polarity:
 
-| Event | Peak baseline error, fitted and 150 mV models | Back within 10 mV, fitted and 150 mV models |
-|---|---|---|
-| 72 identical digits | 2.5 mV and 2.5 mV | at once |
-| Worst stretch of one loop time constant (4085 bits, disparity -1279) in the first 10^7 bits of PRBS31 | 61.1 mV and 49.8 mV | 8.8 us and 8.2 us |
-| Imbalance reversed from +35 uA to -35 uA | 349 mV and 349 mV | 14.0 us and 17.0 us |
+| Event | Fitted | 150 mV | Linear | Compression adds, fitted and 150 mV |
+|---|---|---|---|---|
+| 72 identical digits, 1.25 Gb/s | 3.06 mV | 3.02 mV | 3.06 mV | 0.00 mV and -0.03 mV |
+| Worst PRBS31 stretch of one loop time constant (3596 bits, disparity -1258), 1.25 Gb/s | 68.4 mV | 56.5 mV | 68.6 mV | -0.09 mV and -8.80 mV |
+| 72 identical digits, 12.5 Mb/s | 237.9 mV | 202.7 mV | 238.1 mV | -0.22 mV and -35.4 mV |
+| Worst PRBS31 stretch (36 bits, disparity -34), 12.5 Mb/s | 185.7 mV | 125.4 mV | 186.4 mV | -0.69 mV and -61.0 mV |
+| Five ones in eight, runs of five ones (720 bits), 12.5 Mb/s | 100.0 mV | 101.2 mV | 100.0 mV | +0.01 mV and +1.22 mV |
+| Five ones in eight, runs of ten ones (720 bits), 12.5 Mb/s | 100.1 mV | 110.2 mV | 100.0 mV | +0.13 mV and +10.2 mV |
+| Imbalance reversed from +35 uA to -35 uA, back within 10 mV | 12.3 us | 15.1 us | 12.2 us | |
 
-A 72-digit run is too short to move a loop of 48.7 kHz by more than a few millivolts. The worst PRBS31 stretch holds 2682 zeros and 1403 ones, a mean current that the loop cannot tell from imbalance, so both models follow it. The narrow model follows it less, because the pattern that gets through the input filter compresses its G_m, and that same compression costs it 3 us after the imbalance step, where its current is limited to G_m0 times 150 mV. The linearity sweeps (G_m against input and HD3 against amplitude from 100 to 1000 mVpp at every corner) are in runs/long/gm.csv and runs/long/hd3.csv. HD3 on the model stays below -44.6 dBc up to 900 mVpp and reaches -42 dBc at 1000 mVpp at ff_cold.
+What the records show about the linear range: compression adds baseline error only where the filter passes the data and the data's mean is off one half, and there the 150 mV integrator adds 10.2 mV on runs of ten ones and 1.2 mV on runs of five, while the fitted one adds at most 0.69 mV on any pattern. On patterns that the loop follows as a whole (a long run, or a PRBS31 stretch whose mean is off), a compressing integrator follows less, so the narrow model shows less error there, not more: that lower figure is the loop tracking less, not a better integrator. At 1.25 Gb/s the filter keeps the data away from the transconductor and compression adds nothing beyond that. The even parts are at most 12.2 mV (worst PRBS31 stretch at 1.25 Gb/s) and the linear integrator gives the same, so they come from the rest of the loop, not from the transconductor. The narrow model's current is limited to G_m0 times 150 mV after the imbalance step, which costs it 2.8 us. The linearity sweeps (G_m against input and HD3 against amplitude from 100 to 1000 mVpp at every corner) are in runs/long/gm.csv and runs/long/hd3.csv. HD3 on the model stays below -45.5 dBc up to 900 mVpp, worst over the corners, and reaches -43.5 dBc at 1000 mVpp at ff_cold.
 
 `make linerate CORNER=tt` runs 2.032 us (20 periods) of 1.25 Gb/s PRBS7 at +-40 uA per input through the settled loop on transistors, with the core's extraction, and again with the pattern inverted and with its mean current alone. The integrator's mean current moves by 5.09 nA at tt and 3.33 nA at ss_hot, which is the loop's linear answer to the pattern's own content. The part that keeps its sign when the data is inverted, which is what the loop rectifies of the data's edges, is 1.4 pA at tt and 0.6 pA at ss_hot.
 
