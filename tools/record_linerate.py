@@ -104,12 +104,15 @@ def run_sentence(row):
     if row["result"] != "ran":
         return f"{said} failed after {duration(row['seconds'])}: {row['reason'].rstrip('.')}."
     said += f" took {duration(row['seconds'])}"
-    return f"{said}, with the schematics of {row['schematics']}." if row["schematics"] else f"{said}."
+    if row["schematics"]:
+        return f"{said}, with the schematics of {row['schematics']}."
+    return f"{said}, with every block extracted."
 
 
 def section(rows):
     lines = ["`make linerate` runs benches/linerate.spice through `signoff sim runs/long.toml linerate`, "
-             "on transistors with the core's extraction, one corner at a time on one thread. Each run starts "
+             "on transistors with the extraction of every block that has a layout (each run names any block "
+             "that ran as a schematic), one corner at a time on one thread. Each run starts "
              "settled at the operating point with +35 uA of imbalance, and 2.032 us of 1.25 Gb/s PRBS7 at "
              "+-40 uA per input follow 0.5 us of quiet. The deck runs the pattern, the pattern inverted and the "
              "pattern's mean current alone (0.315 uA per input), each from the same operating point. The "
