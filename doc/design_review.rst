@@ -100,20 +100,20 @@ Failing cases were worked through the plan before any circuit existed, and a sec
    * - R7
      - IREF at 1.8 uA, ss_hot and 3.0 V. Every bench fed an ideal 2 uA, but the receiver's reference is 2 uA +-10%. At 1.8 uA the reference side gives 42.2 uA at VINT = 0, under the 43 uA of the start-up drive row, and the tail's V_DS at +35 uA falls to 0.14 V (ff_hot).
      - Gap at the ends of IREF
-     - IREF is 2 uA +-10% in the port tables, and every deck takes it from the iref parameter. The correction range, start-up and loop corner are held at 1.8 uA and 2.2 uA. The start-up drive row stays at 2 uA, because a 43.2 uA tail can't leave 43 uA on one side. The correction range is at least 41.8 uA each way at 1.8 uA and 3.0 V, and start-up takes 61 us at ss_hot and 71 us at ss_cold with 1.8 uA (loop bench, all blocks extracted).
+     - IREF is 2 uA +-10% in the port tables, and every deck takes it from the iref parameter. The correction range, start-up and loop corner are held at 1.8 uA and 2.2 uA. The start-up drive row stays at 2 uA, because a 43.2 uA tail can't leave 43 uA on one side. The correction range is at least 41.8 uA each way at 1.8 uA and 3.0 V, and start-up takes 61 us at ss_hot and 71 us at ss_cold with 1.8 uA (CI run at commit f3b473e, all blocks extracted).
      - Own rows corr_pos_iref, corr_neg_iref, startup_iref, loop_fc_iref, loop_fc_pos_iref and loop_fc_neg_iref at 1.8 uA and 2.2 uA at every corner.
      - Met with every block extracted
    * - A1
      - ss_hot, IREF 1.8 uA, +35 uA. The tail is 42.2 uA, so the light half of the pair keeps 3.7 uA and G_s R_T falls from 0.776 at balance to 0.467. The loop corner came out at 18.0 kHz (loopstab, extracted core). The top of the range, ff_cold at 2.2 uA and balance, was 69.4 kHz, a spread of 3.85:1 against the 4:1 band.
      - Misses a limit
-     - G_s could not be flattened within the stack's headroom: R_S up to 6 kOhm, a tail two and four times as wide and a narrower pair moved the spread by 5% at most, because the light half's U_T/I dominates (see the note on the loop corner at the ends of the reference range). G_m was recentred instead, by about 14%: the PB diode at 1.5 times the reference (I_B 3 uA, pseudo-resistor 6 uA) and M_b at W/L 0.56. The tail stays at 48 uA. lin rose to 510 mV at ff_cold, and the loop corner lies within 20.5-78.1 kHz over every corner, state and reference current with every block extracted (loopstab), about 2.5% inside each end.
+     - G_s could not be flattened within the stack's headroom: R_S up to 6 kOhm, a tail two and four times as wide and a narrower pair moved the spread by 5% at most, because the light half's U_T/I dominates (see the note on the loop corner at the ends of the reference range). G_m was recentred instead, by about 14%: the PB diode at 1.5 times the reference (I_B 3 uA, pseudo-resistor 6 uA) and M_b at W/L 0.56. The tail stays at 48 uA. lin rose to 509.9 mV at ff_cold, and the loop corner lies within 20.5-78.1 kHz over every corner, state and reference current with every block extracted (loopstab in the CI run at commit f3b473e), about 2.5% inside each end.
      - The own loop-corner rows at 1.8 uA and 2.2 uA, with lin, ugf and loop_pm at every corner.
      - Met with every block extracted
 
 Lesser remarks on the landed IP
 -------------------------------
 
-- bufstab held the buffer's input at 1.0 V, while VINT spans about 0.6-1.4 V over the corners and the correction range, and the buffer's NMOS input pair nears cut-off at the low end. bufstab now finds the input levels of balance and +-35 uA from the steering pair's currents and keeps the worst phase margin of the three (buf_pm). The buffer's own configuration runs it at 0.6, 1.0 and 1.4 V on its extraction.
+- bufstab held the buffer's input at 1.0 V, while VINT spans about 0.6-1.4 V over the corners and the correction range, and the buffer's NMOS input pair nears cut-off at the low end. bufstab now finds the input levels of balance and +-35 uA from the steering pair's currents and keeps the worst phase margin of the three (buf_pm, 78.8 deg at ff_cold in the CI run at commit f3b473e). The buffer's own configuration runs it at 0.6, 1.0 and 1.4 V on its extraction.
 - The psrr bench judged the buffer output at +-35 uA only. It now takes the worst of balance and both ends for psrr and psrr_1m, reports the rejection at balance, and reports the rail's coupling into the differential correction current at 100 kHz and 1 MHz in nA per volt of ripple (datasheet, rail rejection).
 - The PMOS source stacks of SA and SB sit side by side in one orientation. They are not yet in common centroid; the core is redrawn for the second corner range, and the stacks go into A B B A then. Listed in signoff/pending.
-- The buffer makes most of the correction noise at 1 MHz. No change was made; noise_1m holds the density at 10 pA/rtHz with every block extracted.
+- The buffer makes most of the correction noise at 1 MHz. No change was made. noise_1m holds the density under 10 pA/rtHz, and with every block extracted it is 8.53 pA/rtHz at worst (ff_hot, CI run at commit f3b473e).

@@ -28,78 +28,88 @@ The tail and every bias current follow IREF, so the rows at the ends of its rang
 
 ## Results
 
-The figures below are from spec/table.md of `signoff run signoff/karlin.toml` in the CI run at commit 8895e18 (2026-12-24, five corners, 40 mismatch samples for the offset), which ended in SIGNOFF PASS with nothing pending. The core is drawn, so every bench simulates its extraction (Magic, capacitance only). The buffer and the steering pair are not drawn and stay schematics with estimated wire loads. signoff calls a figure "met on the schematic" whenever any block of its bench is a schematic, so the last column names what each row ran on.
+The figures below are from spec/table.md of `signoff run signoff/karlin.toml` in the CI run at commit f3b473e (2026-12-24, five corners, 40 mismatch samples for the offset), which ended in SIGNOFF PASS. The core, the buffer and the steering pair are drawn, so every bench simulates their extractions (Magic, capacitance only). The top level is not drawn yet, so the nets between the blocks carry the estimated wire loads of cells/karlin.spice. The last column names the netlists each row ran on. Rows with iref in their place ran with IREF at 1.8 uA and 2.2 uA, and every other row at 2 uA.
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status | Netlists |
 |---|---|---|---|---|---|---|---|---|
-| Integrator unity-gain frequency with its 20 pF cap_cmim | at least 20, at most 80 | 63.961 | kHz | ff_cold | 41.005 | 63.961 | met on the schematic | extracted core, buffer schematic as load |
-| Differential input where incremental Gm is 10% below its zero-input value, smaller side | at least 400 | 475.03 | mV | ff_cold | 475.03 | 583.09 | met | extracted core |
-| HD3 of the integrator current at 400 mVpp differential, from the DC transfer | at most -40 | -59.127 | dBc | ff_cold | -62.278 | -59.127 | met | extracted core |
-| Input offset sigma, untrimmed, mismatch at typical | at most 6 | 2.2134 | mV | tt, sigma of 40 samples | 2.2134 | 2.2134 | met | extracted core |
-| Positive differential correction current over the buffer's output range, 3.0 V supply | at least 35 | 46.687 | uA | ff_hot vdd=3.0 | 46.687 | 46.947 | met on the schematic | extracted core, buffer and steering pair schematics |
-| Negative differential correction current (magnitude) over the buffer's output range, 3.0 V supply | at least 35 | 49.286 | uA | ss_hot vdd=3.0 | 49.286 | 50.791 | met on the schematic | extracted core, buffer and steering pair schematics |
-| Rejection from the supply rail to the buffer output at 100 kHz, loop closed | at least 30 | 52.471 | dB | ff_cold | 52.471 | 57.286 | met on the schematic | extracted core, buffer and steering pair schematics |
-| Supply current including the steering tail, idle, from a transient | at most 180 | 118.26 | uA | tt | 118.26 | 118.26 | met on the schematic | extracted core, buffer and steering pair schematics |
-| Mean TIA output after settling with +35 uA and -35 uA imbalance and data, typical | at most 10 | 0.029401 | mV | tt | 0.029401 | 0.029401 | met on the schematic | extracted core, buffer and steering pair schematics |
-| Mean TIA output after settling with +35 uA and -35 uA imbalance and data, every corner | at most 10 | 0.17127 | mV | ff_hot | 0.016443 | 0.17127 | met on the schematic | extracted core, buffer and steering pair schematics |
-| Supply ramp start to the loop held within 10 mV of balance, +35 uA imbalance and data running | at most 200 | 50.8 | us | ss_cold | 30.48 | 50.8 | met on the schematic | extracted core, buffer and steering pair schematics |
-| Buffer phase margin as a unity-gain follower with its steering-pair load | at least 45 | 79.734 | deg | ff_cold | 79.734 | 82.381 | met on the schematic | extracted core as bias, buffer and steering pair schematics |
-| DC-restore loop phase margin through the TIA model | at least 60 | 75.955 | deg | ff_cold | 75.955 | 80.315 | met on the schematic | extracted core, buffer and steering pair schematics |
-| Model against transistors on integrator unity-gain frequency, magnitude of the error | at most 10 | 0.58561 | % | ff_cold | 0.38734 | 0.58561 | met on the schematic | extracted core, buffer and steering pair schematics, and the model fitted from them |
-| Rail rejection at 1 MHz | at least 30 | 53.983 | dB | ss_hot | 53.983 | 57.749 | met on the schematic (stretch) | extracted core, buffer and steering pair schematics |
-| HD3 of the integrator current at 800 mVpp differential, on the model | at most -40 | -47.089 | dBc | ss_cold | -49.391 | -47.089 | met on the schematic (stretch) | model fitted from the extracted core |
-| DC-restore loop corner at balance, with the bench TIA (5 kOhm) | at least 20, at most 80 | 32.929 | kHz | ss_hot | 32.929 | 64.542 | met on the schematic | extracted core, buffer and steering pair schematics |
-| DC-restore loop corner at +35 uA of imbalance, with the bench TIA (5 kOhm) | at least 20, at most 80 | 24.232 | kHz | ss_hot | 24.232 | 48.401 | met on the schematic | extracted core, buffer and steering pair schematics |
-| DC-restore loop corner at -35 uA of imbalance, with the bench TIA (5 kOhm) | at least 20, at most 80 | 25.962 | kHz | ss_hot | 25.962 | 51.764 | met on the schematic | extracted core, buffer and steering pair schematics |
-| Reference side's current at VINT = 0, 3.0 V supply | at least 43 | 46.687 | uA | ff_hot vdd=3.0 | 46.687 | 46.947 | met on the schematic | extracted core, buffer and steering pair schematics |
-| Capacitance on the transconductor's source node SA, from the extracted core | at most 500 | 233.46 | fF | ff_hot | 187.58 | 233.46 | met on the schematic | extracted core, buffer schematic as load |
-| Capacitance on the transconductor's source node SB, from the extracted core | at most 500 | 237.11 | fF | ff_hot | 190.73 | 237.11 | met on the schematic | extracted core, buffer schematic as load |
-| Differential noise current of the correction outputs at 1 MHz at balance, into AC-grounded TIA inputs | at most 10 | 8.5886 | pA/rtHz | ff_hot | 6.6091 | 8.5886 | met on the schematic | extracted core as bias, buffer and steering pair schematics |
-| Integrator unity-gain frequency of the fitted model, from the transistors' DC transfer and the netlist's capacitors | at least 20, at most 80 | 64.292 | kHz | ff_cold | 41.112 | 64.292 | met on the schematic | model fitted from the extracted core |
+| Integrator unity-gain frequency with its 20 pF cap_cmim | at least 20, at most 80 | 72.471 | kHz | ff_cold | 46.445 | 72.471 | met | extracted core, extracted buffer as load |
+| Differential input where incremental Gm is 10% below its zero-input value, smaller side | at least 400 | 509.87 | mV | ff_cold | 509.87 | 629.98 | met | extracted core |
+| HD3 of the integrator current at 400 mVpp differential, from the DC transfer | at most -40 | -60.305 | dBc | ff_cold | -63.307 | -60.305 | met | extracted core |
+| Input offset sigma, untrimmed, mismatch at typical | at most 6 | 2.1032 | mV | tt, sigma of 40 samples | 2.1032 | 2.1032 | met | extracted core |
+| Positive differential correction current over the buffer's output range, 3.0 V supply | at least 35 | 46.684 | uA | ff_hot vdd=3.0 | 46.684 | 46.954 | met | extracted core, buffer and steering pair |
+| Negative differential correction current (magnitude) over the buffer's output range, 3.0 V supply | at least 35 | 49.288 | uA | ss_hot vdd=3.0 | 49.288 | 50.789 | met | extracted core, buffer and steering pair |
+| Rejection from the supply rail to the buffer output at 100 kHz, loop closed | at least 30 | 51.875 | dB | ff_cold | 51.875 | 56.842 | met | extracted core, buffer and steering pair |
+| Supply current including the steering tail, idle, from a transient | at most 180 | 125.83 | uA | tt | 125.83 | 125.83 | met | extracted core, buffer and steering pair |
+| Mean TIA output after settling with +35 uA and -35 uA imbalance and data, typical | at most 10 | 0.029069 | mV | tt | 0.029069 | 0.029069 | met | extracted core, buffer and steering pair |
+| Mean TIA output after settling with +35 uA and -35 uA imbalance and data, every corner | at most 10 | 0.298 | mV | ff_hot | 0.026678 | 0.298 | met | extracted core, buffer and steering pair |
+| Supply ramp start to the loop held within 10 mV of balance, +35 uA imbalance and data running | at most 200 | 50.8 | us | ss_cold | 30.48 | 50.8 | met | extracted core, buffer and steering pair |
+| Buffer phase margin as a unity-gain follower with its steering-pair load | at least 45 | 78.827 | deg | ff_cold | 78.827 | 81.737 | met | extracted buffer and steering pair, extracted core as bias |
+| DC-restore loop phase margin through the TIA model | at least 60 | 74.811 | deg | ff_cold | 74.811 | 79.388 | met | extracted core, buffer and steering pair |
+| Model against transistors on integrator unity-gain frequency, magnitude of the error | at most 10 | 0.63629 | % | ff_cold | 0.4262 | 0.63629 | met | extracted core, buffer and steering pair, and the model fitted from them |
+| Rail rejection at 1 MHz | at least 30 | 52.578 | dB | ss_hot | 52.578 | 57.195 | met (stretch) | extracted core, buffer and steering pair |
+| HD3 of the integrator current at 800 mVpp differential, on the model | at most -40 | -47.341 | dBc | ff_cold | -50.674 | -47.341 | met (stretch) | model fitted from the extracted core |
+| DC-restore loop corner at balance, with the bench TIA (5 kOhm) | at least 20, at most 80 | 72.871 | kHz | ff_cold | 37.381 | 72.871 | met | extracted core, buffer and steering pair |
+| DC-restore loop corner at +35 uA of imbalance, with the bench TIA (5 kOhm) | at least 20, at most 80 | 27.513 | kHz | ss_hot | 27.513 | 54.722 | met | extracted core, buffer and steering pair |
+| DC-restore loop corner at -35 uA of imbalance, with the bench TIA (5 kOhm) | at least 20, at most 80 | 29.477 | kHz | ss_hot | 29.477 | 58.536 | met | extracted core, buffer and steering pair |
+| Positive differential correction current at 3.0 V, at each end of the reference current's +-10% | at least 35 | 41.793 | uA | ff_hot iref=1.8u vdd=3.0 | 41.793 | 51.695 | met | extracted core, buffer and steering pair |
+| Negative differential correction current (magnitude) at 3.0 V, at each end of the reference current's +-10% | at least 35 | 44.575 | uA | ss_hot iref=1.8u vdd=3.0 | 44.575 | 55.562 | met | extracted core, buffer and steering pair |
+| Supply ramp start to the loop held within 10 mV of balance, at each end of the reference current's +-10% | at most 200 | 71.12 | us | ss_cold iref=1.8u | 20.32 | 71.12 | met | extracted core, buffer and steering pair |
+| DC-restore loop corner at balance, at each end of the reference current's +-10% | at least 20, at most 80 | 78.142 | kHz | ff_cold iref=2.2u | 34.382 | 78.142 | met | extracted core, buffer and steering pair |
+| DC-restore loop corner at +35 uA of imbalance, at each end of the reference current's +-10% | at least 20, at most 80 | 20.529 | kHz | ss_hot iref=1.8u | 20.529 | 64.439 | met | extracted core, buffer and steering pair |
+| DC-restore loop corner at -35 uA of imbalance, at each end of the reference current's +-10% | at least 20, at most 80 | 23.271 | kHz | ss_hot iref=1.8u | 23.271 | 67.481 | met | extracted core, buffer and steering pair |
+| Reference side's current at VINT = 0, 3.0 V supply | at least 43 | 46.684 | uA | ff_hot vdd=3.0 | 46.684 | 46.954 | met | extracted core, buffer and steering pair |
+| Capacitance on the transconductor's source node SA, from the extracted core | at most 500 | 248.44 | fF | ff_hot | 190.49 | 248.44 | met | extracted core, extracted buffer as load |
+| Capacitance on the transconductor's source node SB, from the extracted core | at most 500 | 252.19 | fF | ff_hot | 193.62 | 252.19 | met | extracted core, extracted buffer as load |
+| Differential noise current of the correction outputs at 1 MHz at balance, into AC-grounded TIA inputs | at most 10 | 8.5328 | pA/rtHz | ff_hot | 6.5636 | 8.5328 | met | extracted buffer and steering pair, extracted core as bias |
+| Integrator unity-gain frequency of the fitted model, from the transistors' DC transfer and the netlist's capacitors | at least 20, at most 80 | 72.855 | kHz | ff_cold | 46.574 | 72.855 | met | extracted core, buffer and steering pair, and the model fitted from them |
 
-Reported figures from the same run (extracted core, schematic buffer and steering pair):
+Reported figures from the same run (every block extracted, IREF 2 uA unless named):
 
 | Figure | Over the five corners | Bench |
 |---|---|---|
-| Integrator DC gain (a0_db) | 90.0-92.1 dB | ugf |
+| Integrator DC gain (a0_db) | 86.8-91.3 dB | ugf |
 | Input filter corner (filter_khz) | 329-491 kHz | ugf |
-| Reference side's current at VINT = 0, 3.0 V | 46.7-46.9 uA | corr |
-| Smallest steering or tail V_DS at +-35 uA, 3.0 V | 0.165 V (tail, ff_hot) | corr |
-| Steering G_s at balance | 160-202 uS | corr |
+| Reference side's current at VINT = 0, 3.0 V | 46.7-46.9 uA, and 41.8-51.7 uA over IREF 1.8-2.2 uA | corr |
+| Smallest steering or tail V_DS at +-35 uA, 3.0 V | 0.165 V (tail, ff_hot), and 0.141 V at IREF 1.8 uA | corr |
+| Steering G_s at balance | 161-202 uS, and 156-207 uS over IREF 1.8-2.2 uA | corr |
 | Tail node at balance | 0.23-0.28 V | corr |
-| Capacitance added to the TIA input at balance, CORP and CORN (ccorp_ff, ccorn_ff) | 43.1-44.1 fF and 51.3-54.3 fF | corr |
-| Correction noise current at 1 MHz, +35 uA (in1m_pos_pa) | 7.8-9.7 pA/rtHz | noise |
-| Correction noise current at 100 MHz, balance (in100m_bal_pa) | 3.1-3.6 pA/rtHz | noise |
-| Correction noise current from 100 kHz to 1 GHz, balance (irms_bal_na) | 89-103 nA rms | noise |
-| Loop phase margin at balance, +35 uA and -35 uA (worst of the three is loop_pm) | 76.0-80.3, 79.4-82.9 and 78.7-82.4 deg | loopstab |
+| Capacitance added to the TIA input at balance, CORP and CORN (ccorp_ff, ccorn_ff) | 64.1-67.8 fF and 69.8-76.2 fF | corr |
+| Correction noise current at 1 MHz, +35 uA (in1m_pos_pa) | 7.8-9.6 pA/rtHz | noise |
+| Correction noise current at 100 MHz, balance (in100m_bal_pa) | 2.9-3.4 pA/rtHz | noise |
+| Correction noise current from 100 kHz to 1 GHz, balance (irms_bal_na) | 89-102 nA rms | noise |
+| Rail rejection at 100 kHz at balance (psrr100k_bal_db) | 53.3-58.9 dB | psrr |
+| Rail's coupling into the differential correction current at 100 kHz and 1 MHz (icoup100k_na, icoup1m_na) | 323-429 nA/V and 1.21-1.38 uA/V | psrr |
+| Loop phase margin at balance, +35 uA and -35 uA (worst of the three is loop_pm) | 74.8-79.4, 78.5-82.2 and 77.8-81.6 deg | loopstab |
+| The same over IREF 1.8-2.2 uA | 74.1-80.0, 76.9-84.1 and 76.3-83.2 deg | loopstab |
+| Loop residual and start-up over IREF 1.8-2.2 uA | at most 0.40 mV (ff_hot, 1.8 uA) and 20.3-71.1 us | loop |
 
-The correction figures of the corr and noise benches are estimates from the schematics of the buffer and the steering pair. The noise bench holds VINT with a noiseless source, so the integrator's own noise is not in it. It is small at 1 MHz but not at 100 kHz, so the 100 kHz densities it prints are lower bounds. The source-node capacitance is taken from an AC probe at 10 MHz on the extracted core. Magic's extraction has no n-well to substrate capacitance, and the wells on SA (92.7 um^2) and SB (185.4 um^2) add to it by that much junction area.
+The noise bench holds VINT with a noiseless source, so the integrator's own noise is not in it. It is small at 1 MHz but not at 100 kHz, so the 100 kHz densities it prints are lower bounds. The source-node capacitance is taken from an AC probe at 10 MHz on the extracted core. Magic's extraction has no n-well to substrate capacitance, and the wells on SA (92.7 um^2) and SB (185.4 um^2) add to it by that much junction area. The capacitance that the correction outputs add to the TIA inputs rose from 43-54 fF with the steering pair as a schematic (CI at commit 8895e18) to 64-76 fF with its extraction.
 
-The transistor figures equal those of the run at commit 8d2b95b, where the circuits were the same. In that run the loop bench took 3 min 11 s at tt on one thread, with the other four corners running beside it. At tt it reports wander_mv = 49.4 mV, the pattern wander that the scaled data rate brings and that is never judged. Rail rejection at 100 kHz is 54.9 dB at tt on the extracted core, against 57.2 dB from `signoff sim signoff/karlin.toml psrr --corner tt --schematic` at commit 1ef48e6, where the core's schematic carries no wire loads. The 2.4 dB between them is what the extraction adds.
+At tt the loop bench reports wander_mv = 55.6 mV, the pattern wander that the scaled data rate brings and that is never judged. The rail couples 358 nA/V into the differential correction current at 100 kHz at tt, so 50 mVpp of ripple moves the TIA's output by about 0.09 mVpp through 5 kOhm.
 
-Each block's shortest bench was also run at the crossings of the specification's ranges (slow and cold, fast and hot at 3.0 V, slow devices with bcs passives and fast devices with wcs passives). Every row was met there. The table is in runs/crossings.md.
+Each block's shortest bench was also run at the crossings of the specification's ranges (slow and cold, fast and hot at 3.0 V, slow devices with bcs passives and fast devices with wcs passives), with every block extracted and IREF at both ends of its range, at commit 80cae55, whose circuits and benches are those of the CI run. Every row was met there. The table is in runs/crossings.md.
 
-The CI run (.ci/run in a fresh clone with an empty HOME, at commit 8895e18, 2026-12-24) took 4 min 44 s on 8 cores, with 24 CPU-minutes, and ended with SIGNOFF PASS for both signoff/karlin.toml and signoff/core.toml, the three planted faults caught. runs/ci holds its tables and the small curves of the datasheet, taken by `make records RUNS=build/ci/signoff`. signoff/pending is empty. Any open item would be listed there and printed by every CI run. The datasheet, doc/datasheet.md with its plots, is generated by `make datasheet` from runs/ci and the long records, and says which run each figure comes from.
+The CI run (.ci/run in a fresh clone with an empty HOME, at commit f3b473e, 2026-12-24) took 16 min 55 s of wall time on 8 cores, with make linerate and the layout targets of the table under Layout running beside it. It ended with SIGNOFF PASS for signoff/karlin.toml, core.toml, buf.toml and steer.toml, the three planted faults caught. runs/ci holds its tables and the small curves of the datasheet, taken by `make records RUNS=build/ci/signoff`. signoff/pending lists what is not built yet, and every CI run prints it: the second corner range (RANGE), the drawn macro, and the PMOS source stacks of the core, which are not yet in common centroid. The datasheet, doc/datasheet.md with its plots, is generated by `make datasheet` from runs/ci and the long records, and says which run each figure comes from.
 
 ## Model
 
 model/karlin.va holds three modules, compiled by OpenVAF into one OSDI library. The integrator is I = G_m0 V_L tanh(p(u) / V_L), where u is the input behind the core's RC filter less its offset and p(u) = u + c3 u^3 + c5 u^5, into C_int with the output resistance r_o that sets the DC gain. The buffer is a tanh-limited transconductor into one internal node, which gives its A_0, unity-gain frequency and slew rate, with an output resistance and a rail coupling that rises as a one-pole high-pass. The steering pair is G_s with a tanh limit at I_tail.
 
-The model bench (model/bench.py, a command bench of signoff/karlin.toml with the core, buffer and steering pair in its cell list) runs at every corner of CI. It simulates the blocks from the run's own netlists, so the core is its extraction. G_m0, V_L, the polynomial and the offset come from the DC transfer of the lin bench's own deck, r_o from a sweep of VINT, C_int and the filter's R and C from the netlist's own capacitors and resistors (simulated alone at that corner), the buffer's figures from an open-loop AC run, a follower step and a rail AC run, and the steering pair's from a DC sweep. It then compiles the model, runs it, and compares its f_u with the f_u of the ugf bench's own deck, run in the same bench at the same corner, which the fit never reads. In the CI run at commit 8895e18:
+The model bench (model/bench.py, a command bench of signoff/karlin.toml with the core, buffer and steering pair in its cell list) runs at every corner of CI. It simulates the blocks from the run's own netlists, so the core is its extraction. G_m0, V_L, the polynomial and the offset come from the DC transfer of the lin bench's own deck, r_o from a sweep of VINT, C_int and the filter's R and C from the netlist's own capacitors and resistors (simulated alone at that corner), the buffer's figures from an open-loop AC run, a follower step and a rail AC run, and the steering pair's from a DC sweep. It then compiles the model, runs it, and compares its f_u with the f_u of the ugf bench's own deck, run in the same bench at the same corner, which the fit never reads. In the CI run at commit f3b473e:
 
 | Figure | Over the five corners |
 |---|---|
-| f_u, transistors and model | 41.0-63.9 kHz and 41.1-64.3 kHz |
-| Error of the model's f_u (model_ugf) | 0.39-0.59% |
-| G_m0 from the DC transfer | 5.74-7.35 uS |
-| V_L of the tanh | 716-996 mV |
-| Rms error of the fit over +-1 V | 0.011-0.25% of the largest current |
+| f_u, transistors and model | 46.4-72.4 kHz and 46.6-72.9 kHz |
+| Error of the model's f_u (model_ugf) | 0.43-0.64% |
+| G_m0 from the DC transfer | 6.52-8.35 uS |
+| V_L of the tanh | 776-1123 mV |
+| Rms error of the fit over +-1 V | 0.005-0.22% of the largest current |
 | C_int from the netlist's capacitors | 18.1-22.1 pF |
-| HD3 at 800 mVpp on the model (hd3_800, stretch) | -49.4 to -47.1 dBc |
-| Buffer A_0, unity-gain frequency and slew rate | 117-124 dB, 5.2-8.0 MHz, 2.5-3.1 V/us |
-| Steering G_s and I_tail | 160-202 uS, 50.2-51.0 uA |
+| HD3 at 800 mVpp on the model (hd3_800, stretch) | -50.7 to -47.3 dBc |
+| Buffer A_0, unity-gain frequency and slew rate | 117-123 dB, 5.2-7.9 MHz, 2.5-3.0 V/us |
+| Steering G_s and I_tail | 161-202 uS, 50.2-51.0 uA |
 
-The own row model_fu holds the fitted model's f_u within the integrator's 20-80 kHz band, because the long runs use it. At 400 mVpp the model's HD3 is about 4 dB above the transistors' at tt (-56.5 dBc in runs/long/hd3.csv from make long, against -60.4 dBc from the lin bench), because the odd polynomial fits the current, not its third harmonic, so the model's HD3 figures lean to the pessimistic side.
+The own row model_fu holds the fitted model's f_u within the integrator's 20-80 kHz band, because the long runs use it. At 400 mVpp the model's HD3 is about 3 dB above the transistors' at tt (-58.8 dBc in runs/long/hd3.csv from make long at commit 4f03ec6, against -61.5 dBc from the lin bench in the CI run), because the odd polynomial fits the current, not its third harmonic, so the model's HD3 figures lean to the pessimistic side.
 
 `make model CORNER=ss VDD=3.0 TEMP=0` runs the same bench at that corner and leaves params.json, karlin.model (the .model cards) and karlin.osdi in build/model/.
 
@@ -119,29 +129,31 @@ Records too long for CI are make targets, and runs/long.md keeps what they print
 | Five ones in eight, runs of ten ones (720 bits), 12.5 Mb/s | 100.1 mV | 110.2 mV | 100.0 mV | +0.13 mV and +10.2 mV |
 | Imbalance reversed from +35 uA to -35 uA, back within 10 mV | 12.3 us | 15.1 us | 12.2 us | |
 
-What the records show about the linear range: compression adds baseline error only where the filter passes the data and the data's mean is off one half, and there the 150 mV integrator adds 10.2 mV on runs of ten ones and 1.2 mV on runs of five, while the fitted one adds at most 0.69 mV on any pattern. On patterns that the loop follows as a whole (a long run, or a PRBS31 stretch whose mean is off), a compressing integrator follows less, so the narrow model shows less error there, not more: that lower figure is the loop tracking less, not a better integrator. At 1.25 Gb/s the filter keeps the data away from the transconductor and compression adds nothing beyond that. The even parts are at most 12.2 mV (worst PRBS31 stretch at 1.25 Gb/s) and the linear integrator gives the same, so they come from the rest of the loop, not from the transconductor. The narrow model's current is limited to G_m0 times 150 mV after the imbalance step, which costs it 2.8 us. The linearity sweeps (G_m against input and HD3 against amplitude from 100 to 1000 mVpp at every corner) are in runs/long/gm.csv and runs/long/hd3.csv. HD3 on the model stays below -45.5 dBc up to 900 mVpp, worst over the corners, and reaches -43.5 dBc at 1000 mVpp at ff_cold.
+What the records show about the linear range: compression adds baseline error only where the filter passes the data and the data's mean is off one half, and there the 150 mV integrator adds 10.2 mV on runs of ten ones and 1.2 mV on runs of five, while the fitted one adds at most 0.69 mV on any pattern. On patterns that the loop follows as a whole (a long run, or a PRBS31 stretch whose mean is off), a compressing integrator follows less, so the narrow model shows less error there, not more: that lower figure is the loop tracking less, not a better integrator. At 1.25 Gb/s the filter keeps the data away from the transconductor, and compression only lowers the tracking (by 8.8 mV on the 150 mV model on the worst PRBS31 stretch). The even parts are at most 12.2 mV (worst PRBS31 stretch at 1.25 Gb/s) and the linear integrator gives the same, so they come from the rest of the loop, not from the transconductor. The narrow model's current is limited to G_m0 times 150 mV after the imbalance step, which costs it 2.8 us. The linearity sweeps (G_m against input and HD3 against amplitude from 100 to 1000 mVpp at every corner) are in runs/long/gm.csv and runs/long/hd3.csv. HD3 on the model stays below -45.5 dBc up to 900 mVpp, worst over the corners, and reaches -43.5 dBc at 1000 mVpp at ff_cold.
 
-`make linerate CORNER=tt` runs 2.032 us (20 periods) of 1.25 Gb/s PRBS7 at +-40 uA per input through the settled loop on transistors, with the core's extraction, and again with the pattern inverted and with its mean current alone. The integrator's mean current moves by 5.09 nA at tt and 3.33 nA at ss_hot, which is the loop's linear answer to the pattern's own content. The part that keeps its sign when the data is inverted, which is what the loop rectifies of the data's edges, is 1.4 pA at tt and 0.6 pA at ss_hot.
+`make linerate CORNER=tt` runs 2.032 us (20 periods) of 1.25 Gb/s PRBS7 at +-40 uA per input through the settled loop on transistors, with every block extracted, and again with the pattern inverted and with its mean current alone. In the runs at commit f3b473e the integrator's mean current moves by 6.19 nA at tt and 4.10 nA at ss_hot, which is the loop's linear answer to the pattern's own content. The part that keeps its sign when the data is inverted, which is what the loop rectifies of the data's edges, is 1.7 pA at tt and 1.0 pA at ss_hot.
 
 ## Planted faults
 
-Each fault is a patch that signoff applies to a copy of the project, whose first lines say that it is a deliberate test bug. The two circuit faults change the schematic and layout/core.py alike, so LVS still matches and the catch is a figure. In the CI run at commit 8895e18 all three were caught:
+Each fault is a patch that signoff applies to a copy of the project, whose first lines say that it is a deliberate test bug. The two circuit faults change the schematic and layout/core.py alike, so LVS still matches and the catch is a figure. In the CI run at commit f3b473e all three were caught:
 
 | Fault | Slip | Caught by |
 |---|---|---|
-| pres_bias_wide (signoff/karlin.toml) | the pseudo-resistor's bias diode drawn at the wide element device's size, 20/1 instead of 4.6/9 | model_fu: the fitted model's f_u falls to 6.2-9.3 kHz, with G_m0 near 1 uS |
-| bulk_on_own_source (signoff/core.toml) | each input PMOS with its bulk on its own source, which removes the bulk degeneration | lin: 266-330 mV against at least 400 mV |
+| pres_bias_wide (signoff/karlin.toml) | the pseudo-resistor's bias diode drawn at the wide element device's size, 20/1 instead of 5/9 | model_fu: the fitted model's f_u falls to 7.6-11.3 kHz |
+| bulk_on_own_source (signoff/core.toml) | each input PMOS with its bulk on its own source, which removes the bulk degeneration | lin: 288-368 mV against at least 400 mV |
 | bwell_on_sb (signoff/core.toml) | the B input device's well tied to its own source node in the layout only | LVS of the core |
 
 ## Layout
 
 Every block is drawn by a short script of its own in layout/, which places the kit's PCells one at a time through the klayout module and wires them with gdstk. layout/kit.py holds what the three scripts share: the kit's loading, the layer table, the drawing primitives and tie rows, the transistor helper and a spacing check between nets. The top level is not drawn yet, so the nets between the blocks (VCTL, CORP, CORN, IBUF and ISTEER) carry the estimated wire loads of cells/karlin.spice in every bench.
 
-| Block | Script | Size | Area |
-|---|---|---|---|
-| Core | layout/core.py | 276.9 x 139.9 um | 38,741 um^2 |
-| Buffer | layout/buf.py | 86.0 x 60.4 um | 5,194 um^2 |
-| Steering pair | layout/steer.py | 149.6 x 74.7 um | 11,171 um^2 |
+| Block | Script | Size | Area | Devices | DRC | LVS | Wiring extracted |
+|---|---|---|---|---|---|---|---|
+| Core | layout/core.py | 276.9 x 139.9 um | 38,741 um^2 | 74 | 0 violations | 74 devices and 8 ports match | 1135 fF |
+| Buffer | layout/buf.py | 86.0 x 60.4 um | 5,194 um^2 | 35 | 0 violations | 35 devices and 6 ports match | 236.5 fF |
+| Steering pair | layout/steer.py | 149.6 x 74.7 um | 11,171 um^2 | 38 | 0 violations | 38 devices and 6 ports match | 538.9 fF |
+
+The devices are those that LVS matched, with every multi-finger device counted once. DRC, LVS and the extraction's wiring capacitance are from the checks of each block's own configuration in the CI run at commit f3b473e.
 
 ### Core
 
@@ -175,17 +187,25 @@ The core holds the input filter, ota, pres, bias and Cint.
 - The PMOS references (xmp_rep, xmp_in, xmp_tail) sit in one row between dummies, not in common centroid: xmp_tail is one 11.4 um pitch from xmp_in.
 - The VREFS filter (eight rppd units, 500 kOhm, and 4 pF of cap_cmim) runs along the top edge.
 
-signoff/core.toml lists the core alone with its GDS and judges DRC, LVS, extraction and the lin row on it, with two of the planted faults. In the CI run at commit 8895e18 it ended in SIGNOFF PASS: zero DRC errors, 74 devices and 8 ports matched, lin 475.0 mV at worst (ff_cold), and both faults caught.
+Each block has a configuration of its own, which lists it alone with its schematic and GDS and judges DRC, LVS, extraction and one row on its extraction. signoff/core.toml runs the lin row and two of the planted faults, signoff/buf.toml runs buf_pm with the buffer as a follower (IBIAS from a 2 uA bench reference, the steering pair's gate as load, inputs at 0.6, 1.0 and 1.4 V), and signoff/steer.toml runs corr_pos with the control swept over the buffer's output swing through the buffer's output resistance into the bench TIA's inputs. In the CI run at commit f3b473e each ended in SIGNOFF PASS:
 
-From a fresh clone at commit 8d2b95b, the designer's targets printed:
+| Configuration | Row on the extraction | Worst | Where |
+|---|---|---|---|
+| signoff/core.toml | lin, at least 400 mV | 509.9 mV | ff_cold |
+| signoff/buf.toml | buf_pm, at least 45 deg | 78.5 deg | ff_cold |
+| signoff/steer.toml | corr_pos, at least 35 uA | 46.5 uA | ff_hot, 3.0 V |
+
+From a fresh clone at commit f3b473e, the designer's targets printed:
 
 | Target | What it printed |
 |---|---|
-| make drc | DRC of build/layout/core.gds: 0 violations of 0 rules (the kit's deck on one thread, density off, antennas not run) |
-| make lvs | Status PASS, "Comparison mode: PASS (netlists match)", Errors 0 (the kit's KLayout deck) |
-| make pex CORNER=tt | wrote build/extracted/core.spice; ugf 52.7 kHz with csa_ff 189.8 and csb_ff 193.0; lin 512.5 mV and hd3 -60.4 dBc; psrr 54.9 dB at 100 kHz and 56.5 dB at 1 MHz |
+| make drc | DRC of build/layout/buf.gds, core.gds and steer.gds: 0 violations of 0 rules each, that is no rule broken (the kit's deck on one thread, density off, antennas not run) |
+| make lvs | for each of buf.gds, core.gds and steer.gds: Status PASS, "Comparison mode: PASS (netlists match)", Errors 0 (the kit's KLayout deck) |
+| make pex CORNER=tt | wrote build/extracted/buf.spice, core.spice and steer.spice. Buffer: bufstab pm 80.2 deg at VINT of 0.83, 1.03 and 1.24 V, psrr 54.2 dB at 100 kHz. Core: ugf 59.8 kHz with csa_ff 199.4 and csb_ff 202.6, lin 549.0 mV and hd3 -61.5 dBc, psrr 54.2 and 55.7 dB at 100 kHz and 1 MHz. Steering pair: corr +46.9 and -50.1 uA at 3.0 V (42.2 and 45.4 uA at IREF 1.8 uA, 51.6 and 54.9 uA at 2.2 uA), noise 7.32 pA/rtHz at 1 MHz |
 
-tools/kitrules.py measures two of the kit's rules on the GDS in a script of our own: LU.b (every part of an N+ area outside a well within 20 um of a substrate tie) and the wide-line spacing on Metal1 to Metal5 and TopMetal2. On the core it gives 9.93 um as the largest distance to a tie, and no wide line has a neighbour within twice its rule. The kit's deck checks LU.b only as "no tie within 20 um of the whole area", so a long N+ strip with a tie at one end passes there and fails here.
+make drc and make lvs need make layout first, and say so when a GDS is missing. make pex draws what it needs.
+
+tools/kitrules.py measures two of the kit's rules on the GDS in a script of our own: LU.b (every part of an N+ area outside a well within 20 um of a substrate tie) and the wide-line spacing on Metal1 to Metal5 and TopMetal2. In the CI run the largest distance to a tie is 9.93 um on the core, 11.60 um on the buffer and 10.60 um on the steering pair, and no wide line of any block has a neighbour within twice its rule. The kit's deck checks LU.b only as "no tie within 20 um of the whole area", so a long N+ strip with a tie at one end passes there and fails here.
 
 ## Blocks
 
@@ -202,7 +222,7 @@ tools/kitrules.py measures two of the kit's rules on the GDS in a script of our 
 The core holds the input filter (R_F of rppd and C_F of cap_cmim, about 400 kHz), the transconductor, the pseudo-resistor, the bias block and Cint as four 5 pF cap_cmim units. The top level joins the core, the buffer (as a follower) and the steering pair, with estimated wire loads on the nets between them. The core's own schematic carries no wire loads, because its extraction brings them.
 
 - Each input PMOS sits in its own n-well with its bulk on the other device's source. The pseudo-resistor between the two sources is two composite blocks in opposite series, each a wide short device and a narrow long one with their bulk on their junction. Its gate comes from a diode-connected copy of the narrow device, fed by matched 6 uA source and sink currents. The transconductor's source currents I_B are 3 uA.
-- Every OTA mirror is cascoded, so the integrator's DC gain stays above 90 dB and the loop's residual stays under 0.2 mV at every corner.
+- Every OTA mirror is cascoded, so the integrator's DC gain stays above 86 dB and the loop's residual stays under 0.3 mV at every corner (0.4 mV with IREF at 1.8 uA).
 - The steering pair's reference VREFS comes from a scaled replica of one half, which holds the tail node at 0.23-0.28 V at balance. It reaches the reference device's gate through 500 kOhm of rppd and 4 pF of cap_cmim (80 kHz), which keeps the replica's noise off the TIA inputs. VCTL is inside the loop and is not filtered.
 - The buffer has complementary input pairs, a folded cascode summing stage, floating class-AB control and one Miller capacitor on the NMOS output gate. The PMOS output gate has its capacitor to VDD, which keeps the rail ripple out of the summing node.
 
