@@ -73,34 +73,14 @@ set coup1m_neg = "$&coup1m_neg"
 * WORST OF THE THREE
 let psrr100k_bal_db = $rej100k_bal
 let psrr1m_bal_db = $rej1m_bal
-let psrr100k_db = $rej100k_bal
-let psrr1m_db = $rej1m_bal
-let icoup100k_na = $coup100k_bal
-let icoup1m_na = $coup1m_bal
-if $rej100k_pos < psrr100k_db
-  let psrr100k_db = $rej100k_pos
-end
-if $rej100k_neg < psrr100k_db
-  let psrr100k_db = $rej100k_neg
-end
-if $rej1m_pos < psrr1m_db
-  let psrr1m_db = $rej1m_pos
-end
-if $rej1m_neg < psrr1m_db
-  let psrr1m_db = $rej1m_neg
-end
-if $coup100k_pos > icoup100k_na
-  let icoup100k_na = $coup100k_pos
-end
-if $coup100k_neg > icoup100k_na
-  let icoup100k_na = $coup100k_neg
-end
-if $coup1m_pos > icoup1m_na
-  let icoup1m_na = $coup1m_pos
-end
-if $coup1m_neg > icoup1m_na
-  let icoup1m_na = $coup1m_neg
-end
+compose rej100k values $rej100k_bal $rej100k_pos $rej100k_neg
+compose rej1m values $rej1m_bal $rej1m_pos $rej1m_neg
+compose coup100k values $coup100k_bal $coup100k_pos $coup100k_neg
+compose coup1m values $coup1m_bal $coup1m_pos $coup1m_neg
+let psrr100k_db = vecmin(rej100k)
+let psrr1m_db = vecmin(rej1m)
+let icoup100k_na = vecmax(coup100k)
+let icoup1m_na = vecmax(coup1m)
 print psrr100k_db psrr1m_db psrr100k_bal_db psrr1m_bal_db icoup100k_na icoup1m_na
 .endc
 .end

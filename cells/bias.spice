@@ -6,7 +6,7 @@ xmn_ref_2 nr1 IREF VSS VSS sg13_hv_nmos w=5u l=10u ng=1      ; lower half
 
 * PB DIODE
 * The PMOS diode is the OTA's source device, so PB sets I_B = 3 uA in the OTA at every corner.
-xmn_pb_1 PB IREF np1 VSS sg13_hv_nmos w=7.5u l=10u ng=1       ; 1.5 x reference, 3 uA, which centres the loop corner over IREF +-10%
+xmn_pb_1 PB IREF np1 VSS sg13_hv_nmos w=7.5u l=10u ng=1      ; 1.5 x reference, 3 uA, which centres the loop corner over IREF +-10%
 xmn_pb_2 np1 IREF VSS VSS sg13_hv_nmos w=7.5u l=10u ng=1
 xmp_pb_1 pp1 PB VDD VDD sg13_hv_pmos w=24u l=6.5u ng=3       ; 312 um^2 stack, about 0.27 V overdrive
 xmp_pb_2 PB PB pp1 VDD sg13_hv_pmos w=24u l=6.5u ng=3
