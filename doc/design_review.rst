@@ -1,7 +1,7 @@
 Design review findings
 ======================
 
-Failing cases were worked through the plan before any circuit existed, and a second reading of the plan and the specification added one more case (DR1 to DR8). The first cut was then read as netlists and benches and its benches were run again at single corners, which gave R1 to R5. Each row names the fix and the bench that covers it. Figures in the failing cases come from schematic runs of the plan's first cut. Figures in the fixes and the status of DR1 to R5 come from the CI run at commit 8895e18, in which the core is extracted and the buffer and steering pair are schematics. A review of the landed IP and of the plan's work beyond the specification gave R6, R7 and A1, whose figures come from the runs that their rows name, with all three blocks extracted.
+Failing cases were worked through the plan before any circuit existed, and a second reading of the plan and the specification added one more case (DR1 to DR8). The first cut was then read as netlists and benches and its benches were run again at single corners, which gave R1 to R5. Each row names the fix and the bench that covers it. Figures in the failing cases come from schematic runs of the plan's first cut. Figures in the fixes and the status of DR1 to R5 come from the CI run at commit 8895e18, in which the core is extracted and the buffer and steering pair are schematics. A review of the landed IP and of the plan's work beyond the specification gave R6 to R8 and A1 to A5. The figures of R6, R7 and A1 come from the runs that their rows name, with all three blocks extracted. R8 and A2 to A5 are open, and their figures come from the review's own runs and estimates. They wait for the second corner range and the drawn macro, which signoff/pending lists.
 
 .. list-table::
    :header-rows: 1
@@ -103,12 +103,42 @@ Failing cases were worked through the plan before any circuit existed, and a sec
      - IREF is 2 uA +-10% in the port tables, and every deck takes it from the iref parameter. The correction range, start-up and loop corner are held at 1.8 uA and 2.2 uA. The start-up drive row stays at 2 uA, because a 43.2 uA tail can't leave 43 uA on one side. The correction range is at least 41.8 uA each way at 1.8 uA and 3.0 V, and start-up takes 61 us at ss_hot and 71 us at ss_cold with 1.8 uA (CI run at commit f3b473e, all blocks extracted).
      - Own rows corr_pos_iref, corr_neg_iref, startup_iref, loop_fc_iref, loop_fc_pos_iref and loop_fc_neg_iref at 1.8 uA and 2.2 uA at every corner.
      - Met with every block extracted
+   * - R8
+     - A 10 kOhm TIA. The loop corner is f_u R_T G_s, so loopstab with a 10 kOhm TIA gave 124.5 kHz at balance at ff_cold and 93.4 kHz at ff_hot, and the phase margin fell to 63.3 deg at ff_cold. The usable TIA gain is only about 4.1-6.2 kOhm.
+     - Gap for other TIA gains
+     - A second corner range (RANGE) that halves G_m, so that a 10 kOhm TIA keeps the loop corner within 20-80 kHz. Not built yet.
+     - Own rows of the RANGE mode with a 10 kOhm TIA, once RANGE is built. Until then the item range of signoff/pending.
+     - Open
    * - A1
      - ss_hot, IREF 1.8 uA, +35 uA. The tail is 42.2 uA, so the light half of the pair keeps 3.7 uA and G_s R_T falls from 0.776 at balance to 0.467. The loop corner came out at 18.0 kHz (loopstab, extracted core). The top of the range, ff_cold at 2.2 uA and balance, was 69.4 kHz, a spread of 3.85:1 against the 4:1 band.
      - Misses a limit
      - G_s could not be flattened within the stack's headroom: R_S up to 6 kOhm, a tail two and four times as wide and a narrower pair moved the spread by 5% at most, because the light half's U_T/I dominates (see the note on the loop corner at the ends of the reference range). G_m was recentred instead, by about 14%: the PB diode at 1.5 times the reference (I_B 3 uA, pseudo-resistor 6 uA) and M_b at W/L 0.56. The tail stays at 48 uA. lin rose to 509.9 mV at ff_cold, and the loop corner lies within 20.5-78.1 kHz over every corner, state and reference current with every block extracted (loopstab in the CI run at commit f3b473e), about 2.5% inside each end.
      - The own loop-corner rows at 1.8 uA and 2.2 uA, with lin, ugf and loop_pm at every corner.
      - Met with every block extracted
+   * - A2
+     - A configuration of the drawn macro (signoff/top.toml) with no locked limits file of its own would pass the lock check with limits of its own, so the macro's limits would be unlocked.
+     - Blocks the top-level step
+     - The locked top limits file is in signoff/ beside the others. signoff/top.toml is written with the drawn macro, which is not drawn yet.
+     - The top configuration, once the macro is drawn. Until then the item top of signoff/pending.
+     - Open
+   * - A3
+     - A RANGE switch on the shared cascode bias vcn. While RANGE passes between about 0.7 V and the inverter's trip point, a transmission gate and a pull-down both conduct, and vcn (about 0.35 pF, recharged by the cascode branch) is held near VSS for about 0.25 us, so every NMOS cascode drops out.
+     - Degrades margin at a mode change
+     - No switch is to touch a shared bias node. Each output stack ends in a series switch at its foot, with equal switches held on in every other stack of both mirrors. Not built yet.
+     - A RANGE toggle row with a slow and a fast edge, once RANGE is built. Until then the item range of signoff/pending.
+     - Open
+   * - A4
+     - Once the macro is drawn, cells/karlin.spice drops its wire loads for the macro's LVS, but signoff/karlin.toml would still simulate the top as a schematic over the block extractions, so loop, idd and psrr would run with no load between the blocks.
+     - Gap
+     - The macro is to be listed in signoff/karlin.toml with its own layout beside core, buf and steer, and the decks stop including cells/karlin.spice. Until then the wire loads stay in cells/karlin.spice.
+     - The top-level run, once the macro is drawn. Until then the item top of signoff/pending.
+     - Open
+   * - A5
+     - A 10 kOhm TIA with the bench's +-80 uA of data swings +-800 mV, and after the input filter a 7-bit run at 12.5 Mb/s reaches about +-620 mV at the integrator, past the 475 mV where G_m is 10% down at ff_cold. At the -35 uA step at ss_cold one input nears 1.96 V and its source node the supply.
+     - Degrades margin
+     - The 10 kOhm benches are to run the data at +-40 uA, and the datasheet is to give the photocurrent swing that each TIA gain allows. Not built yet.
+     - The RANGE rows with a 10 kOhm TIA, once RANGE is built. Until then the item range of signoff/pending.
+     - Open
 
 Lesser remarks on the landed IP
 -------------------------------

@@ -85,7 +85,7 @@ Reported figures from the same run (every block extracted, IREF 2 uA unless name
 
 The noise bench holds VINT with a noiseless source, so the integrator's own noise is not in it. It is small at 1 MHz but not at 100 kHz, so the 100 kHz densities it prints are lower bounds. The source-node capacitance is taken from an AC probe at 10 MHz on the extracted core. Magic's extraction has no n-well to substrate capacitance, and the wells on SA (92.7 um^2) and SB (185.4 um^2) add to it by that much junction area. The capacitance that the correction outputs add to the TIA inputs rose from 43-54 fF with the steering pair as a schematic (CI at commit 8895e18) to 64-76 fF with its extraction.
 
-At tt the loop bench reports wander_mv = 55.6 mV, the pattern wander that the scaled data rate brings and that is never judged. The rail couples 358 nA/V into the differential correction current at 100 kHz at tt, so 50 mVpp of ripple moves the TIA's output by about 0.09 mVpp through 5 kOhm.
+In the same run the loop bench reports wander_mv = 55.6 mV at tt, the pattern wander that the scaled data rate brings and that is never judged. The rail couples 358 nA/V into the differential correction current at 100 kHz at tt, so 50 mVpp of ripple moves the TIA's output by about 0.09 mVpp through 5 kOhm.
 
 Each block's shortest bench was also run at the crossings of the specification's ranges (slow and cold, fast and hot at 3.0 V, slow devices with bcs passives and fast devices with wcs passives), with every block extracted and IREF at both ends of its range, at commit 80cae55, whose circuits and benches are those of the CI run. Every row was met there. The table is in runs/crossings.md.
 
@@ -205,7 +205,7 @@ From a fresh clone at commit f3b473e, the designer's targets printed:
 
 make drc and make lvs need make layout first, and say so when a GDS is missing. make pex draws what it needs.
 
-tools/kitrules.py measures two of the kit's rules on the GDS in a script of our own: LU.b (every part of an N+ area outside a well within 20 um of a substrate tie) and the wide-line spacing on Metal1 to Metal5 and TopMetal2. In the CI run the largest distance to a tie is 9.93 um on the core, 11.60 um on the buffer and 10.60 um on the steering pair, and no wide line of any block has a neighbour within twice its rule. The kit's deck checks LU.b only as "no tie within 20 um of the whole area", so a long N+ strip with a tie at one end passes there and fails here.
+tools/kitrules.py measures two of the kit's rules on the GDS in a script of our own: LU.b (every part of an N+ area outside a well within 20 um of a substrate tie) and the wide-line spacing on Metal1 to Metal5 and TopMetal2. In the CI run at commit f3b473e the largest distance to a tie is 9.93 um on the core, 11.60 um on the buffer and 10.60 um on the steering pair, and no wide line of any block has a neighbour within twice its rule. The kit's deck checks LU.b only as "no tie within 20 um of the whole area", so a long N+ strip with a tie at one end passes there and fails here.
 
 ## Blocks
 
@@ -222,8 +222,8 @@ tools/kitrules.py measures two of the kit's rules on the GDS in a script of our 
 The core holds the input filter (R_F of rppd and C_F of cap_cmim, about 400 kHz), the transconductor, the pseudo-resistor, the bias block and Cint as four 5 pF cap_cmim units. The top level joins the core, the buffer (as a follower) and the steering pair, with estimated wire loads on the nets between them. The core's own schematic carries no wire loads, because its extraction brings them.
 
 - Each input PMOS sits in its own n-well with its bulk on the other device's source. The pseudo-resistor between the two sources is two composite blocks in opposite series, each a wide short device and a narrow long one with their bulk on their junction. Its gate comes from a diode-connected copy of the narrow device, fed by matched 6 uA source and sink currents. The transconductor's source currents I_B are 3 uA.
-- Every OTA mirror is cascoded, so the integrator's DC gain stays above 86 dB and the loop's residual stays under 0.3 mV at every corner (0.4 mV with IREF at 1.8 uA).
-- The steering pair's reference VREFS comes from a scaled replica of one half, which holds the tail node at 0.23-0.28 V at balance. It reaches the reference device's gate through 500 kOhm of rppd and 4 pF of cap_cmim (80 kHz), which keeps the replica's noise off the TIA inputs. VCTL is inside the loop and is not filtered.
+- Every OTA mirror is cascoded, so the integrator's DC gain stays above 86 dB and the loop's residual stays under 0.3 mV at every corner (0.4 mV with IREF at 1.8 uA), in the CI run at commit f3b473e with every block extracted.
+- The steering pair's reference VREFS comes from a scaled replica of one half, which holds the tail node at 0.23-0.28 V at balance (same run). It reaches the reference device's gate through 500 kOhm of rppd and 4 pF of cap_cmim (80 kHz), which keeps the replica's noise off the TIA inputs. VCTL is inside the loop and is not filtered.
 - The buffer has complementary input pairs, a folded cascode summing stage, floating class-AB control and one Miller capacitor on the NMOS output gate. The PMOS output gate has its capacitor to VDD, which keeps the rail ripple out of the summing node.
 
 The benches are plain ngspice decks in benches/, with a shared TIA model (benches/tia.spice: 5 kOhm differential, 100 Ohm and 0.4 pF inputs at vtin, 50 Ohm outputs at vtcm). Benches that need the buffer or the steering pair biased take IBUF and ISTEER from the core with VINT held by a source, because the extracted core has no bias subcircuit of its own. `make tables DEV=pmos L=20u` writes gm/ID, gm/gds and Cgg/gm tables of one device into build/tables/. Design failures met on the way are in notes/, and the review findings with their status are in doc/design_review.rst.
@@ -253,6 +253,6 @@ The tests draw every block, run pytest on the measurement, model and record scri
 | make pex BLOCK=core CORNER=tt | extracts a block with Magic (`signoff extract`) and runs the benches of signoff/karlin.toml that lean on it at that corner (core: ugf, lin, psrr; buf: bufstab, psrr; steer: corr, noise); every block without BLOCK |
 | make tables DEV=pmos L=20u | writes gm/ID, gm/gds and Cgg/gm tables of one device into build/tables/ |
 
-A bare process name in CORNER takes the configured corner of that process nearest in temperature (ss with TEMP=0 is ss_cold). The layout targets are the designer's tools, and CI's judgement of the core is signoff's.
+A bare process name in CORNER takes the configured corner of that process nearest in temperature (ss with TEMP=0 is ss_cold). The layout targets are the designer's tools, and CI's judgement of every drawn block is signoff's.
 
 The project needs ngspice 45, OpenVAF, KLayout, Magic and Netgen, Python 3 with numpy, pytest, gdstk, matplotlib and the klayout module, the IHP SG13G2 kit under PDK_ROOT, and `signoff`, the sign-off command. The last line of a `signoff run` is its verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is on the pending list. .ci/run installs the Python packages, clones the project afresh and runs `make test` with an empty HOME. It leaves the run's folders in build/ci/signoff for make records.
