@@ -230,11 +230,6 @@ def peak_and_recovery(trace):
     return peak, float(t[outside[-1] + 1] - trace.end) * 1e6
 
 
-def baseline(folder, start_ns, end_ns, step=False, rate=LINE):
-    """Peak baseline error and the time back within 10 mV after the event, from the correction current."""
-    return peak_and_recovery(error_trace(folder, start_ns, end_ns, rate, step))
-
-
 def split(trace, opposite):
     """Linear and even parts of the error: half the difference and half the sum of the two polarities."""
     if len(trace.time) != len(opposite.time) or not np.allclose(trace.time, opposite.time, rtol=0,

@@ -36,13 +36,18 @@ def write_record(folder, t, icorr):
     (folder / "loop.txt").write_text(f" time time icorr\n{rows}\n")
 
 
+def baseline(folder, start_ns, end_ns, step=False):
+    """Peak error and recovery of one run, as model/long.py scores each run."""
+    return runs.peak_and_recovery(runs.error_trace(folder, start_ns, end_ns, step=step))
+
+
 def test_baseline_peak_and_recovery(tmp_path):
     step = 0.8e-9
     t = np.arange(0, 20e-6, step)
     # 2 uA (10 mV at 5 kOhm) of offset, then a 6 uA bump from 10 us decaying with 1 us
     icorr = 2e-6 + np.where(t >= 10e-6, 6e-6 * np.exp(-(t - 10e-6) / 1e-6), 0)
     write_record(tmp_path, t, icorr)
-    peak, back = runs.baseline(tmp_path, 10e3, 10e3)
+    peak, back = baseline(tmp_path, 10e3, 10e3)
     period = 127 * 0.8e-9 / 1e-6
     assert peak == pytest.approx(30 * (1 - np.exp(-period)) / period, rel=0.01)
     assert back == pytest.approx(np.log(3), rel=0.1)
@@ -51,7 +56,7 @@ def test_baseline_peak_and_recovery(tmp_path):
 def test_baseline_that_never_settles(tmp_path):
     t = np.arange(0, 20e-6, 0.8e-9)
     write_record(tmp_path, t, np.where(t >= 10e-6, 5e-6, 0))
-    peak, back = runs.baseline(tmp_path, 10e3, 10e3)
+    peak, back = baseline(tmp_path, 10e3, 10e3)
     assert peak == pytest.approx(25, rel=0.01)
     assert np.isnan(back)
 
@@ -60,12 +65,12 @@ def test_baseline_needs_an_even_grid(tmp_path):
     t = np.sort(np.random.default_rng(1).uniform(0, 20e-6, 5000))
     write_record(tmp_path, t, np.zeros_like(t))
     with pytest.raises(MeasureError, match="even time grid"):
-        runs.baseline(tmp_path, 10e3, 10e3)
+        baseline(tmp_path, 10e3, 10e3)
 
 
 def test_missing_loop_record_fails(tmp_path):
     with pytest.raises(MeasureError, match="missing"):
-        runs.baseline(tmp_path, 10e3, 10e3)
+        baseline(tmp_path, 10e3, 10e3)
 
 
 def test_narrow_model_keeps_gm0():
@@ -82,10 +87,10 @@ def test_step_error_is_taken_from_the_new_level(tmp_path):
     # -35 uA to +35 uA, settling with 1 us from 10 us
     icorr = np.where(t >= 10e-6, 35e-6 - 70e-6 * np.exp(-(t - 10e-6) / 1e-6), -35e-6)
     write_record(tmp_path, t, icorr)
-    peak, back = runs.baseline(tmp_path, 10e3, 10e3, step=True)
+    peak, back = baseline(tmp_path, 10e3, 10e3, step=True)
     assert peak == pytest.approx(350, rel=0.05)
     assert back == pytest.approx(np.log(35), rel=0.05)
-    peak, back = runs.baseline(tmp_path, 10e3, 10e3)
+    peak, back = baseline(tmp_path, 10e3, 10e3)
     assert peak == pytest.approx(350, rel=0.01)
     assert np.isnan(back)
 
