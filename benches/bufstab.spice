@@ -6,8 +6,10 @@ karlin bufstab: buffer loop gain as a follower, loop broken at INM, at the VINT 
 vdd VDD 0 {vdd}
 .param iref=2u
 iref VDD IREF {iref}
+.param range=0
+vrange RANGE 0 {range*vdd}
 vcm INCM 0 {vtcm}
-xcore VDD 0 IREF INCM INCM VINT IBUF ISTEER core
+xcore VDD 0 IREF INCM INCM VINT IBUF ISTEER RANGE core
 vhold VINT 0 1.0
 
 * FOLLOWER

@@ -6,9 +6,11 @@ karlin corr: steering range over the buffer's output range, VINT forced from 0 V
 vdd VDD 0 {vdd}
 .param iref=2u
 iref VDD IREF {iref}
+.param range=0
+vrange RANGE 0 {range*vdd}
 
 * CORE, BUFFER AND STEERING PAIR
-xcore VDD 0 IREF INP INN VINT IBUF ISTEER core
+xcore VDD 0 IREF INP INN VINT IBUF ISTEER RANGE core
 vint VINT 0 0
 xbuf VDD 0 VINT VCTL VCTL IBUF buf
 xsteer VDD 0 VCTL CORP CORN ISTEER steer

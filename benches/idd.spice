@@ -8,9 +8,11 @@ vdd VDD 0 PWL(0 0 2u {vdd})
 vss VSS 0 0
 .param iref=2u
 iref VDD IREF {iref}
+.param range=0
+brange RANGE 0 v={range}*v(VDD)
 
 * LOOP
-xdut VDD VSS IREF TOUT_P TOUT_N TIN_P TIN_N karlin
+xdut VDD VSS IREF TOUT_P TOUT_N TIN_P TIN_N RANGE karlin
 xtia TIN_P TIN_N TOUT_P TOUT_N tia
 
 .control

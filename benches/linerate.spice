@@ -8,9 +8,11 @@ karlin linerate: integrator mean current under 1.25 Gb/s PRBS7, loop settled
 vdd VDD 0 {vdd}
 .param iref=2u
 iref VDD IREF {iref}
+.param range=0
+vrange RANGE 0 {range*vdd}
 
 * LOOP
-xdut VDD 0 IREF TOUT_P TOUT_N TIN_P TIN_N karlin
+xdut VDD 0 IREF TOUT_P TOUT_N TIN_P TIN_N RANGE karlin
 xtia TIN_P TIN_N TOUT_P TOUT_N tia
 iimb TIN_N TIN_P 17.5u
 

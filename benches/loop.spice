@@ -9,9 +9,11 @@ karlin loop: imbalance nulling from power-up with data and rail ripple
 xrail VDD rail
 .param iref=2u
 iref VDD IREF {iref}
+.param range=0
+brange RANGE 0 v={range}*v(VDD)
 
 * LOOP
-xdut VDD 0 IREF TOUT_P TOUT_N TIN_P TIN_N karlin
+xdut VDD 0 IREF TOUT_P TOUT_N TIN_P TIN_N RANGE karlin
 xtia TIN_P TIN_N TOUT_P TOUT_N tia
 
 * IMBALANCE AND DATA

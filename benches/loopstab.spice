@@ -6,11 +6,13 @@ karlin loopstab: DC-restore loop gain, opened at the steering gate
 vdd VDD 0 {vdd}
 .param iref=2u
 iref VDD IREF {iref}
+.param range=0
+vrange RANGE 0 {range*vdd}
 
 * LOOP
 * The test source sits between the buffer output and the steering gate. The gate's
 * impedance is far above the buffer's output impedance, so the voltage ratio is the loop gain.
-xcore VDD 0 IREF TOUT_P TOUT_N VINT IBUF ISTEER core
+xcore VDD 0 IREF TOUT_P TOUT_N VINT IBUF ISTEER RANGE core
 xbuf VDD 0 VINT VCTL VCTL IBUF buf
 vinj CTL VCTL dc 0 ac 1
 xsteer VDD 0 CTL TIN_P TIN_N ISTEER steer

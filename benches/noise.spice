@@ -4,6 +4,8 @@ karlin noise: differential noise current of the correction outputs into AC-groun
 vdd VDD 0 {vdd}
 .param iref=2u
 iref VDD IREF {iref}
+.param range=0
+vrange RANGE 0 {range*vdd}
 
 * BIAS
 * The buffer and the pair take their currents from the core, with VINT held and the inputs at vtcm.
@@ -11,7 +13,7 @@ iref VDD IREF {iref}
 * bench TIA at tt it adds about 1.5 pA/rtHz at 1 MHz, far above the loop corner, but about
 * 23 pA/rtHz at 100 kHz, so the in100k figures are lower bounds.
 vcm INCM 0 {vtcm}
-xcore VDD 0 IREF INCM INCM VINT IBUF ISTEER core
+xcore VDD 0 IREF INCM INCM VINT IBUF ISTEER RANGE core
 vhold VINT 0 dc 1.0 ac 1
 
 * FOLLOWER AND STEERING PAIR

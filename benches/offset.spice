@@ -4,6 +4,8 @@ karlin offset: input offset of the integrator, one mismatch sample
 vdd VDD 0 {vdd}
 .param iref=2u
 iref VDD IREF {iref}
+.param range=0
+vrange RANGE 0 {range*vdd}
 vbuf VDD IBUF 0
 vsteer VDD ISTEER 0
 
@@ -17,7 +19,7 @@ rsn sn INN 50
 
 * DEVICE UNDER TEST
 * VINT is held where the loop keeps it.
-xdut VDD 0 IREF INP INN VINT IBUF ISTEER core
+xdut VDD 0 IREF INP INN VINT IBUF ISTEER RANGE core
 vhold VINT 0 1.0
 
 .control

@@ -7,10 +7,12 @@ karlin psrr: rail rejection to the buffer output and rail coupling into the corr
 vdd VDD 0 dc {vdd} ac 1
 .param iref=2u
 iref VDD IREF {iref}
+.param range=0
+vrange RANGE 0 {range*vdd}
 
 * LOOP
 * The zero-volt sources read the current that each correction output sinks from its TIA input.
-xdut VDD 0 IREF TOUT_P TOUT_N CORP CORN karlin
+xdut VDD 0 IREF TOUT_P TOUT_N CORP CORN RANGE karlin
 vcorp TIN_P CORP 0
 vcorn TIN_N CORN 0
 xtia TIN_P TIN_N TOUT_P TOUT_N tia

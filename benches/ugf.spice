@@ -4,6 +4,8 @@ karlin ugf: integrator unity-gain frequency, DC gain and input filter corner
 vdd VDD 0 {vdd}
 .param iref=2u
 iref VDD IREF {iref}
+.param range=0
+vrange RANGE 0 {range*vdd}
 vsteer VDD ISTEER 0
 
 * INPUTS
@@ -16,7 +18,7 @@ rsp sp INP 50
 rsn sn INN 50
 
 * DEVICE UNDER TEST
-xdut VDD 0 IREF INP INN VINT IBUF ISTEER core
+xdut VDD 0 IREF INP INN VINT IBUF ISTEER RANGE core
 xload VDD 0 VINT vload vload IBUF buf
 
 * SOURCE-NODE PROBES

@@ -1,4 +1,4 @@
-.subckt core VDD VSS IREF INP INN VINT IBUF ISTEER
+.subckt core VDD VSS IREF INP INN VINT IBUF ISTEER RANGE
 
 * INPUT FILTER
 * rppd keeps the corner at 420 kHz within +-10% over the corners; rhigh would spread it 2.5:1.
@@ -10,9 +10,21 @@ xcfp inpf VSS cap_cmim w=36.5u l=36.5u         ; 2 pF, 1/(2 pi 189 kOhm 2 pF) = 
 xcfn innf VSS cap_cmim w=36.5u l=36.5u
 
 * INTEGRATOR
-xota VDD VSS inpf innf VINT sa sb PB ota
+xota VDD VSS inpf innf VINT sa sb PB full ota
 xpres sa sb VDD VSS PB NB pres
 xbias VDD VSS IREF PB NB IBUF ISTEER bias
+
+* RANGE INPUT
+* A floating pin is pulled to VSS, which keeps the default range. The pull-down's gate is on VDD
+* rather than a bias line, so it holds before the biases are up.
+xmrl1 RANGE VDD rl1 VSS sg13_hv_nmos w=0.3u l=10u ng=1   ; six in series, about 2 uA from a pin at VDD
+xmrl2 rl1 VDD rl2 VSS sg13_hv_nmos w=0.3u l=10u ng=1
+xmrl3 rl2 VDD rl3 VSS sg13_hv_nmos w=0.3u l=10u ng=1
+xmrl4 rl3 VDD rl4 VSS sg13_hv_nmos w=0.3u l=10u ng=1
+xmrl5 rl4 VDD rl5 VSS sg13_hv_nmos w=0.3u l=10u ng=1
+xmrl6 rl5 VDD VSS VSS sg13_hv_nmos w=0.3u l=10u ng=1
+xmri_p full RANGE VDD VDD sg13_hv_pmos w=2u l=0.5u ng=1   ; drives the two switched feet, about 60 fF
+xmri_n full RANGE VSS VSS sg13_hv_nmos w=1u l=0.5u ng=1
 
 * INTEGRATION CAPACITOR
 * Four units because the cap_cmim PCell stops at 8 pF.
