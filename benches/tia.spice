@@ -1,4 +1,6 @@
-* TIA model: 100 Ohm and 0.4 pF at each input, 5 kOhm differential, 500 MHz pole, outputs at vtcm through 50 Ohm
+* TIA model: 100 Ohm and 0.4 pF at each input, rt differential (5 kOhm unless a deck sets it), 500 MHz pole, outputs at vtcm through 50 Ohm
+.param rt=5k
+
 .subckt tia TIN_P TIN_N TOUT_P TOUT_N
 
 * INPUTS
@@ -11,8 +13,8 @@ cin_n TIN_N 0 0.4p
 * TRANSIMPEDANCE
 * Only the differential input current reaches the outputs, as with an ideal common-mode loop.
 gsense 0 dif TIN_P TIN_N 0.01
-rdif dif 0 2.5k
-cdif dif 0 127f              ; 1/(2 pi 500 MHz 2.5 kOhm)
+rdif dif 0 {rt/2}
+cdif dif 0 {127f*5k/rt}      ; 1/(2 pi 500 MHz rt/2), 127 fF at 5 kOhm
 
 * OUTPUTS
 bout_p op 0 v={vtcm} - v(dif)

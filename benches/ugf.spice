@@ -4,8 +4,15 @@ karlin ugf: integrator unity-gain frequency, DC gain and input filter corner
 vdd VDD 0 {vdd}
 .param iref=2u
 iref VDD IREF {iref}
-.param range=0
+.param range=0 range_open=0
+
+* RANGE PIN
+* With range_open = 1 the pin is left unconnected, so the core's own pull-down sets the range.
+* signoff looks for {range_open} in braces and .if takes none, so the test reads a copy of it.
+.param pin_open={range_open}
+.if (pin_open == 0)
 vrange RANGE 0 {range*vdd}
+.endif
 vsteer VDD ISTEER 0
 
 * INPUTS

@@ -10,7 +10,7 @@ xcfp inpf VSS cap_cmim w=36.5u l=36.5u         ; 2 pF, 1/(2 pi 189 kOhm 2 pF) = 
 xcfn innf VSS cap_cmim w=36.5u l=36.5u
 
 * INTEGRATOR
-xota VDD VSS inpf innf VINT sa sb PB full ota
+xota VDD VSS inpf innf VINT sa sb PB full half ota
 xpres sa sb VDD VSS PB NB pres
 xbias VDD VSS IREF PB NB IBUF ISTEER bias
 
@@ -25,6 +25,8 @@ xmrl5 rl4 VDD rl5 VSS sg13_hv_nmos w=0.3u l=10u ng=1
 xmrl6 rl5 VDD VSS VSS sg13_hv_nmos w=0.3u l=10u ng=1
 xmri_p full RANGE VDD VDD sg13_hv_pmos w=2u l=0.5u ng=1   ; drives the two switched feet, about 60 fF
 xmri_n full RANGE VSS VSS sg13_hv_nmos w=1u l=0.5u ng=1
+xmrh_p half full VDD VDD sg13_hv_pmos w=2u l=0.5u ng=1    ; complement for the kick capacitor
+xmrh_n half full VSS VSS sg13_hv_nmos w=1u l=0.5u ng=1
 
 * INTEGRATION CAPACITOR
 * Four units because the cap_cmim PCell stops at 8 pF.
