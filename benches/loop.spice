@@ -20,8 +20,8 @@ xtia TIN_P TIN_N TOUT_P TOUT_N tia
 * +35 uA differential from power-up, -35 uA from 21 pattern periods on. The data is scaled to
 * +-400 mV at the TIA outputs whatever rt is: +-80 uA at 5 kOhm, +-40 uA at 10 kOhm.
 iimb TIN_N TIN_P PWL(0 17.5u 213.36u 17.5u 213.368u -17.5u)
-xdata PATTERN_P PATTERN_N data_prbs7
-vpattern PATTERN_P PATTERN_N 0
+xdata PATTERN 0 data_prbs7
+vpattern PATTERN 0 0
 fdata TIN_N TIN_P vpattern {5k/rt}
 
 .control
