@@ -18,19 +18,22 @@ VA = ROOT / "model/karlin.va"
 VOUT0 = 1.0             # V, where the loop keeps VINT
 HD3_AMPLITUDE = 0.4     # V, 800 mVpp differential
 FREQ = 1e4              # Hz, for the passives' capacitance
+RANGE_FOLDER = "range1"  # runs at range = 1, whose decks write the same file names
 
 # TRANSISTOR DECKS
 # The integrator's DC transfer and its AC run are the lin and ugf benches' own decks. Every block
 # comes from the run's netlist, so the core is its extraction. In the decks below the core's bias
 # feeds the buffer and the steering pair, as in karlin, and the outputs sit at the TIA's input level.
+# RANGE is low, so the blocks are fitted at the full output stack.
 HARNESS = """
 vdd VDD 0 dc {vdd} ac {rail_ac}
 .param iref=2u
 iref VDD IREF {{iref}}
+vrange RANGE 0 0
 vcm cm 0 {vtcm}
 rsp cm INP 50
 rsn cm INN 50
-xcore VDD 0 IREF INP INN VINT IBUF ISTEER core
+xcore VDD 0 IREF INP INN VINT IBUF ISTEER RANGE core
 xbuf VDD 0 VINT VCTL VCTL IBUF buf
 xsteer VDD 0 VCTL CORP CORN ISTEER steer
 vcorp CORP 0 {vtin}
@@ -102,10 +105,11 @@ OPEN_DECK = """karlin model fit: buffer open loop with its steering-pair load
 vdd VDD 0 {vdd}
 .param iref=2u
 iref VDD IREF {{iref}}
+vrange RANGE 0 0
 vcm cm 0 {vtcm}
 rsp cm INP 50
 rsn cm INN 50
-xcore VDD 0 IREF INP INN VINT IBUF ISTEER core
+xcore VDD 0 IREF INP INN VINT IBUF ISTEER RANGE core
 vhold VINT 0 {vout0}
 vbin BIN 0 dc {vout0} ac 1
 xbuf VDD 0 BIN BINM BOUT IBUF buf
@@ -241,9 +245,18 @@ def ngspice(folder, name, text):
     return content
 
 
-def project_deck(name, header, netlist):
-    """A bench of the project with the run's header and netlist included under its title line."""
+def project_deck(name, header, netlist, level=None):
+    """A bench of the project with the run's header and netlist included under its title line.
+
+    With a level, the deck's range parameter is set again ahead of its .end, as signoff does for a
+    row at another range, and the later value is the one that ngspice takes.
+    """
     title, body = (ROOT / f"benches/{name}.spice").read_text().split("\n", 1)
+    if level is not None:
+        lines = body.rstrip("\n").split("\n")
+        if lines[-1].strip().lower() != ".end" or not any(line.startswith(".param range=") for line in lines):
+            raise MeasureError(f"benches/{name}.spice has no .param range= and final .end")
+        body = "\n".join(lines[:-1] + [f".param range={level}", lines[-1]]) + "\n"
     return f"{title}\n.include {header}\n.include {netlist}\n{body}"
 
 
@@ -331,6 +344,13 @@ def integrator(folder):
     return shape
 
 
+def range_ratio(folder):
+    """G_m0 at range 1 over G_m0 at range 0, from the lin deck's DC transfers at each range."""
+    _, full = read_wrdata(folder / "lin.txt", ["vid", "iout"], 101)
+    _, half = read_wrdata(folder / RANGE_FOLDER / "lin.txt", ["vid", "iout"], 101)
+    return fit.gm_ratio(full["vid"], full["iout"], half["vid"], half["iout"])
+
+
 def buffer(folder):
     freq, open_loop = read_wrdata(folder / "open_ac.txt", ["are", "aim"], 21)
     a0 = fit.low_frequency_gain(freq, open_loop["are"], open_loop["aim"], 1.0)
@@ -357,12 +377,28 @@ def cards(parameters):
     integ, buf, steer = parameters["integrator"], parameters["buffer"], parameters["steering"]
     line = lambda name, kind, values: f".model {name} {kind} " + " ".join(f"{k}={v:.9g}" for k, v in values.items())
     return "\n".join([
-        line("integrator", "karlin_int", {k: integ[k] for k in ("gm0", "vl", "c3", "c5", "vos", "ro")}
+        line("integrator", "karlin_int", {k: integ[k] for k in ("gm0", "vl", "c3", "c5", "vos", "ro", "gm_ratio")}
              | {"vout0": VOUT0, "cint": parameters["passives"]["cint"], "rf": parameters["passives"]["rf"],
                 "cf": parameters["passives"]["cf"]}),
         line("buffer", "karlin_buf", {k: buf[k] for k in ("a0", "gbw", "sr", "rout", "kdd", "fdd")}),
         line("steering", "karlin_steer", {k: steer[k] for k in ("gs", "itail", "vc0")}),
     ])
+
+
+def at_range(cards, level):
+    """The cards with the integrator set to one range, everything else as fitted."""
+    lines = cards.splitlines()
+    found = [k for k, line in enumerate(lines) if line.startswith(".model integrator ")]
+    if len(found) != 1:
+        raise MeasureError(f"the cards hold {len(found)} .model integrator lines, one needed")
+    fields = [field for field in lines[found[0]].split() if not field.startswith("range=")]
+    lines[found[0]] = " ".join(fields + [f"range={level:d}"])
+    return "\n".join(lines)
+
+
+def unity_gain(path):
+    freq, transfer = read_wrdata(path, ["hre", "him"], 21)
+    return fit.unity_crossing(freq, transfer["hre"], transfer["him"])
 
 
 def compile_model(folder):
@@ -380,8 +416,11 @@ def run(folder, env):
               "vtcm": env["SIGNOFF_VTCM"], "vtin": env["SIGNOFF_VTIN"], "vdd": vdd}
     harness = lambda rail_ac=0: HARNESS.format(rail_ac=rail_ac, **values)
 
-    ngspice(folder, "lin", project_deck("lin", env["SIGNOFF_HEADER"], env["SIGNOFF_NETLIST"]))
-    ngspice(folder, "ugf", project_deck("ugf", env["SIGNOFF_HEADER"], env["SIGNOFF_NETLIST"]))
+    half = folder / RANGE_FOLDER
+    half.mkdir(exist_ok=True)
+    for name in ("lin", "ugf"):
+        ngspice(folder, name, project_deck(name, env["SIGNOFF_HEADER"], env["SIGNOFF_NETLIST"]))
+        ngspice(half, name, project_deck(name, env["SIGNOFF_HEADER"], env["SIGNOFF_NETLIST"], level=1))
     ngspice(folder, "dc", DC_DECK.format(harness=harness(), out_low=VOUT0 - 0.3, out_high=VOUT0 + 0.3,
                                          ctl_high=round(vdd - 0.6, 3), **values))
     ngspice(folder, "rail", RAIL_DECK.format(harness=harness(rail_ac=1), **values))
@@ -392,7 +431,7 @@ def run(folder, env):
         "corner": os.environ.get("SIGNOFF_CORNER", ""),
         "vdd": vdd,
         "temp": float(os.environ.get("SIGNOFF_TEMP", "nan")),
-        "integrator": integrator(folder),
+        "integrator": integrator(folder) | {"gm_ratio": range_ratio(folder)},
         "passives": passives(folder, env, core_lines(env["SIGNOFF_NETLIST"])),
         "buffer": buffer(folder),
         "steering": steering(folder),
@@ -407,11 +446,13 @@ def run(folder, env):
                     "vout0": VOUT0}
     ngspice(folder, "model_ac", MODEL_AC_DECK.format(**model_values))
     ngspice(folder, "model_dc", MODEL_DC_DECK.format(**model_values))
+    ngspice(half, "model_ac", MODEL_AC_DECK.format(**model_values | {"cards": at_range(model_cards, 1),
+                                                                     "osdi": osdi.resolve()}))
 
-    freq, transistors = read_wrdata(folder / "ugf_ac.txt", ["hre", "him"], 21)
-    fu_transistors = fit.unity_crossing(freq, transistors["hre"], transistors["him"])
-    freq, model = read_wrdata(folder / "model_ac.txt", ["hre", "him"], 21)
-    fu_model = fit.unity_crossing(freq, model["hre"], model["him"])
+    fu_transistors = unity_gain(folder / "ugf_ac.txt")
+    fu_model = unity_gain(folder / "model_ac.txt")
+    fu_transistors_half = unity_gain(half / "ugf_ac.txt")
+    fu_model_half = unity_gain(half / "model_ac.txt")
     _, model_dc = read_wrdata(folder / "model_dc.txt", ["vid", "iout"], 101)
 
     return {
@@ -431,6 +472,10 @@ def run(folder, env):
         "buf_fdd_mhz": parameters["buffer"]["fdd"] / 1e6,
         "gs_us": parameters["steering"]["gs"] * 1e6,
         "itail_ua": parameters["steering"]["itail"] * 1e6,
+        "ugf_err_range_pct": fit.ugf_error_pct(fu_model_half, fu_transistors_half),
+        "gm_ratio": integ["gm_ratio"],
+        "fu_model_range_khz": fu_model_half / 1e3,
+        "fu_transistors_range_khz": fu_transistors_half / 1e3,
     }
 
 

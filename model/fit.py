@@ -94,6 +94,18 @@ def fit_transfer(v, i):
     return {"gm0": gm0, "vl": vl, "c3": c3, "c5": c5, "vos": vos, "fit_error": error / scale}
 
 
+def gm_ratio(v_full, i_full, v_half, i_half):
+    """G_m0 of the second transfer over that of the first, each the slope at its own null."""
+    slopes = []
+    for v, i, name in ((v_full, i_full, "range 0 transfer"), (v_half, i_half, "range 1 transfer")):
+        v, i = _sorted_sweep(v, i, name)
+        _, slope = null_and_slope(v, i)
+        if slope <= 0:
+            raise MeasureError(f"{name}: G_m0 is {slope:.3g} S; the current must rise with the input")
+        slopes.append(slope)
+    return slopes[1] / slopes[0]
+
+
 def output_resistance(vout, i, at):
     """Resistance from the output current's slope against the output level, at one level."""
     vout, i = _sorted_sweep(vout, i, "output sweep")

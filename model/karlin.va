@@ -3,7 +3,9 @@
 `include "disciplines.vams"
 
 // INTEGRATOR
-// I = G_m0 V_L tanh(p(u) / V_L), with p(u) = u + c3 u^3 + c5 u^5 and u the filtered input less its offset
+// I = G_m0 V_L tanh(p(u) / V_L), with p(u) = u + c3 u^3 + c5 u^5 and u the filtered input less its offset.
+// At range 1 G_m0 takes gm_ratio and r_o its inverse, which the schematic's r_o meets within 3% at tt,
+// ss_hot and ff_cold. V_L and the polynomial do not change with the range.
 module karlin_int(inp, inn, out, vss);
     inout inp, inn, out, vss;
     electrical inp, inn, out, vss, inpf, innf;
@@ -14,14 +16,19 @@ module karlin_int(inp, inn, out, vss);
     parameter real c5 = 0.0;                      // odd shaping, 1/V^4
     parameter real vos = 0.0;                     // input that nulls the current, V
     parameter real vout0 = 1.0;                   // output level of the DC transfer, V
-    parameter real ro = 1e10 from (0:inf);        // output resistance, sets the DC gain
+    parameter real ro = 1e10 from (0:inf);        // output resistance at range 0, sets the DC gain
+    parameter integer range = 0 from [0:1];       // RANGE input, 1 for the half output stack
+    parameter real gm_ratio = 0.5 from (0:inf);   // G_m0 at range 1 over G_m0 at range 0
     parameter real cint = 20e-12 from (0:inf);    // integration capacitance
     parameter real rf = 189e3 from (0:inf);       // input filter resistance, each side
     parameter real cf = 2e-12 from (0:inf);       // input filter capacitance, each side
 
-    real u, p;
+    real u, p, gm, rout;
 
     analog begin
+        gm = range ? gm0 * gm_ratio : gm0;
+        rout = range ? ro / gm_ratio : ro;
+
         I(inp, inpf) <+ V(inp, inpf) / rf;
         I(inpf, vss) <+ cf * ddt(V(inpf, vss));
         I(inn, innf) <+ V(inn, innf) / rf;
@@ -29,8 +36,8 @@ module karlin_int(inp, inn, out, vss);
 
         u = V(inpf, innf) - vos;
         p = u + c3 * pow(u, 3) + c5 * pow(u, 5);
-        I(out, vss) <+ -gm0 * vl * tanh(p / vl);
-        I(out, vss) <+ (V(out, vss) - vout0) / ro;
+        I(out, vss) <+ -gm * vl * tanh(p / vl);
+        I(out, vss) <+ (V(out, vss) - vout0) / rout;
         I(out, vss) <+ cint * ddt(V(out, vss));
     end
 endmodule

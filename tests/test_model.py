@@ -1,9 +1,12 @@
+import shutil
+
 import numpy as np
 import pytest
 
 import bench
 import fit
-from wrdata import MeasureError
+from postrun import write_wrdata
+from wrdata import MeasureError, read_wrdata
 
 CASES = bench.ROOT / "tests/cases"
 
@@ -138,3 +141,101 @@ def test_printed_figure_must_appear_once():
         bench.printed("cint = 1\ncint = 2\n", "cint")
     with pytest.raises(MeasureError, match="not a number"):
         bench.printed("cint = nan(x)\n", "cint")
+
+
+# RANGE
+SWEEP = np.round(np.linspace(-1, 1, 2001), 9)
+CARD = (".model integrator karlin_int gm0=6e-06 vl=0.5 c3=0.3 c5=0.4 vos=0.002 ro=1e6 gm_ratio=0.37 vout0=0.5 "
+        "cint=2e-11 rf=1.8e5 cf=2e-12")
+
+
+def transfers(ratio, shift=0.0):
+    """The fitted shape at range 0, and the same shape scaled by ratio and moved by shift at range 1."""
+    full = fit.shape(SWEEP - 0.002, 7.6e-6, 0.84, 0.35, 0.46)
+    half = ratio * fit.shape(SWEEP - 0.002 - shift, 7.6e-6, 0.84, 0.35, 0.46)
+    return full, half
+
+
+@pytest.mark.parametrize("ratio", [0.5, 0.25, 0.8])
+def test_gm_ratio_of_scaled_transfers(ratio):
+    full, half = transfers(ratio, shift=3e-4)
+    assert fit.gm_ratio(SWEEP, full, SWEEP, half) == pytest.approx(ratio, rel=1e-4)
+    assert fit.gm_ratio(SWEEP, half, SWEEP, full) == pytest.approx(1 / ratio, rel=1e-4)
+
+
+def test_gm_ratio_refuses_a_falling_transfer():
+    full, half = transfers(0.5)
+    with pytest.raises(MeasureError, match="range 1 transfer.*must rise"):
+        fit.gm_ratio(SWEEP, full, SWEEP, -half)
+    with pytest.raises(MeasureError, match="range 0 transfer.*must rise"):
+        fit.gm_ratio(SWEEP, -full, SWEEP, half)
+
+
+def write_lin(path, current):
+    path.parent.mkdir(parents=True, exist_ok=True)
+    write_wrdata(path, "v-sweep", SWEEP, {"vid": SWEEP, "iout": current})
+
+
+def test_range_ratio_from_the_run_folder(tmp_path):
+    full, half = transfers(0.5)
+    write_lin(tmp_path / "lin.txt", full)
+    write_lin(tmp_path / bench.RANGE_FOLDER / "lin.txt", half)
+    assert bench.range_ratio(tmp_path) == pytest.approx(0.5, rel=1e-4)
+
+
+def test_range_ratio_without_the_range_run_fails(tmp_path):
+    write_lin(tmp_path / "lin.txt", transfers(0.5)[0])
+    with pytest.raises(MeasureError, match="missing"):
+        bench.range_ratio(tmp_path)
+
+
+@pytest.mark.parametrize("case, words", [("lin_range_garbled.txt", "fields"), ("lin_range_nan.txt", "NaN")])
+def test_range_ratio_from_a_garbled_run_fails(tmp_path, case, words):
+    write_lin(tmp_path / "lin.txt", transfers(0.5)[0])
+    (tmp_path / bench.RANGE_FOLDER).mkdir()
+    shutil.copyfile(CASES / case, tmp_path / bench.RANGE_FOLDER / "lin.txt")
+    with pytest.raises(MeasureError, match=words):
+        bench.range_ratio(tmp_path)
+
+
+@pytest.mark.parametrize("name", ["lin", "ugf"])
+def test_range_is_set_after_the_deck_own(name):
+    lines = bench.project_deck(name, "/run/header.spice", "/run/cells.spice", level=1).splitlines()
+    own, again = lines.index(".param range=0"), lines.index(".param range=1")
+    assert own < again and lines[again + 1:] == [".end"]
+    assert ".param range=1" not in bench.project_deck(name, "/run/header.spice", "/run/cells.spice")
+
+
+def test_deck_without_a_range_parameter_fails(tmp_path, monkeypatch):
+    (tmp_path / "benches").mkdir()
+    (tmp_path / "benches/plain.spice").write_text("plain deck\nr1 a 0 1k\n.end\n")
+    monkeypatch.setattr(bench, "ROOT", tmp_path)
+    with pytest.raises(MeasureError, match="range"):
+        bench.project_deck("plain", "h", "n", level=1)
+
+
+def test_at_range_sets_the_integrator_alone():
+    cards = CARD + "\n.model buffer karlin_buf a0=1e5 range=0"
+    once = bench.at_range(cards, 1).splitlines()
+    assert once[0].split().count("range=1") == 1 and once[1] == ".model buffer karlin_buf a0=1e5 range=0"
+    back = bench.at_range("\n".join(once), 0).split()
+    assert "range=0" in back and "range=1" not in back
+    with pytest.raises(MeasureError, match="0 .model integrator"):
+        bench.at_range(".model buffer karlin_buf a0=1e5", 1)
+
+
+def test_model_scales_current_and_output_resistance_at_range_1(tmp_path, osdi):
+    """The card's vout0 sits 0.5 V under the held output, so r_o carries 0.5 uA at range 0."""
+    currents = []
+    for level in (0, 1):
+        folder = tmp_path / f"range{level}"
+        folder.mkdir()
+        bench.ngspice(folder, "model_dc", bench.MODEL_DC_DECK.format(
+            cards=bench.at_range(CARD, level), osdi=osdi, vtcm=1.2, vout0=1.0))
+        _, columns = read_wrdata(folder / "model_dc.txt", ["vid", "iout"], 101)
+        currents.append(columns["iout"])
+    vid = columns["vid"]
+    at_null = np.argmin(np.abs(vid - 0.002))
+    assert abs(currents[0][at_null]) == pytest.approx(0.5e-6, rel=1e-3)
+    assert abs(np.interp(0.002, vid, np.gradient(currents[0], vid))) == pytest.approx(6e-6, rel=1e-3)
+    assert np.allclose(currents[1], 0.37 * currents[0], rtol=1e-6, atol=1e-12)
