@@ -16,7 +16,7 @@ ROOT = Path(__file__).resolve().parent.parent
 sys.path[:0] = [str(ROOT / "benches"), str(ROOT / "model"), str(ROOT / "tools")]
 
 import stimuli  # noqa: E402
-from bench import MODEL_DC_DECK, VOUT0, ngspice  # noqa: E402
+from bench import MODEL_DC_DECK, VOUT0, at_range, ngspice  # noqa: E402
 from lin import hd3  # noqa: E402
 from longrecord import source_commit, write_section  # noqa: E402
 from wrdata import MeasureError, read_wrdata  # noqa: E402
@@ -40,6 +40,7 @@ DENSITY_WORDS = {"density8": (1, 1, 1, 1, 1, 0, 0, 0), "density16": (1,) * 10 + 
 DENSITY_TAUS = 20       # length of a 5-in-8 stretch in loop time constants
 AMPLITUDES_MV = np.arange(50, 501, 25)      # 100 to 1000 mVpp
 GM_SPAN = 1.0           # V either side for the G_m curve
+RANGES = (0, 1)         # RANGE low and high
 
 EVENTS = {"cid72": "72 identical digits", "prbs31": "worst PRBS31 stretch",
           "density8": "5-in-8 stretch with runs of 5 ones", "density16": "5-in-8 stretch with runs of 10 ones",
@@ -283,8 +284,28 @@ def loop_run(folder, title, cards, osdi, bits, start, end, corner, rate=LINE, st
 def sweep(folder, cards, osdi, vtcm):
     folder.mkdir(parents=True, exist_ok=True)
     ngspice(folder, "sweep", MODEL_DC_DECK.format(cards=cards, osdi=Path(osdi).resolve(), vtcm=vtcm, vout0=VOUT0))
+    return linearity(folder)
+
+
+def linearity(folder):
+    """G_m (uS) against input (mV), every 20 mV within GM_SPAN, and HD3 (dBc) against amplitude (mVpp)."""
     _, columns = read_wrdata(folder / "model_dc.txt", ["vid", "iout"], 101)
-    return columns["vid"], columns["iout"]
+    vid, iout = columns["vid"], columns["iout"]
+    gm = np.gradient(iout, vid)
+    keep = np.abs(vid) <= GM_SPAN
+    return ([(1e3 * v, 1e6 * g) for v, g in zip(vid[keep][::20], gm[keep][::20])],
+            [(2 * a, hd3(vid, iout, a / 1e3)) for a in AMPLITUDES_MV])
+
+
+def sweep_name(name, level):
+    return name if level == 0 else f"{name}_range{level}"
+
+
+def fitted_ratio(folder):
+    try:
+        return float(json.loads((folder / "params.json").read_text())["integrator"]["gm_ratio"])
+    except (OSError, ValueError, KeyError, TypeError) as error:
+        raise MeasureError(f"{folder.name}/params.json holds no gm_ratio ({error})") from None
 
 
 # FITS
@@ -430,6 +451,46 @@ def table(rows, rate):
     return "\n".join(lines) + "\n"
 
 
+def worst_hd3(rows):
+    """The highest HD3 over the corners at each amplitude, in the order of the rows."""
+    worst = {}
+    for _, vpp, value in rows:
+        worst[vpp] = max(worst.get(vpp, -math.inf), value)
+    return worst
+
+
+def linearity_text(hd3_rows, ratios):
+    """The HD3 table at both ranges and what the second range changes in the model."""
+    text = []
+    if ratios:
+        low, high = min(ratios, key=ratios.get), max(ratios, key=ratios.get)
+        ends = f"{ratios[low]:.4f} at {low}" + (f" to {ratios[high]:.4f} at {high}" if low != high else "")
+        text.append(f"At range = 1 (RANGE high) the model's G_m0 is that at range = 0 times the fitted ratio, "
+                    f"{ends}, and V_L and the polynomial are kept, so its HD3 is the same at both ranges. The "
+                    f"range = 1 sweeps are in runs/long/gm_range1.csv and runs/long/hd3_range1.csv.\n")
+    worst = {level: worst_hd3(hd3_rows[level]) for level in RANGES if hd3_rows.get(level)}
+    if worst:
+        shown = list(next(iter(worst.values())))[::4]
+        text.append("HD3 of the integrator current on the model, worst over the corners:\n\n"
+                    "| Amplitude (mVpp) | " + " | ".join(f"{v:.0f}" for v in shown) + " |\n"
+                    "|---|" + "---|" * len(shown) + "\n" + "".join(
+                        f"| HD3 at range = {level} (dBc) | "
+                        + " | ".join(f"{values[v]:.1f}" if v in values else "" for v in shown) + " |\n"
+                        for level, values in worst.items()))
+    return text
+
+
+def write_sweeps(folder, head, gm_rows, hd3_rows):
+    """gm.csv and hd3.csv for range 0, and the same tables with a _range1 suffix for range 1."""
+    for level in RANGES:
+        suffix = "" if level == 0 else f"_range{level}"
+        top = head if level == 0 else head.rstrip("\n") + f", range = {level}\n"
+        (folder / f"gm{suffix}.csv").write_text(top + "corner,vin_mv,gm_us\n" + "".join(
+            f"{c},{v:.0f},{g:.5g}\n" for c, v, g in gm_rows.get(level, [])))
+        (folder / f"hd3{suffix}.csv").write_text(top + "corner,vpp_mv,hd3_dbc\n" + "".join(
+            f"{c},{v:.0f},{h:.2f}\n" for c, v, h in hd3_rows.get(level, [])))
+
+
 def csv_value(value):
     return "" if not math.isfinite(value) else f"{value:.4g}"
 
@@ -473,20 +534,23 @@ def main(argv=None):
         fits["given"] = fits[args.corner]
 
     # LINEARITY SWEEPS
-    gm_rows, hd3_rows = [], []
+    gm_rows, hd3_rows, ratios = {level: [] for level in RANGES}, {level: [] for level in RANGES}, {}
     for name in table_of_corners:
         if name not in fits:
             continue
         try:
-            cards = (fits[name] / "karlin.model").read_text()
-            vid, iout = sweep(out / "sweep" / name, cards, fits[name] / "karlin.osdi",
-                              table_of_corners[name]["params"]["vtcm"])
-            gm = np.gradient(iout, vid)
-            keep = np.abs(vid) <= GM_SPAN
-            gm_rows += [(name, 1e3 * v, 1e6 * g) for v, g in zip(vid[keep][::20], gm[keep][::20])]
-            hd3_rows += [(name, 2 * a, hd3(vid, iout, a / 1e3)) for a in AMPLITUDES_MV]
+            ratios[name] = fitted_ratio(fits[name])
         except MeasureError as error:
-            failures.append(f"sweep {name}: {error}")
+            failures.append(f"fit {name}: {error}")
+        for level in RANGES:
+            try:
+                cards = at_range((fits[name] / "karlin.model").read_text(), level)
+                gm, distortion = sweep(out / "sweep" / sweep_name(name, level), cards, fits[name] / "karlin.osdi",
+                                       table_of_corners[name]["params"]["vtcm"])
+                gm_rows[level] += [(name, v, g) for v, g in gm]
+                hd3_rows[level] += [(name, v, h) for v, h in distortion]
+            except MeasureError as error:
+                failures.append(f"sweep {sweep_name(name, level)}: {error}")
 
     # PATTERNS AT THE GIVEN CORNER
     baseline_rows, notes, lengths = [], {}, {}
@@ -533,10 +597,7 @@ def main(argv=None):
     # RECORDS
     CSV.mkdir(parents=True, exist_ok=True)
     head = f"# generated by model/long.py at commit {commit}, corner {args.corner}\n"
-    (CSV / "gm.csv").write_text(head + "corner,vin_mv,gm_us\n" + "".join(
-        f"{c},{v:.0f},{g:.5g}\n" for c, v, g in gm_rows))
-    (CSV / "hd3.csv").write_text(head + "corner,vpp_mv,hd3_dbc\n" + "".join(
-        f"{c},{v:.0f},{h:.2f}\n" for c, v, h in hd3_rows))
+    write_sweeps(CSV, head, gm_rows, hd3_rows)
     (CSV / "baseline.csv").write_text(
         head + "# recover_us and recover_inverse_us are empty where the error is still outside 10 mV at the end\n"
         + ",".join(COLUMNS) + "\n" + "".join(
@@ -588,15 +649,7 @@ def main(argv=None):
             f"{notes[SLOW.mbps]['density8']} and {notes[SLOW.mbps]['density16']}.\n")
         text.append(table(baseline_rows, SLOW))
         text.append(" ".join(findings(baseline_rows)) + "\n")
-    if hd3_rows:
-        worst_hd3 = {}
-        for c, v, h in hd3_rows:
-            worst_hd3[v] = max(worst_hd3.get(v, -999), h)
-        shown = list(worst_hd3)[::4]
-        text.append("HD3 of the integrator current on the model, worst over the corners:\n\n"
-                    "| Amplitude (mVpp) | " + " | ".join(f"{v:.0f}" for v in shown) + " |\n"
-                    "|---|" + "---|" * len(shown) + "\n"
-                    "| HD3 (dBc) | " + " | ".join(f"{worst_hd3[v]:.1f}" for v in shown) + " |\n")
+    text += linearity_text(hd3_rows, ratios)
     if failures:
         text.append("Failures:\n\n" + "".join(f"- {failure}\n" for failure in failures))
     else:
