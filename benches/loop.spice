@@ -26,7 +26,9 @@ fdata TIN_N TIN_P vpattern {5k/rt}
 
 .control
 save v(TOUT_P) v(TOUT_N)
-tran 10n 335.28u
+* Half a bit as the largest step: the data edges set their own steps, and a 10 ns cap only
+* added points on the flat stretches between them.
+tran 10n 335.28u 0 40n
 let vout = v(TOUT_P) - v(TOUT_N)
 set wr_singlescale
 set wr_vecnames
