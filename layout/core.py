@@ -11,7 +11,7 @@ contacts, tap, ladder, pcell = drawing.contacts, drawing.tap, drawing.ladder, dr
 drawn = drawing.drawn
 
 # DEVICES
-# Sizes and nets as in cells/ota.spice, pres.spice and bias.spice, w and l in um.
+# Sizes and nets as in cells/core.spice, ota.spice, pres.spice and bias.spice, w and l in um.
 #         name: (kind, w, l, ng, drain, gate, source, bulk)
 DEVICES = {
     "xm1a": ("pmos", 20, 2, 2, "da", "inpf", "sa", "sb"),
@@ -33,22 +33,38 @@ DEVICES = {
     "xmad_1": ("nmos", 11, 9, 2, "nad", "da", "ad1", "VSS"),
     "xmad_2": ("nmos", 11, 9, 2, "ad1", "da", "ad2", "VSS"),
     "xmad_3": ("nmos", 11, 9, 2, "ad2", "da", "ad3", "VSS"),
-    "xmad_4": ("nmos", 11, 9, 2, "ad3", "da", "VSS", "VSS"),
-    "xmao_c": ("nmos", 10, 1, 2, "VINT", "vcn", "nao", "VSS"),
-    "xmao_1": ("nmos", 11, 9, 2, "nao", "da", "ao1", "VSS"),
-    "xmao_2": ("nmos", 11, 9, 2, "ao1", "da", "ao2", "VSS"),
-    "xmao_3": ("nmos", 11, 9, 2, "ao2", "da", "ao3", "VSS"),
-    "xmao_4": ("nmos", 11, 9, 2, "ao3", "da", "VSS", "VSS"),
+    "xmad_4": ("nmos", 11, 9, 2, "ad3", "da", "adf", "VSS"),
+    "xmad_s": ("nmos", 11, 1, 2, "adf", "VDD", "VSS", "VSS"),
+    "xmao_c": ("nmos", 5, 1, 1, "VINT", "vcn", "nao", "VSS"),
+    "xmao_1": ("nmos", 5.5, 9, 1, "nao", "da", "ao1", "VSS"),
+    "xmao_2": ("nmos", 5.5, 9, 1, "ao1", "da", "ao2", "VSS"),
+    "xmao_3": ("nmos", 5.5, 9, 1, "ao2", "da", "ao3", "VSS"),
+    "xmao_4": ("nmos", 5.5, 9, 1, "ao3", "da", "aof", "VSS"),
+    "xmao_s": ("nmos", 5.5, 1, 1, "aof", "VDD", "VSS", "VSS"),
+    "xmax_c": ("nmos", 5, 1, 1, "VINT", "vcn", "nax", "VSS"),
+    "xmax_1": ("nmos", 5.5, 9, 1, "nax", "da", "ax1", "VSS"),
+    "xmax_2": ("nmos", 5.5, 9, 1, "ax1", "da", "ax2", "VSS"),
+    "xmax_3": ("nmos", 5.5, 9, 1, "ax2", "da", "ax3", "VSS"),
+    "xmax_4": ("nmos", 5.5, 9, 1, "ax3", "da", "axf", "VSS"),
+    "xmax_s": ("nmos", 5.5, 1, 1, "axf", "full", "VSS", "VSS"),
     "xmbd_c": ("nmos", 10, 1, 2, "db", "vcn", "nbd", "VSS"),
     "xmbd_1": ("nmos", 11, 9, 2, "nbd", "db", "bd1", "VSS"),
     "xmbd_2": ("nmos", 11, 9, 2, "bd1", "db", "bd2", "VSS"),
     "xmbd_3": ("nmos", 11, 9, 2, "bd2", "db", "bd3", "VSS"),
-    "xmbd_4": ("nmos", 11, 9, 2, "bd3", "db", "VSS", "VSS"),
-    "xmbo_c": ("nmos", 10, 1, 2, "pd", "vcn", "nbo", "VSS"),
-    "xmbo_1": ("nmos", 11, 9, 2, "nbo", "db", "bo1", "VSS"),
-    "xmbo_2": ("nmos", 11, 9, 2, "bo1", "db", "bo2", "VSS"),
-    "xmbo_3": ("nmos", 11, 9, 2, "bo2", "db", "bo3", "VSS"),
-    "xmbo_4": ("nmos", 11, 9, 2, "bo3", "db", "VSS", "VSS"),
+    "xmbd_4": ("nmos", 11, 9, 2, "bd3", "db", "bdf", "VSS"),
+    "xmbd_s": ("nmos", 11, 1, 2, "bdf", "VDD", "VSS", "VSS"),
+    "xmbo_c": ("nmos", 5, 1, 1, "pd", "vcn", "nbo", "VSS"),
+    "xmbo_1": ("nmos", 5.5, 9, 1, "nbo", "db", "bo1", "VSS"),
+    "xmbo_2": ("nmos", 5.5, 9, 1, "bo1", "db", "bo2", "VSS"),
+    "xmbo_3": ("nmos", 5.5, 9, 1, "bo2", "db", "bo3", "VSS"),
+    "xmbo_4": ("nmos", 5.5, 9, 1, "bo3", "db", "bof", "VSS"),
+    "xmbo_s": ("nmos", 5.5, 1, 1, "bof", "VDD", "VSS", "VSS"),
+    "xmbx_c": ("nmos", 5, 1, 1, "pd", "vcn", "nbx", "VSS"),
+    "xmbx_1": ("nmos", 5.5, 9, 1, "nbx", "db", "bx1", "VSS"),
+    "xmbx_2": ("nmos", 5.5, 9, 1, "bx1", "db", "bx2", "VSS"),
+    "xmbx_3": ("nmos", 5.5, 9, 1, "bx2", "db", "bx3", "VSS"),
+    "xmbx_4": ("nmos", 5.5, 9, 1, "bx3", "db", "bxf", "VSS"),
+    "xmbx_s": ("nmos", 5.5, 1, 1, "bxf", "full", "VSS", "VSS"),
     "xmpd_1": ("pmos", 24, 6.5, 3, "pd1", "pd", "VDD", "VDD"),
     "xmpd_2": ("pmos", 24, 6.5, 3, "ppd", "pd", "pd1", "VDD"),
     "xmpd_c": ("pmos", 20, 1, 2, "pd", "vcp", "ppd", "VDD"),
@@ -78,6 +94,14 @@ DEVICES = {
     "xmn_buf_2": ("nmos", 5, 10, 1, "nb1", "IREF", "VSS", "VSS"),
     "xmn_str_1": ("nmos", 5, 10, 1, "ISTEER", "IREF", "ns1", "VSS"),
     "xmn_str_2": ("nmos", 5, 10, 1, "ns1", "IREF", "VSS", "VSS"),
+    "xmrl1": ("nmos", 0.3, 10, 1, "RANGE", "VDD", "rl1", "VSS"),
+    "xmrl2": ("nmos", 0.3, 10, 1, "rl1", "VDD", "rl2", "VSS"),
+    "xmrl3": ("nmos", 0.3, 10, 1, "rl2", "VDD", "rl3", "VSS"),
+    "xmrl4": ("nmos", 0.3, 10, 1, "rl3", "VDD", "rl4", "VSS"),
+    "xmrl5": ("nmos", 0.3, 10, 1, "rl4", "VDD", "rl5", "VSS"),
+    "xmrl6": ("nmos", 0.3, 10, 1, "rl5", "VDD", "VSS", "VSS"),
+    "xmri_p": ("pmos", 2, 0.5, 1, "full", "RANGE", "VDD", "VDD"),
+    "xmri_n": ("nmos", 1, 0.5, 1, "full", "RANGE", "VSS", "VSS"),
 }
 
 # As in cells/core.spice; a MIM's top plate comes first.
@@ -116,7 +140,7 @@ def chain(upper, lower):
     """Join the even strips of one device to the odd strips of the next one down with a Metal2 tee."""
     node = upper.nets[0]
     assert min(upper.h, lower.h) >= 3.0, f"{node}: fingers too short for two lanes"
-    upper.lane(0, upper.y + 1.0, node)
+    upper.lane(0, upper.y + 1.0, node, lower.strips[1])
     lower.lane(1, lower.top - 1.0, node)
     wire("m2", node, (lower.strips[1], upper.y + 1.0), (lower.strips[1], lower.top - 1.0))
 
@@ -134,10 +158,12 @@ def gate_lane(net, y, xs, track):
 # Every device with its bulk on VDD, in one n-well. Rows of stacks, each stack two devices side by side
 # with the first one's even strips on VDD; n-well ties between the rows carry VDD. Metal2 lanes over
 # the devices lead to Metal3 tracks left of the block (PB, vcn), between its columns (sa, pd, sb) and
-# right of it (VINT, NB, mid, vcp, VG).
+# right of it (VINT, NB, mid, vcp, VG). The bottom row holds the source stacks of SA and SB across
+# both columns.
 
-PMOS_LEFT = [("xmsa1", "xmsa2"), ("xmpd_1", "xmpd_2", "xmpd_c"), ("xmp_pb_1", "xmp_pb_2"), ("xmcb1", "xmcb2")]
-PMOS_RIGHT = [("xmsb1", "xmsb2"), ("xmpo_1", "xmpo_2", "xmpo_c"), ("xmp_nb_1", "xmp_nb_2"), ("xmcp",)]
+SOURCE_ROW = ("xmsa1", "xmsb1", "xmsb2", "xmsa2")
+PMOS_LEFT = [("xmpd_1", "xmpd_2", "xmpd_c"), ("xmp_pb_1", "xmp_pb_2"), ("xmcb1", "xmcb2")]
+PMOS_RIGHT = [("xmpo_1", "xmpo_2", "xmpo_c"), ("xmp_nb_1", "xmp_nb_2"), ("xmcp",)]
 
 
 def pmos_tracks(x0, right_min):
@@ -145,10 +171,36 @@ def pmos_tracks(x0, right_min):
     sa = xl + max(row_width(*row) for row in PMOS_LEFT) + 0.66
     xr = sa + 2.8
     vint = max(right_min, xr + max(row_width(*row) for row in PMOS_RIGHT) + 0.66,
-               xl + row_width("xms1", "xms2") + 0.66)
+               xl + row_width("xms1", "xms2") + 0.66, xl + row_width(*SOURCE_ROW) + 0.66)
     track = {"PB": x0 + 1.2, "vcn": x0 + 2.0, "sa": sa, "pd": sa + 0.8, "sb": sa + 1.6}
     track |= {net: vint + 0.8 * n for n, net in enumerate(("VINT", "NB", "mid", "vcp", "VG"))}
     return xl, xr, track
+
+
+def source_row(x, top, rung, track):
+    """The source stacks in common centroid, A B B A, all four in one orientation.
+
+    Side by side, a gradient between the two stacks would go straight to offset. Each stack's inner node
+    runs on a lane of its own, sa1 across the two B devices."""
+    h = finger("xmsa1")
+    devices = {}
+    for name in SOURCE_ROW:
+        drain, _, source = DEVICES[name][4:7]
+        devices[name] = Mos(name, x, top - h, source, drain)
+        x = devices[name].right + GAP
+    sa1, sb1, sb2, sa2 = devices.values()
+    y = sa1.y
+    lanes = {"sa1": y + 0.25 * h, "sb1": y + 0.45 * h, "sa": y + 0.65 * h, "sb": y + 0.85 * h}
+    for first in (sa1, sb1):
+        first.drop(range(0, first.ng + 1, 2), rung + 0.3, "VDD")
+    for first, second in ((sa1, sa2), (sb1, sb2)):
+        inner = first.nets[1]
+        first.lane(1, lanes[inner], inner, second.strips[0])
+        second.lane(0, lanes[inner], inner)
+        out = second.nets[1]
+        second.lane(1, lanes[out], out, track[out])
+    box("m1", sa1.x + 0.34, sa1.strap - 0.14, sa2.right - 0.34, sa1.strap + 0.14, "PB")
+    return sa1, lanes
 
 
 def pmos_block(x0, y0, right_min):
@@ -166,12 +218,11 @@ def pmos_block(x0, y0, right_min):
         box("m1", one.x + 0.34, one.strap - 0.14, two.right - 0.34, one.strap + 0.14, one.gate)
         return one, two
 
-    # row A: the source devices of sa and sb, alike in every respect
-    top = rungs[-1] + 1.8 + max(finger("xmsa1"), finger("xmsb1"))
-    sa = stack("xmsa1", "xmsa2", xl, top, "sa", track["sa"])
-    sb = stack("xmsb1", "xmsb2", xr, top, "sb", track["sb"])
-    gate_lane("PB", sa[0].strap, (sa[0].x + 2.0, sb[0].x + 2.0), track["PB"])
-    highest = {"sa": sa[1].y + 0.65 * sa[1].h, "sb": sb[1].y + 0.65 * sb[1].h}
+    # row A: the source stacks
+    top = rungs[-1] + 1.8 + finger("xmsa1")
+    first, lanes = source_row(xl, top, rungs[-1], track)
+    gate_lane("PB", first.strap, (first.x + 2.0,), track["PB"])
+    highest = {"sa": lanes["sa"], "sb": lanes["sb"]}
     rungs.append(top + 1.1)
 
     # row B: the PMOS mirror, bottoms aligned; its cascodes are flipped so that their gates face down
@@ -326,31 +377,47 @@ def pres_width():
 
 
 # NMOS MIRRORS
-# Columns D ad bd ao bo D, each a cascode over a four-device stack. A and B columns alternate, so that
-# a gradient along the row moves both mirrors alike. Every row has a dummy at both ends.
+# Columns D ad bd ao ax bo bx D, one for each stack: a cascode, four devices and a foot switch. Each
+# output is drawn as its two one-finger stacks side by side, and the diodes' pitch is widened to that of
+# two output stacks. Side B is then side A moved by exactly one diode column, so that a gradient along
+# the row moves both mirrors alike at either range. Interleaving the halves (ao bo ax bx) would move the
+# B outputs by one narrow column only and leave their centroids about 11 um off the diodes'. Every row
+# has a dummy at both ends.
 
 def mirror_rows():
-    """Bottoms of the cascode row and of rows 1 to 4, and the array's height."""
+    """Bottoms of the cascode row, of rows 1 to 4 and of the switch row, and the array's height."""
+    assert finger("xmad_s") == finger("xmao_s") == finger("xmad_1"), "a foot switch is as tall as its stack"
     step = finger("xmad_1") + 1.1
-    rows = [1.2 + step * n for n in range(4)][::-1]
+    rows = [1.2 + step * n for n in range(5)][::-1]
     cascode = rows[0] + step + 0.4
     return [cascode] + rows, cascode + finger("xmad_c") + 1.2
 
 
+def mirror_columns(x0):
+    """Left edges of the stack columns and of the two dummy columns."""
+    dummy, narrow = span("xmad_1", 1), span("xmao_1") + 1.4
+    columns = {"ad": x0 + 2.4 + dummy}
+    columns["bd"] = columns["ad"] + 2 * narrow
+    columns["ao"] = columns["bd"] + span("xmbd_1") + 1.4
+    for previous, kind in (("ao", "ax"), ("ax", "bo"), ("bo", "bx")):
+        columns[kind] = columns[previous] + narrow
+    return columns, (x0 + 1.0, columns["bx"] + narrow)
+
+
 def mirror_width():
-    return 2.0 + 2 * span("xmad_1", 1) + 4 * span("xmad_1") + 5 * 1.4
+    return mirror_columns(0)[1][1] + span("xmad_1", 1) + 1.0
 
 
 def mirrors(x0, y0):
     rows, height = mirror_rows()
-    pitch, dummy = span("xmad_1") + 1.4, span("xmad_1", 1)
-    columns = {kind: x0 + 2.4 + dummy + n * pitch for n, kind in enumerate(("ad", "bd", "ao", "bo"))}
-    dummies = (x0 + 1.0, columns["bo"] + pitch)
+    columns, dummies = mirror_columns(x0)
+    dummy = span("xmad_1", 1)
     ladder("p", "VSS", x0, x0 + mirror_width(), [y0, y0 + height - 0.6],
            [x - 1.0 for x in list(columns.values()) + [dummies[1]]])
-    found = {}
+    lines = {"full": y0 + rows[-1] + 1.2, "VDD": y0 + rows[-1] + 2.4}  # switch gates, across the switch row
+    found, switched = {}, defaultdict(list)
     for kind, cx in columns.items():
-        names = [f"xm{kind}_c"] + [f"xm{kind}_{n}" for n in range(1, 5)]
+        names = [f"xm{kind}_c"] + [f"xm{kind}_{n}" for n in range(1, 5)] + [f"xm{kind}_s"]
         middle = span(names[1]) / 2 - span(names[0]) / 2
         stack = []
         for row, name in zip(rows, names):
@@ -359,13 +426,21 @@ def mirrors(x0, y0):
             stack.append(Mos(name, cx + middle * cascode, y0 + row, source, drain, flip=cascode))
         for upper, lower in zip(stack, stack[1:]):
             chain(upper, lower)
-        stack[-1].drop(range(0, stack[-1].ng + 1, 2), y0 + 0.3, "VSS")
         gate_x = cx + 3.0
-        for device in stack[1:]:
+        for device in stack[1:-1]:
             via(device.gate, gate_x, device.strap, "m1", "m3")
         bottom = y0 - (1.8 if kind[0] == "a" else 1.0)
         wire("m3", stack[1].gate, (gate_x, stack[1].strap), (gate_x, bottom))
         via(stack[1].gate, gate_x, bottom, "m3", "m4")
+
+        # foot switch: source to the ring, gate down to its line in Metal3
+        switch, x = stack[-1], stack[-1].x + 0.6
+        switch.drop(range(0, switch.ng + 1, 2), y0 + 0.3, "VSS")
+        via(switch.gate, x, switch.strap, "m1", "m3")
+        wire("m3", switch.gate, (x, switch.strap), (x, lines[switch.gate]))
+        via(switch.gate, x, lines[switch.gate], "m2", "m3")
+        switched[switch.gate].append(x)
+
         cascode = stack[0]
         via("vcn", cascode.x + 0.6, cascode.strap, "m1", "m3")
         riser = cascode.top - 1.0
@@ -382,18 +457,85 @@ def mirrors(x0, y0):
         via(net, one["gate"], one["link"], "m3", "m4")
         wire("m3", net, (one["gate"], one["link"]), (one["riser"], one["link"]))
         wire("m3", net, (one["riser"], one["top"]), (one["riser"], one["link"]))
-    for net, first, second, y in (("da", "ad", "ao", y0 - 1.8), ("db", "bd", "bo", y0 - 1.0)):
-        wire("m4", net, (found[first]["gate"], y), (found[second]["gate"], y))
+    for net, first, last, y in (("da", "ad", "ax", y0 - 1.8), ("db", "bd", "bx", y0 - 1.0)):
+        wire("m4", net, (found[first]["gate"], y), (found[last]["gate"], y))
 
     # dummies: all terminals on VSS, joined down the outer strip to the ring
     for x, outer in zip(dummies, (0, 1)):
         for n, row in enumerate(rows):
-            name = "xmad_c" if n == 0 else "xmad_1"
+            name = "xmad_c" if n == 0 else "xmad_s" if n == len(rows) - 1 else "xmad_1"
             at = x + (dummy - span(name, 1)) * outer
             unit = Mos(name, at, y0 + row, "VSS", "VSS", flip=n == 0, width=finger(name), fingers=1, gate="VSS")
             unit.tie((0, 1))
             unit.drop((outer,), y0 + 0.3, "VSS")
-    return found
+    return found, {net: (min(xs), lines[net]) for net, xs in switched.items()}
+
+
+# RANGE INPUT
+# The pull-down's six devices stand in one column and zigzag as the bias stacks do, their gates joined
+# by a Metal1 spine over the channels. The inverter's NMOS stands beside them in the same substrate ring,
+# its PMOS in a well of its own to the left. Both gates and the top of the pull-down share the RANGE
+# line, which runs out to the block's edge.
+
+PULL_DOWN = [f"xmrl{n}" for n in range(1, 7)]
+
+
+def range_input(edge, vdd_y):
+    """Draw the inverter and the pull-down with the right edge at edge and the well tie centred at vdd_y."""
+    h = finger("xmrl1")
+    pitch = h + 1.1
+    ring_right = edge - 0.3
+    column = ring_right - 1.0 - span("xmrl1")
+    n_x = column - 1.4 - span("xmri_n")
+    ring_left = n_x - 1.0
+    p_x = ring_left - 1.2 - 0.62 - span("xmri_p")
+    tap_y = vdd_y - 0.3
+    p_y = tap_y + 1.8
+    range_y = p_y + finger("xmri_p") + 0.36
+    first_y = range_y - h / 2
+    y0 = first_y - 1.2 - (len(PULL_DOWN) - 1) * pitch
+
+    pulls = []
+    for n, name in enumerate(PULL_DOWN):
+        drain, _, source = DEVICES[name][4:7]
+        even, odd = (drain, source) if n % 2 == 0 else (source, drain)
+        pulls.append(Mos(name, column, first_y - n * pitch, even, odd))
+    for n, (upper, lower) in enumerate(zip(pulls, pulls[1:])):
+        side = (n + 1) % 2
+        node = upper.nets[side]
+        upper.pin(side, node, upper.y + h / 2)
+        lower.pin(side, node, lower.y + h / 2)
+        wire("m2", node, (upper.strips[side], upper.y + h / 2), (upper.strips[side], lower.y + h / 2))
+    pulls[-1].drop((0,), y0 + 0.3, "VSS")
+
+    # Every strip runs on 0.3 um below its device, because the strip of a 0.3 um finger with a via's pad
+    # is still under the Metal1 area of M1.d.
+    for device in pulls:
+        for side, net in enumerate(device.nets):
+            device.drop((side,), device.y - 0.3, net)
+    spine = column + span("xmrl1") / 2
+    box("m1", spine - 0.14, pulls[-1].strap - 0.14, spine + 0.14, pulls[0].strap + 0.14, "VDD")
+
+    nmos = Mos("xmri_n", n_x, range_y - 0.36 - finger("xmri_n"), "VSS", "full")
+    nmos.drop((0,), y0 + 0.3, "VSS")
+    pmos = Mos("xmri_p", p_x, p_y, "VDD", "full")
+    pmos.drop((0,), tap_y + 0.3, "VDD")
+    tap("n", "VDD", p_x, tap_y, pmos.right, tap_y + 0.6)
+    box("nwell", p_x - 0.62, tap_y - 0.62, pmos.right + 0.62, pmos.top + 0.62)
+    full_y = nmos.y + 0.5
+    for device in (nmos, pmos):
+        device.pin(1, "full", full_y)
+        via("RANGE", device.x + 0.59, device.strap, "m1", "m3")
+    wire("m2", "full", (pmos.strips[1], full_y), (nmos.strips[1], full_y))
+    via("RANGE", pulls[0].strips[0], range_y, "m1", "m3")
+    wire("m3", "RANGE", (pmos.x + 0.59, range_y), (edge, range_y))
+    label("RANGE", edge - 0.2, range_y, "m3")
+
+    top = range_y + 1.35
+    ladder("p", "VSS", ring_left, ring_right, [y0, top])
+    box("tgo", p_x - 0.62, y0 - 0.3, edge, top + 0.9)
+    return {"full": (pmos.strips[1], full_y), "VDD": (p_x, vdd_y), "spine": (spine, vdd_y),
+            "VSS": (ring_left, ring_right, y0 + 0.3)}
 
 
 # BIAS
@@ -509,7 +651,7 @@ def main():
     pair = input_pair(pair_x, PAIR_Y)
     pres = pres_element(pres_x, pair["top"], pair["lanes"])
     mirror_y = MIRROR_TOP - mirror_rows()[1]
-    mirror = mirrors(2.6, mirror_y)
+    mirror, switch_lines = mirrors(2.6, mirror_y)
     biasing, bottom = bias(2.6, mirror_y - 3.2)
     for x in (2.9, 2.3 + mirror_width()):
         box("m1", x - 0.14, mirror_y - 2.5, x + 0.14, mirror_y + 0.3, "VSS")
@@ -554,16 +696,17 @@ def main():
         wire("m3", net, (riser, mirror[kind]["link"]), (riser, y))
 
     # MIRROR OUTPUTS: pd to the PMOS mirror, VINT to the PMOS cascode and to Cint
-    bo, ao = mirror["bo"], mirror["ao"]
+    outputs = {"pd": ("bo", "bx"), "VINT": ("ao", "ax")}
     via("pd", track["pd"], 0, "m3", "m4")
-    wire("m4", "pd", (track["pd"], 0), (track["pd"], PD_Y), (bo["riser"], PD_Y))
-    wire("m3", "pd", (bo["riser"], bo["top"]), (bo["riser"], PD_Y))
-    via("pd", bo["riser"], PD_Y, "m3", "m4")
+    wire("m4", "pd", (track["pd"], 0), (track["pd"], PD_Y), (mirror["bx"]["riser"], PD_Y))
     wire("m3", "VINT", (track["VINT"], 0), (track["VINT"], VINT_Y))
     via("VINT", track["VINT"], VINT_Y, "m3", "m4")
     wire("m4", "VINT", (track["VINT"], VINT_Y), (-2.0, VINT_Y))
-    wire("m3", "VINT", (ao["riser"], ao["top"]), (ao["riser"], VINT_Y))
-    via("VINT", ao["riser"], VINT_Y, "m3", "m4")
+    for net, y in (("pd", PD_Y), ("VINT", VINT_Y)):
+        for kind in outputs[net]:
+            one = mirror[kind]
+            wire("m3", net, (one["riser"], one["top"]), (one["riser"], y))
+            via(net, one["riser"], y, "m3", "m4")
     top_plate("VINT", -2.0, VINT_Y, -5.6)
 
     # BIAS LINES
@@ -607,6 +750,38 @@ def main():
     ring = 2.3 + bias_width()
     box("m5", ring - 0.3, strap - 2.0, cf_x, strap + 2.0, "VSS")
     via("VSS", ring, strap, "m1", "m5")
+
+    # RANGE INPUT
+    # The inverter and the pull-down stand right of the PMOS block, above the filter capacitors, with
+    # their well tie in line with the block's lowest rung. Two Metal3 risers in the channel left of the
+    # capacitors carry full and VDD down to the switch row.
+    edge = cf_x + cf + 0.6
+    ranged = range_input(edge, 0.3)
+    risers = {"full": track["VG"] + 3.0, "VDD": track["VG"] + 3.8}
+    for net, x in risers.items():
+        start, y = switch_lines[net]
+        wire("m2", net, (start, y), (x, y))
+        via(net, x, y, "m2", "m3")
+
+    # inverter output to the switched feet
+    x, y = ranged["full"]
+    wire("m3", "full", (risers["full"], switch_lines["full"][1]), (risers["full"], y))
+    via("full", risers["full"], y, "m2", "m3")
+    wire("m2", "full", (risers["full"], y), (x, y))
+
+    # VDD from the block's lowest rung to the well tie, the pull-down's gates and the switch row
+    x, y = ranged["VDD"]
+    wire("m1", "VDD", (track["VG"] + 0.9, y), (x, y))
+    via("VDD", risers["VDD"], y, "m1", "m3")
+    via("VDD", *ranged["spine"], "m1", "m3")
+    wire("m3", "VDD", (risers["VDD"], switch_lines["VDD"][1]), (risers["VDD"], y), ranged["spine"])
+
+    # substrate ring to the Metal5 of xcfn
+    left, right_x, y = ranged["VSS"]
+    plate_top = bottom + 0.6 + 2 * cf + 2.1 + 0.6
+    box("m5", left + 0.3, plate_top - 0.6, right_x - 0.3, y + 0.31, "VSS")
+    for n in range(5):
+        via("VSS", left + 1.0 + n * (right_x - left - 2.0) / 4, y, "m1", "m5")
 
     # PORTS
     for net, x, y, layer in (("VDD", 0.3, 20.0, "m1"), ("VSS", 2.9, mirror_y + 10.0, "m1"),
