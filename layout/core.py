@@ -158,8 +158,8 @@ def gate_lane(net, y, xs, track):
 # Every device with its bulk on VDD, in one n-well. Rows of stacks, each stack two devices side by side
 # with the first one's even strips on VDD; n-well ties between the rows carry VDD. Metal2 lanes over
 # the devices lead to Metal3 tracks left of the block (PB, vcn), between its columns (sa, pd, sb) and
-# right of it (VINT, NB, mid, vcp, VG). The bottom row holds the source stacks of SA and SB across
-# both columns.
+# right of it (VINT, NB, mid, vcp, VG). The bottom row holds the source stacks of SA and SB in common
+# centroid, across both columns.
 
 SOURCE_ROW = ("xmsa1", "xmsb1", "xmsb2", "xmsa2")
 PMOS_LEFT = [("xmpd_1", "xmpd_2", "xmpd_c"), ("xmp_pb_1", "xmp_pb_2"), ("xmcb1", "xmcb2")]
