@@ -1,4 +1,7 @@
+import csv
+import io
 import json
+import os
 import shutil
 import subprocess
 import sys
@@ -10,6 +13,8 @@ import datasheet
 from postrun import CASES, ROOT
 
 FAKE = CASES / "datasheet"
+START = 1_800_000_000       # file times of the fake run, in seconds since the epoch
+DECK_S, POST_S = 12, 2      # each fake deck's run, and its post script after it
 
 
 def run_tool(*arguments):
@@ -27,10 +32,26 @@ def record(path):
     return lines[0], lines[1:]
 
 
+def stamp(path, seconds):
+    os.utime(path, (START + seconds, START + seconds))
+
+
 @pytest.fixture
 def fake_run(tmp_path):
+    """The fake run tree with known file times, since a checkout gives every file the same one."""
     shutil.copytree(FAKE / "run", tmp_path / "run")
+    for command in (tmp_path / "run").glob("karlin/spec/*/*/run.log.cmd"):
+        folder = command.parent
+        stamp(command, 0)
+        stamp(folder / "run.log", DECK_S)
+        if (folder / "post.log").exists():
+            stamp(folder / "post.log.cmd", DECK_S)
+            stamp(folder / "post.log", DECK_S + POST_S)
     return tmp_path / "run"
+
+
+def read_rows(path):
+    return list(csv.DictReader(io.StringIO(path.read_text().split("\n", 1)[1])))
 
 
 # COLLECT
@@ -46,7 +67,15 @@ def test_collect_fake_run(fake_run, tmp_path):
                      f"{FAKE.relative_to(ROOT)}/karlin.toml at commit {head}.")
     assert values == ["config,row,where,value,unit,view",
                       "karlin,lin,tt,412.5,mV,extracted core",
-                      'karlin,offset,"tt, sigma of 3 samples",1.5,mV,extracted core']
+                      'karlin,offset,"tt, sigma of 3 samples",1.5,mV,extracted core',
+                      "karlin,lin_range,tt range=1,431.5,mV,extracted core",
+                      'karlin,offset_range,"tt range=1, sigma of 3 samples",2.291288,mV,extracted core',
+                      "karlin,loop_fc,tt,50,kHz,"
+                      '"extracted core, buffer and steering pair"',
+                      "karlin,loop_fc_range,tt range=1 rt=10k,52,kHz,"
+                      '"extracted core, buffer and steering pair"',
+                      "karlin,range_step,tt,2.25,mV,"
+                      '"extracted core, buffer and steering pair"']
     assert record(tmp_path / "ci" / "offset.csv")[1] == ["sample,vos_mv", "1,-1", "2,0.5", "3,2"]
 
     rows = record(tmp_path / "ci" / "rows.csv")[1]
@@ -60,6 +89,9 @@ def test_collect_fake_run(fake_run, tmp_path):
 
 @pytest.mark.parametrize("path, word", [("spec/lin/tt/lin.txt", "lin.txt"),
                                         ("spec/offset/tt_sample_2", "tt_sample_2"),
+                                        ("spec/offset/tt_range_1_sample_3", "tt_range_1_sample_3"),
+                                        ("spec/loopstab/tt_range_1_rt_10k/loopgain_pos.txt", "loopgain_pos.txt"),
+                                        ("spec/rangestep/tt/post.log", "range_step_mv"),
                                         ("spec/table.md", "table.md")])
 def test_collect_fails_on_missing_file(fake_run, tmp_path, path, word):
     target = fake_run / "karlin" / path
@@ -75,6 +107,10 @@ def test_collect_fails_on_missing_file(fake_run, tmp_path, path, word):
     ("spec/lin/tt/post.log", "vlin_mv = 412.5", "vlin_mv = 421.5", "row lin"),
     ("spec/offset/tt_sample_3/run.log", "vos_mv = 2.000000000e+00", "vos_mv = -2.000000000e+00", "row offset"),
     ("spec/lin/tt/lin.txt", "-1.0000000000e+00 ", "-1.0000000000e+0x ", "lin.txt"),
+    ("spec/rangestep/tt/post.log", "end_mv = 1e-05", "end_mv = nan", "end_mv"),
+    ("spec/rangestep/tt/post.log", "settled_mv = -0.033", "settled = -0.033", "settled_mv"),
+    ("spec/loopstab/tt_range_1_rt_10k/post.log", "fcp_khz = 41", "fcp_khz = 4l", "fcp_khz"),
+    ("spec/values.csv", "loop_fc_range,tt range=1 rt=10k,52", "loop_fc_range,tt range=1 rt=10k,54", "loop_fc_range"),
 ])
 def test_collect_fails_on_garbled_figure(fake_run, tmp_path, path, old, new, word):
     target = fake_run / "karlin" / path
@@ -82,6 +118,111 @@ def test_collect_fails_on_garbled_figure(fake_run, tmp_path, path, old, new, wor
     assert old in text
     target.write_text(text.replace(old, new, 1))
     result = collect(fake_run, tmp_path / "ci")
+    assert result.returncode != 0
+    assert word in result.stderr
+
+
+def test_collect_keeps_range_high_apart(fake_run, tmp_path):
+    """Runs at RANGE high sit beside those at RANGE low in every bench, with half the G_m, other offset samples
+    and other loop corners. None of them may reach the curves or figures of RANGE low."""
+    result = collect(fake_run, tmp_path / "ci")
+    assert result.returncode == 0, result.stderr
+    ci = tmp_path / "ci"
+
+    gm = read_rows(ci / "gm.csv")
+    assert list(gm[0]) == ["vin_mv", "tt"]
+    assert float(gm[100]["tt"]) == pytest.approx(5 / 0.8, rel=0.01)
+    assert [row["vos_mv"] for row in read_rows(ci / "offset.csv")] == ["-1", "0.5", "2"]
+
+    # |T| of fc / (j f) at 10 kHz, from the two loopstab folders
+    low, high = read_rows(ci / "loopgain.csv"), read_rows(ci / "loopgain_range.csv")
+    assert record(ci / "loopgain_range.csv")[0].endswith("at range=1 rt=10k.")
+    for rows, corners in ((low, (50, 40, 45)), (high, (52, 41, 46))):
+        row = next(row for row in rows if float(row["frequency_hz"]) == pytest.approx(1e4))
+        for state, fc in zip(("bal", "pos", "neg"), corners):
+            assert float(row[f"tt_{state}_db"]) == pytest.approx(20 * np.log10(fc / 10), abs=1e-3)
+            assert float(row[f"tt_{state}_deg"]) == pytest.approx(-90, abs=1e-3)
+
+    figures = datasheet.read_record(ci, "figures")
+    pick = lambda bench, name, mode: datasheet.pick_figure(figures, "karlin", bench, name, mode, ci / "figures.csv")
+    assert pick("loopstab", "fc0_khz", {}) == {"tt": 50}
+    assert pick("loopstab", "fcp_khz", datasheet.RANGE_HIGH) == {"tt": 41}
+    assert pick("lin", "gm0_us", {}) == {"tt": 6.25}
+    assert pick("lin", "gm0_us", {"range": "1"}) == {"tt": 3.125}
+    assert pick("rangestep", "range_step_mv", {}) == {"tt": 2.25}
+    with pytest.raises(datasheet.DatasheetError, match="no lin.gm0_us with range=1 rt=10k"):
+        pick("lin", "gm0_us", datasheet.RANGE_HIGH)
+    with pytest.raises(datasheet.DatasheetError, match="twice at tt"):
+        datasheet.pick_figure(figures + [dict(figures[0], where="tt vdd=3.3")], "karlin", figures[0]["bench"],
+                              figures[0]["figure"], {}, ci / "figures.csv")
+
+
+def test_collect_fails_on_two_runs_in_one_mode(fake_run, tmp_path):
+    """A second folder at the same corner and mode leaves the curve's source open, which is refused."""
+    spec = fake_run / "karlin" / "spec"
+    shutil.copytree(spec / "loopstab" / "tt", spec / "loopstab" / "tt_vdd_3.0")
+    with open(spec / "values.csv", "a") as stream:
+        stream.write("loop_fc,tt vdd=3.0,50,kHz,configured\n")
+    result = collect(fake_run, tmp_path / "ci")
+    assert result.returncode != 0
+    assert "bench loopstab ran twice at tt" in result.stderr
+
+
+# RUN TIMES
+
+def test_collect_times_every_run(fake_run, tmp_path):
+    folder = fake_run / "karlin" / "spec" / "lin" / "tt_range_1"
+    stamp(folder / "run.log", 30.5)
+    stamp(folder / "post.log", 20)      # older than run.log: the run ends with run.log
+    result = collect(fake_run, tmp_path / "ci")
+    assert result.returncode == 0, result.stderr
+
+    first, lines = record(tmp_path / "ci" / "runtimes.csv")
+    assert first.startswith("# Generated by tools/datasheet.py collect from the signoff run of ")
+    both = f"{DECK_S + POST_S}.00,run.log.cmd to post.log"
+    assert lines == ["config,bench,corner,folder,seconds,span",
+                     f"karlin,lin,tt,tt,{both}",
+                     "karlin,lin,tt,tt_range_1,30.50,run.log.cmd to run.log",
+                     f"karlin,loopstab,tt,tt,{both}",
+                     f"karlin,loopstab,tt,tt_range_1_rt_10k,{both}"] + [
+                     f"karlin,offset,tt,{name},{DECK_S}.00,run.log.cmd to run.log"
+                     for name in ("tt_range_1_sample_1", "tt_range_1_sample_2", "tt_range_1_sample_3",
+                                  "tt_sample_1", "tt_sample_2", "tt_sample_3")] + [
+                     f"karlin,rangestep,tt,tt,{both}"]
+
+    table = run_tool("runtimes", "--records", str(tmp_path / "ci"))
+    assert table.returncode == 0, table.stderr
+    assert table.stdout.splitlines() == [
+        "| Bench | tt | Runs | Total (s) |", "|---|---|---|---|",
+        "| lin | 44 | 2 | 44 |", "| loopstab | 28 | 2 | 28 |", "| offset | 72 | 6 | 72 |",
+        "| rangestep | 14 | 1 | 14 |", "| Every bench | 158 | 11 | 158 |", "",
+        "11 runs, 158 s of CPU time (3 min), from the signoff run of "
+        f"{FAKE.relative_to(ROOT)}/karlin.toml at commit {table.stdout.split('at commit ')[1][:7]}."]
+
+
+@pytest.mark.parametrize("change, word", [
+    (lambda folder: (folder / "run.log.cmd").unlink(), "run.log.cmd is missing"),
+    (lambda folder: stamp(folder / "run.log.cmd", DECK_S + POST_S), "cp -a"),
+    (lambda folder: [stamp(folder / name, -5) for name in ("run.log", "post.log")], "-5 s after run.log.cmd"),
+])
+def test_collect_fails_on_unknown_run_time(fake_run, tmp_path, change, word):
+    change(fake_run / "karlin" / "spec" / "rangestep" / "tt")
+    result = collect(fake_run, tmp_path / "ci")
+    assert result.returncode != 0
+    assert word in result.stderr and "rangestep/tt" in result.stderr
+    assert not (tmp_path / "ci").exists()
+
+
+@pytest.mark.parametrize("text, word", [
+    (None, "runtimes.csv is missing"),
+    ("config,bench,corner,folder,seconds,span\n", "holds no rows"),
+    ("config,bench,corner,folder,seconds,span\nkarlin,ugf,tt,tt,twelve,run.log.cmd to run.log\n", "'twelve'"),
+    ("config,bench,corner,folder,seconds\nkarlin,ugf,tt,tt,12\n", "the header is not"),
+])
+def test_runtimes_refuses_unreadable_record(tmp_path, text, word):
+    if text is not None:
+        (tmp_path / "runtimes.csv").write_text("# Generated by tools/datasheet.py collect from a test.\n" + text)
+    result = run_tool("runtimes", "--records", str(tmp_path))
     assert result.returncode != 0
     assert word in result.stderr
 
@@ -94,6 +235,29 @@ def test_collect_fails_on_other_sources(fake_run, tmp_path):
     result = collect(fake_run, tmp_path / "ci")
     assert result.returncode != 0
     assert "README.md differ" in result.stderr
+
+
+# CONDITIONS
+
+def test_condition_words():
+    assert datasheet.condition_of("tt iref=1.8u vdd=3.0") == "IREF = 1.8 uA, vdd = 3.0 V"
+    assert datasheet.condition_of("ss_hot iref=2.2u range=1 rt=10k") == "IREF = 2.2 uA, RANGE high, R_T = 10 kOhm"
+    assert datasheet.condition_of("tt range=1, sigma of 40 samples") == "RANGE high, sigma of 40 samples"
+    assert datasheet.mode_of("ff_cold iref=1.8u vdd=3.0") == {"iref": "1.8u"}
+    assert datasheet.mode_of("tt range_open=1") == {"range_open": "1"}
+    about = "DC-restore loop corner at balance, at RANGE high with a 10 kOhm TIA"
+    parts = datasheet.condition_parts("tt iref=1.8u range=1 rt=10k")
+    assert [words for words, mark in parts if mark not in about] == ["IREF = 1.8 uA"]
+    with pytest.raises(datasheet.DatasheetError, match="not a corner"):
+        datasheet.conditions_of("tt range 1")
+
+
+def test_gain_window():
+    # 40-60 kHz at 5 kOhm: 20 kHz at 2.5 kOhm and 80 kHz at 6.67 kOhm
+    low, high = datasheet.gain_window([40, 50, 60], 5, (20, 80))
+    assert low == pytest.approx(2.5) and high == pytest.approx(20 / 3)
+    assert datasheet.gain_window([10, 60], 5, (20, 80)) is None
+    assert datasheet.swing(5) == "+-80 uA" and datasheet.swing(10) == "+-40 uA"
 
 
 # DERIVATIVE
@@ -134,6 +298,117 @@ def test_write_refuses_garbled_long_table(tmp_path):
                       "--long-data", str(tmp_path / "long"))
     assert result.returncode != 0
     assert "hd3.csv" in result.stderr
+
+
+def rewrite(path, change):
+    """Edit the rows of a record in place, keeping its generated line."""
+    first, rows = path.read_text().split("\n", 1)[0], read_rows(path)
+    rows = change(rows)
+    buffer = io.StringIO()
+    writer = csv.DictWriter(buffer, fieldnames=list(rows[0]), lineterminator="\n")
+    writer.writeheader()
+    writer.writerows(rows)
+    path.write_text(first + "\n" + buffer.getvalue())
+
+
+def range_records(folder):
+    """The committed records with made-up runs at RANGE high beside their own, for the writer alone."""
+    shutil.copytree(ROOT / "runs/ci", folder)
+    corners = [name for name in read_rows(folder / "gm.csv")[0] if name != "vin_mv"]
+    ours = ("ugf_range", "ugf_open", "loop_fc_range", "range_step")
+    plain = lambda row: "range" not in row["where"] and row["bench"] != "rangestep" and row["figure"] not in (
+        "gm_ratio", "ugf_err_range_pct")
+    loop_view = next(row["view"] for row in read_rows(folder / "values.csv") if row["row"] == "loop_fc")
+
+    figures = []
+    for index, corner in enumerate(corners):
+        add = lambda bench, where, **values: figures.extend(
+            {"config": "karlin", "bench": bench, "where": where, "figure": name, "value": value}
+            for name, value in values.items())
+        add("ugf", f"{corner} range=1", ugf_khz=30 + index)
+        add("ugf", f"{corner} range_open=1", ugf_khz=60 + index)
+        add("lin", f"{corner} range=1", gm0_us=3.5)
+        add("loopstab", f"{corner} range=1 rt=10k", fc0_khz=50 + index, fcp_khz=40, fcn_khz=42, pm0_deg=77,
+            pmp_deg=80, pmn_deg=79)
+        for iref, corner_khz in (("1.8u", 30), ("2.2u", 70)):
+            add("loopstab", f"{corner} iref={iref} range=1 rt=10k", fc0_khz=corner_khz, fcp_khz=corner_khz,
+                fcn_khz=corner_khz, pm0_deg=77, pmp_deg=80, pmn_deg=79)
+        add("rangestep", corner, range_step_mv=2.25, rise_fast_mv=2.18, fall_fast_mv=2.14, rise_slow_mv=2.25,
+            fall_slow_mv=1.9, settled_mv=-0.033, end_mv=0)
+        add("model", corner, gm_ratio=0.5, ugf_err_range_pct=0.6)
+    rewrite(folder / "figures.csv", lambda rows: [row for row in rows if plain(row)] + figures)
+
+    rows = [{"config": "karlin", "row": name, "bench": bench, "figure": figure, "about": about, "limit": limit,
+             "unit": unit, "stretch": "false", "status": "met", "worst": "", "where": "", "least": "",
+             "greatest": "", "note": ""}
+            for name, bench, figure, about, limit, unit in (
+                ("ugf_range", "ugf", "ugf_khz", "Integrator unity-gain frequency at RANGE high",
+                 "at least 10, at most 40", "kHz"),
+                ("ugf_open", "ugf", "ugf_khz", "Integrator unity-gain frequency with the RANGE pin left open",
+                 "at least 20, at most 80", "kHz"),
+                ("loop_fc_range", "loopstab", "fc0_khz",
+                 "DC-restore loop corner at balance, at RANGE high with a 10 kOhm TIA", "at least 20, at most 80",
+                 "kHz"),
+                ("range_step", "rangestep", "range_step_mv", "Largest move of the TIA output when RANGE is toggled",
+                 "at most 10", "mV"))]
+    rewrite(folder / "rows.csv", lambda old: [row for row in old if row["row"] not in ours] + rows)
+    ugf_view = next(row["view"] for row in read_rows(folder / "values.csv") if row["row"] == "ugf")
+    values = [{"config": "karlin", "row": name, "where": where(corner), "value": value, "unit": unit, "view": view}
+              for name, where, value, unit, view in (
+                  ("ugf_range", lambda corner: f"{corner} range=1", "30", "kHz", ugf_view),
+                  ("ugf_open", lambda corner: f"{corner} range_open=1", "60", "kHz", ugf_view),
+                  ("loop_fc_range", lambda corner: f"{corner} range=1 rt=10k", "50", "kHz", loop_view),
+                  ("range_step", lambda corner: corner, "2.25", "mV", loop_view))
+              for corner in corners]
+    rewrite(folder / "values.csv", lambda old: [row for row in old if row["row"] not in ours] + values)
+
+    first, lines = record(folder / "loopgain.csv")
+    (folder / "loopgain_range.csv").write_text("\n".join([first[:-1] + ", at range=1 rt=10k."] + lines) + "\n")
+    (folder / "runtimes.csv").write_text(
+        "# Generated by tools/datasheet.py collect from a test.\n"
+        "config,bench,corner,folder,seconds,span\n"
+        "karlin,ugf,tt,tt,30.00,run.log.cmd to run.log\n"
+        "karlin,ugf,tt,tt_range_1,31.00,run.log.cmd to run.log\n"
+        "karlin,model,ss_hot,ss_hot,3600.00,command.log.cmd to command.log\n"
+        "core,lin,tt,tt,9.40,run.log.cmd to post.log\n")
+
+
+def test_write_range_high(tmp_path):
+    range_records(tmp_path / "ci")
+    result = run_tool("write", "--records", str(tmp_path / "ci"), "--out", str(tmp_path),
+                      "--long", str(tmp_path / "long.md"), "--long-data", str(tmp_path / "long"))
+    assert result.returncode == 0, result.stderr
+    assert "RANGE" not in result.stderr and "runtimes" not in result.stderr
+    text = (tmp_path / "datasheet.md").read_text()
+
+    assert "| RANGE | static 3.3 V CMOS input | VSS or VDD, held at VSS by a weak pull-down when open |" in text
+    assert ("| loop_fc_range | DC-restore loop corner at balance, at RANGE high with a 10 kOhm TIA | "
+            "at least 20, at most 80 | 50 | 50 | 50 | 50 | 50 | kHz | met |") in text
+    assert "| ugf_open | Integrator unity-gain frequency with the RANGE pin left open | at least 20" in text
+
+    png = (tmp_path / "datasheet_loopgain_range.png").read_bytes()
+    assert int.from_bytes(png[16:20], "big") == 640 and int.from_bytes(png[20:24], "big") == 400
+    high = text.split("### RANGE high")[1].split("\n## ")[0]
+    assert "(datasheet_loopgain_range.png)" in high and "the run of signoff/karlin.toml at commit" in high
+    assert "| f_u, RANGE high over RANGE low | 0.5018 |" in high
+    assert "| Loop corner at RANGE high, 10 kOhm, balance | 50 | 51 | 52 | 53 | 54 | kHz |" in high
+    assert "| Largest move, any edge (range_step_mv) | 2.25 | 2.25 |" in high
+    assert "The specification's range_step row holds it to at most 10 mV." in high
+
+    gains = text.split("### Loop corner with other TIA gains")[1].split("\n## ")[0]
+    assert "| high | 10 kOhm | +-40 uA | 50-54 kHz | 40 kHz | 42 kHz | simulated |" in gains
+    assert "| high | 20 kOhm | +-20 uA | 100-108 kHz | 80 kHz | 84 kHz | scaled from 10 kOhm |" in gains
+    assert "| low | 5 kOhm | +-80 uA |" in gains and "| low | 10 kOhm | +-40 uA |" in gains
+    # 40-54 kHz at 10 kOhm, 30-70 kHz with IREF at its ends
+    assert "At RANGE high every corner and state stays within the specification's 20-80 kHz for R_T from 5.0 " \
+           "to 14.8 kOhm, that is for photocurrent swings from +-27 uA to +-80 uA." in gains
+    assert "that narrows to 6.7-11.4 kOhm." in gains
+
+    assert "| G_m0 at RANGE high over G_m0 at RANGE low (gm_ratio) | 0.5 |" in text
+    times = text.split("## Simulation time")[1].split("\n## ")[0]
+    assert "The 4 bench runs of the signoff runs of signoff/karlin.toml" in times
+    assert "3,670 s (1 h 1 min) of CPU time" in times
+    assert "| ugf | 61 |  | 2 | 61 |" in times and "| lin (core) | 9.4 |  | 1 | 9.4 |" in times
 
 
 BASELINE = ("# generated by model/long.py at commit 1234567, corner tt\n"

@@ -42,10 +42,19 @@ REPORTED = {
     "loopstab": ["fc0_khz", "fcp_khz", "fcn_khz", "pm0_deg", "pmp_deg", "pmn_deg"],
     "noise": ["in100k_bal_pa", "in1m_bal_pa", "in100m_bal_pa", "irms_bal_na",
               "in100k_pos_pa", "in1m_pos_pa", "in100m_pos_pa", "irms_pos_na"],
+    "rangestep": ["range_step_mv", "rise_fast_mv", "fall_fast_mv", "rise_slow_mv", "fall_slow_mv", "settled_mv",
+                  "end_mv"],
     "model": ["ugf_err_pct", "hd3_800_dbc", "fu_model_khz", "fu_transistors_khz", "gm0_us", "vl_mv",
               "fit_error_pct", "cint_pf", "ro_gohm", "buf_a0_db", "buf_gbw_mhz", "buf_sr_vus", "buf_kdd_db",
-              "buf_fdd_mhz", "gs_us", "itail_ua"],
+              "buf_fdd_mhz", "gs_us", "itail_ua", "gm_ratio", "ugf_err_range_pct"],
 }
+
+# MODES
+# A place's conditions other than supply and temperature set karlin's mode. A curve or a quoted
+# figure is taken at one mode, so that a run at RANGE high never stands in for one at RANGE low.
+SUPPLY_CONDITIONS = ("vdd", "temp")
+RANGE_HIGH = {"range": "1", "rt": "10k"}    # the loop rows at RANGE high, with the 10 kOhm TIA
+RANGE_HIGH_TIA_KOHM = 10.0
 
 # CURVES
 GM_STEP_MV = 10
@@ -63,11 +72,16 @@ LONG_TABLES = {"hd3": ["corner", "vpp_mv", "hd3_dbc"], "gm": ["corner", "vin_mv"
 LONG_BLANKS = {"baseline": ("added_mv", "recover_us", "recover_inverse_us")}
 LONG_SECTIONS = ["baseline", "linerate"]
 BENCH_TIA_KOHM = 5.0
-TIA_GAINS_KOHM = (2.5, 5.0, 10.0)
+TIA_GAINS_KOHM = {"0": (2.5, 5.0, 10.0), "1": (5.0, 10.0, 20.0)}
+TIA_SWING_MV = 800      # peak to peak differential at the TIA outputs, as in the benches
+
+# RUN TIMES
+# A span shorter than this is no simulation: the run folders were copied without their times.
+SHORTEST_RUN_S = 0.05
 
 FIGURE_LINE = re.compile(r"^\s*([A-Za-z_]\w*)\s*=\s*(\S+)")
 CELL_LINE = re.compile(r"^\*\s+(\w+)(, extracted by Magic)?\s*$")
-SAMPLES = re.compile(r"^(\w+), sigma of (\d+) samples$")
+SAMPLES = re.compile(r"^(.+), (\w+) of (\d+) samples$")
 COMMIT = re.compile(r"\bcommit ([0-9a-f]{7,40})\b")
 BLOCK_WORDS = {"core": "core", "buf": "buffer", "steer": "steering pair"}
 DRAINS = {"ref": "reference side", "ctl": "driven side", "tail": "tail"}
@@ -114,23 +128,66 @@ def corner_of(where):
     return where.split(",")[0].split()[0]
 
 
-def reference_of(where):
-    """The reference current that a values.csv place sets with iref=, or None at the deck's own 2 uA."""
-    match = re.search(r"\biref=(\S+)", where)
-    return match[1].rstrip(",") if match else None
+def conditions_of(where):
+    """The name=value conditions of a values.csv place, in order. "tt iref=1.8u range=1, sigma of 40 samples"
+    gives {"iref": "1.8u", "range": "1"}."""
+    samples = SAMPLES.match(where)
+    tokens = (samples[1] if samples else where).split(",")[0].split()[1:]
+    if not all("=" in token for token in tokens):
+        raise DatasheetError(f"place {where!r} is not a corner followed by name=value conditions")
+    return dict(token.split("=", 1) for token in tokens)
+
+
+def mode_of(where):
+    """The conditions of a place that set karlin's mode (IREF, RANGE, the TIA), without supply and temperature."""
+    return {key: value for key, value in conditions_of(where).items() if key not in SUPPLY_CONDITIONS}
+
+
+def mode_words(mode):
+    return " ".join(f"{key}={value}" for key, value in mode.items()) or "no condition"
+
+
+def ohms(value):
+    match = re.fullmatch(r"([\d.]+)\s*(k|meg)?", value.strip().lower())
+    if not match:
+        return f"{value} Ohm"
+    return f"{match[1]} {dict(k='kOhm', meg='MOhm').get(match[2], 'Ohm')}"
+
+
+def condition_parts(where):
+    """What a values.csv place adds to its corner, as (words, mark) pairs. The mark is what a row's
+    description holds when it already says the same: "tt iref=1.8u range=1 rt=10k" gives IREF = 1.8 uA,
+    RANGE high and R_T = 10 kOhm."""
+    parts = []
+    for key, value in conditions_of(where).items():
+        if key == "iref":
+            parts.append((f"IREF = {value.rstrip('u')} uA", f"{value.rstrip('u')} uA"))
+        elif key == "range":
+            level = "high" if value == "1" else "low"
+            parts.append((f"RANGE {level}", f"RANGE {level}"))
+        elif key == "range_open":
+            parts.append(("RANGE open", "left open"))
+        elif key == "rt":
+            parts.append((f"R_T = {ohms(value)}", ohms(value)))
+        else:
+            unit = {"vdd": " V", "temp": " C"}.get(key, "")
+            parts.append((f"{key} = {value}{unit}", f"{value}{unit}"))
+    samples = SAMPLES.match(where)
+    if samples:
+        phrase = f"{samples[2]} of {samples[3]} samples"
+        parts.append((phrase, phrase))
+    return parts
 
 
 def condition_of(where):
     """What a values.csv place adds to its corner, in words: "tt iref=1.8u vdd=3.0" gives
     "IREF = 1.8 uA, vdd = 3.0 V"."""
-    rest = where[len(corner_of(where)):].lstrip(", ").strip()
-    units = {"vdd": " V", "temp": " C"}
+    return ", ".join(words for words, _ in condition_parts(where))
 
-    def words(token):
-        key, _, value = token.rstrip(",").partition("=")
-        return f"IREF = {value.rstrip('u')} uA" if key == "iref" else f"{key} = {value}{units.get(key, '')}"
-    tokens = rest.split()
-    return ", ".join(words(token) for token in tokens) if tokens and all("=" in t for t in tokens) else rest
+
+def folder_name(place):
+    """The run folder of a place, named as signoff names it."""
+    return re.sub(r"[^\w.+-]", "_", place.strip())
 
 
 def join_words(words):
@@ -272,17 +329,33 @@ class Run:
         """Run folders behind one value: one folder, or one for each mismatch sample."""
         samples = SAMPLES.match(where)
         if samples:
-            folders = [self.spec / bench / f"{samples[1]}_sample_{index}" for index in range(1, int(samples[2]) + 1)]
+            folders = [self.spec / bench / f"{folder_name(samples[1])}_sample_{index}"
+                       for index in range(1, int(samples[3]) + 1)]
         else:
-            folders = [self.spec / bench / re.sub(r"[ =]+", "_", where.strip())]
+            folders = [self.spec / bench / folder_name(where)]
         for folder in folders:
             if not folder.is_dir():
                 raise DatasheetError(f"{relative(folder)} is missing")
         return folders
 
     def nominal_places(self, bench):
-        """The places of a bench at the deck's own reference current, one for each corner."""
-        return [where for where in self.places(bench) if reference_of(where) is None]
+        """The places of a bench in its plain mode (2 uA, RANGE low, the bench TIA), one for each corner."""
+        return self.places_at(bench, {})
+
+    def places_at(self, bench, mode):
+        """The places of a bench in one mode, one for each corner."""
+        found = {}
+        for where in self.places(bench):
+            if mode_of(where) == mode:
+                corner = corner_of(where)
+                if corner in found:
+                    raise DatasheetError(f"{relative(self.spec / 'values.csv')}: bench {bench} ran twice at "
+                                         f"{corner} with {mode_words(mode)}: {found[corner]!r} and {where!r}")
+                found[corner] = where
+        if not found:
+            raise DatasheetError(f"{relative(self.spec / 'values.csv')} holds no judged run of bench {bench} "
+                                 f"with {mode_words(mode)}")
+        return list(found.values())
 
     def places(self, bench):
         """Every place (values.csv where) at which a bench was judged, samples left out."""
@@ -431,9 +504,9 @@ def loop_record(run):
     return wide_rows("time_us", times, columns)
 
 
-def loopgain_record(run):
+def loopgain_record(run, mode=None):
     columns, grid = {}, None
-    for where in run.nominal_places("loopstab"):
+    for where in run.places_at("loopstab", mode or {}):
         for state, name in LOOPGAIN_FILES.items():
             path = run.folders("loopstab", where)[0] / name
             frequency, data = read_curve(path, ["tre", "tim"], 10)
@@ -467,20 +540,27 @@ def psrr_record(run):
 
 
 def offset_record(run):
-    spec = next((row for row in run.rows if row["figure"].split(".")[0] == "offset"), None)
-    if spec is None:
+    """The mismatch samples of the offset row in the plain mode. A row at RANGE high has samples of its own."""
+    specs = {row["name"]: row for row in run.rows if row["figure"].split(".")[0] == "offset"}
+    if not specs:
         raise DatasheetError(f"{run.file} runs the offset bench but judges no row on it")
-    value = next((row for row in run.values if row["row"] == spec["name"]), None)
-    if value is None:
-        raise DatasheetError(f"{relative(run.spec / 'values.csv')} has no value of row {spec['name']}")
-    figure = spec["figure"].split(".", 1)[1]
+    values = [value for value in run.values if value["row"] in specs and SAMPLES.match(value["where"])
+              and mode_of(value["where"]) == {}]
+    if len(values) != 1:
+        raise DatasheetError(f"{relative(run.spec / 'values.csv')} holds {len(values)} offset samplings with no "
+                             f"condition, not one: {', '.join(value['where'] for value in values) or 'none'}")
+    figure = specs[values[0]["row"]]["figure"].split(".", 1)[1]
     return [{"sample": index, figure: number(figure_value(printed_figures(folder), figure, folder))}
-            for index, folder in enumerate(run.folders("offset", value["where"]), start=1)]
+            for index, folder in enumerate(run.folders("offset", values[0]["where"]), start=1)]
 
 
 CURVES = {"gm": ("lin", gm_record), "loop": ("loop", loop_record), "loopgain": ("loopstab", loopgain_record),
+          "loopgain_range": ("loopstab", lambda run: loopgain_record(run, RANGE_HIGH)),
           "psrr": ("psrr", psrr_record), "offset": ("offset", offset_record)}
-TABLES = ["runs", "rows", "values", "figures", "checks"]
+CURVE_MODES = {"loopgain_range": RANGE_HIGH}
+TABLES = ["runs", "rows", "values", "figures", "checks", "runtimes"]
+# Records that older CI runs did not write. The datasheet marks them not run yet.
+OPTIONAL = {"psrr", "loopgain_range", "runtimes"}
 
 
 # COLLECT
@@ -573,6 +653,51 @@ def collect_figures(run, records, quoted=True):
                                            "value": number(figure_value(figures, name, folder))})
 
 
+def run_span(folder):
+    """Seconds from the start of a run to its last log line, and the files that bound the span.
+
+    signoff writes LOG.cmd as it starts ngspice or a command, and a post script logs into post.log after
+    the deck. The model bench is a command, which logs into command.log. LOG.cmd is written before signoff
+    waits for a free core, so a run that queued counts its wait.
+    """
+    log = "command.log" if (folder / "command.log.cmd").is_file() else "run.log"
+    start = folder / f"{log}.cmd"
+    ends = [folder / log]
+    if (folder / "post.log.cmd").is_file() or (folder / "post.log").is_file():
+        ends.append(folder / "post.log")
+    for path in [start, *ends]:
+        if not path.is_file():
+            raise DatasheetError(f"{relative(path)} is missing, so the run's time is unknown")
+    end = max(ends, key=lambda path: path.stat().st_mtime)
+    seconds = end.stat().st_mtime - start.stat().st_mtime
+    if not seconds >= SHORTEST_RUN_S:
+        raise DatasheetError(f"{relative(folder)}: {end.name} is {seconds:.3g} s after {start.name}, which is no "
+                             "run. Folders copied without their times (cp -r) give this, so copy them with cp -a")
+    return seconds, f"{start.name} to {end.name}"
+
+
+def collect_runtimes(run, records):
+    """The time of every run folder of the run, by bench and corner. The folder name holds the conditions."""
+    order = [corner["name"] for corner in run.config.get("corner", [])]
+    longest_first = sorted(order, key=len, reverse=True)
+    if not run.spec.is_dir():
+        raise DatasheetError(f"{relative(run.spec)} is missing")
+    found = []
+    for bench in sorted(path for path in run.spec.iterdir() if path.is_dir()):
+        if bench.name not in run.benches:
+            raise DatasheetError(f"{relative(bench)}: {run.file} has no bench {bench.name}")
+        for folder in (path for path in bench.iterdir() if path.is_dir()):
+            corner = next((name for name in longest_first
+                           if folder.name == name or folder.name.startswith(name + "_")), None)
+            if corner is None:
+                raise DatasheetError(f"{relative(folder)} is at none of the corners of {run.file}")
+            seconds, span = run_span(folder)
+            found.append({"config": run.name, "bench": bench.name, "corner": corner, "folder": folder.name,
+                          "seconds": f"{seconds:.2f}", "span": span})
+    found.sort(key=lambda row: (row["bench"], order.index(row["corner"]), row["folder"]))
+    records["runtimes"] += found
+
+
 def collect(build, out, configs, commit=None):
     """Write the records of finished signoff runs. Nothing is written unless every part is read."""
     runs = [Run(config, build) for config in configs]
@@ -590,6 +715,7 @@ def collect(build, out, configs, commit=None):
         collect_rows(run, records)
         collect_checks(run, records)
         collect_figures(run, records, quoted=run is runs[0])
+        collect_runtimes(run, records)
         for name, (bench, make) in CURVES.items():
             if bench in run.benches and name not in curves:
                 curves[name] = (run.file, make(run))
@@ -600,8 +726,10 @@ def collect(build, out, configs, commit=None):
     for name, rows in records.items():
         files[name] = table_text(header, rows)
     for name, (config, rows) in curves.items():
+        mode = f", at {mode_words(CURVE_MODES[name])}" if name in CURVE_MODES else ""
         if rows is not None:
-            files[name] = table_text(f"{GENERATED} from the signoff run of {config} at commit {commit[:7]}.", rows)
+            files[name] = table_text(f"{GENERATED} from the signoff run of {config} at commit {commit[:7]}{mode}.",
+                                     rows)
     if "psrr" in curves and curves["psrr"][1] is None:
         print("datasheet.py collect: the psrr bench writes no curve (psrr_bal.txt, psrr_pos.txt, psrr_neg.txt), "
               "so the records hold none for rail rejection", file=sys.stderr)
@@ -627,9 +755,54 @@ def read_record(folder, name, required=True):
     if not lines or not lines[0].startswith(GENERATED):
         raise DatasheetError(f"{relative(path)} does not begin with its generated line")
     rows = list(csv.DictReader(lines[1:]))
-    if required and not rows and name != "checks":
+    if not rows and name != "checks":
         raise DatasheetError(f"{relative(path)} holds no rows")
     return rows
+
+
+def record_number(path, row, column):
+    try:
+        value = float(row[column])
+    except (TypeError, ValueError):
+        raise DatasheetError(f"{relative(path)}: {column} {row.get(column)!r} is not a number") from None
+    if not math.isfinite(value):
+        raise DatasheetError(f"{relative(path)}: {column} is not finite")
+    return value
+
+
+def duration(seconds):
+    minutes, hours = round(seconds / 60), seconds / 3600
+    if hours >= 1:
+        return f"{int(minutes // 60)} h {int(minutes % 60)} min"
+    return f"{minutes} min" if seconds >= 60 else f"{seconds:.0f} s"
+
+
+def runtime_table(rows, path):
+    """Markdown lines of the run times: each bench's seconds at each corner, summed over its runs, then the total."""
+    columns = ("config", "bench", "corner", "folder", "seconds", "span")
+    if any(column not in rows[0] for column in columns):
+        raise DatasheetError(f"{relative(path)}: the header is not {','.join(columns)}")
+    main = rows[0]["config"]
+    corners = list(dict.fromkeys(row["corner"] for row in rows))
+    benches = {}
+    for row in rows:
+        seconds = record_number(path, row, "seconds")
+        if seconds < 0:
+            raise DatasheetError(f"{relative(path)}: {row['bench']} {row['folder']} took {seconds} s")
+        label = row["bench"] if row["config"] == main else f"{row['bench']} ({row['config']})"
+        bench = benches.setdefault(label, {"corners": {}, "runs": 0})
+        bench["corners"][row["corner"]] = bench["corners"].get(row["corner"], 0.0) + seconds
+        bench["runs"] += 1
+    text = lambda value: "" if value is None else f"{value:,.0f}" if value >= 10 else f"{value:.1f}"
+    lines = ["| Bench | " + " | ".join(corners) + " | Runs | Total (s) |", "|---" * (len(corners) + 3) + "|"]
+    for label, bench in benches.items():
+        cells = [text(bench["corners"].get(corner)) for corner in corners]
+        total = text(sum(bench["corners"].values()))
+        lines.append(f"| {label} | " + " | ".join(cells) + f" | {bench['runs']} | {total} |")
+    by_corner = [sum(bench["corners"].get(corner, 0.0) for bench in benches.values()) for corner in corners]
+    runs, total = sum(bench["runs"] for bench in benches.values()), sum(by_corner)
+    lines.append("| Every bench | " + " | ".join(map(text, by_corner)) + f" | {runs} | {text(total)} |")
+    return lines, runs, total
 
 
 def read_long_table(path, columns, blanks=()):
@@ -692,6 +865,9 @@ PORTS = {
              "Sinks correction current from the positive TIA input. Its share rises while INP is below INN"),
     "CORN": ("current output", "0.75-1.0 V, 0-48 uA",
              "Sinks correction current from the negative TIA input. CORP and CORN together carry the 48 uA tail"),
+    "RANGE": ("static 3.3 V CMOS input", "VSS or VDD, held at VSS by a weak pull-down when open",
+              "Sets the integrator's G_m. At VSS f_u is 20-80 kHz. At VDD G_m is halved, which gives f_u 10-40 kHz "
+              "and keeps the loop corner in band with a TIA of twice the gain"),
 }
 
 
@@ -720,11 +896,28 @@ def span(values, digits=3):
     return f"{low} to {high}" if min(values) < 0 else f"{low}-{high}"
 
 
+def pick_figure(rows, config, bench, name, mode, path):
+    """A reported figure of one configuration by corner, in exactly one mode. A corner that holds it twice
+    in that mode is an error, not a choice."""
+    found = {}
+    for row in rows:
+        if row["config"] == config and row["bench"] == bench and row["figure"] == name \
+                and mode_of(row["where"]) == mode:
+            corner = corner_of(row["where"])
+            if corner in found:
+                raise DatasheetError(f"{relative(path)} holds {bench}.{name} twice at {corner} with "
+                                     f"{mode_words(mode)}")
+            found[corner] = record_number(path, row, "value")
+    if not found:
+        raise DatasheetError(f"{relative(path)} has no {bench}.{name} with {mode_words(mode)}")
+    return found
+
+
 class Records:
     def __init__(self, folder):
         self.folder = folder
         for name in TABLES + list(CURVES):
-            setattr(self, name, read_record(folder, name, required=name != "psrr"))
+            setattr(self, name, read_record(folder, name, required=name not in OPTIONAL))
         self.by_config = {run["config"]: run for run in self.runs}
         self.main = self.runs[0]["config"]
         self.config = load_config(self.runs[0]["config_file"])
@@ -736,14 +929,22 @@ class Records:
         run = self.by_config[config or self.main]
         return f"the run of {run['config_file']} at commit {run['commit'][:7]}"
 
-    def figure(self, bench, name, iref=None):
-        """A reported figure of the main run, by corner, at one reference current (None: the deck's own)."""
-        found = {corner_of(row["where"]): float(row["value"]) for row in self.figures
-                 if row["config"] == self.main and row["bench"] == bench and row["figure"] == name
-                 and reference_of(row["where"]) == iref}
-        if not found:
-            at = f" at iref = {iref}" if iref else ""
-            raise DatasheetError(f"{relative(self.folder / 'figures.csv')} has no {bench}.{name}{at}")
+    def figure(self, bench, name, mode=None):
+        """A reported figure of the main run, by corner, in one mode (None: 2 uA, RANGE low, the bench TIA)."""
+        return pick_figure(self.figures, self.main, bench, name, mode or {}, self.folder / "figures.csv")
+
+    def has(self, bench, name, mode=None):
+        return any(row["config"] == self.main and row["bench"] == bench and row["figure"] == name
+                   and mode_of(row["where"]) == (mode or {}) for row in self.figures)
+
+    def modes(self, bench, name):
+        """Every mode in which the main run reported a figure, in the order of the records."""
+        found = []
+        for row in self.figures:
+            if row["config"] == self.main and row["bench"] == bench and row["figure"] == name:
+                mode = mode_of(row["where"])
+                if mode not in found:
+                    found.append(mode)
         return found
 
     def view(self, bench):
@@ -834,8 +1035,8 @@ class Writer:
 
     def document(self):
         parts = [self.head(), self.design(), self.ports(), self.conditions(), self.results(), self.transconductance(),
-                 self.loop(), self.tia_gains(), self.rail(), self.offset(), self.correction(), self.model(),
-                 self.long_runs(),
+                 self.loop(), self.range_high(), self.range_toggle(), self.tia_gains(), self.rail(), self.offset(),
+                 self.correction(), self.model(), self.run_times(), self.long_runs(),
                  self.layout()]
         return "\n\n".join("\n".join(part) for part in parts) + "\n"
 
@@ -882,7 +1083,9 @@ class Writer:
                  f"| Input common mode (bench TIA outputs) | {min(vtcm):.2f}-{max(vtcm):.2f} V |",
                  f"| Correction output voltage (bench TIA inputs) | {min(vtin):.2f}-{max(vtin):.2f} V |",
                  "| Photocurrent imbalance nulled | +-35 uA differential |",
-                 "| Bench TIA | 5 kOhm differential, 100 Ohm and 0.4 pF at each input, 50 Ohm outputs |", "",
+                 "| RANGE | VSS in every row that names no other |",
+                 "| Bench TIA | 5 kOhm differential (10 kOhm in the loop rows at RANGE high), 100 Ohm and 0.4 pF at "
+                 "each input, 50 Ohm outputs |", "",
                  f"Every row is judged at the corners of {self.records.runs[0]['config_file']}, where vtin and vtcm "
                  "are the bench TIA's input bias and output common mode.", "",
                  "| Corner | Process | Supply | Temperature | Resistors and capacitors | vtin | vtcm |",
@@ -919,13 +1122,15 @@ class Writer:
                       "|---" * (len(corners) + 5) + "|"]
             for row, values in rows:
                 # One line for each condition that the row sets with at, such as each reference current.
-                conditions = {}
+                conditions, extra = {}, {}
                 for value in values:
-                    conditions.setdefault(condition_of(value["where"]), {})[corner_of(value["where"])] = value["value"]
+                    condition = condition_of(value["where"])
+                    conditions.setdefault(condition, {})[corner_of(value["where"])] = value["value"]
+                    extra[condition] = [words for words, mark in condition_parts(value["where"])
+                                        if mark not in row["about"]]
                 status = row["status"] + (f": {row['note']}" if row["note"] else "")
                 for condition, by_corner in (conditions or {"": {}}).items():
-                    words = [part for part in condition.split(", ") if part and part.split(" = ")[-1] not in row["about"]]
-                    about = ", ".join([row["about"]] + words)
+                    about = ", ".join([row["about"]] + extra.get(condition, []))
                     cells = " | ".join(show(by_corner.get(corner)) for corner in corners)
                     lines.append(f"| {row['row']} | {about} | {row['limit']} | {cells} | {row['unit']} | {status} |")
         return lines
@@ -1011,17 +1216,7 @@ class Writer:
         upper.legend(fontsize=8)
         self.save(figure, "loop")
 
-        figure, (gain, phase) = self.pyplot.subplots(2, 1, figsize=(6.4, 4.0), sharex=True)
-        frequency = records.curve("loopgain", "frequency_hz")
-        for state, label in STATES.items():
-            gain.semilogx(frequency, records.curve("loopgain", f"{typical}_{state}_db"), label=label)
-            phase.semilogx(frequency, records.curve("loopgain", f"{typical}_{state}_deg"))
-        gain.axhline(0, color="k", linewidth=0.8)
-        gain.set_ylabel("|T| (dB)")
-        phase.set_ylabel("Phase of T (deg)")
-        phase.set_xlabel("Frequency (Hz)")
-        gain.legend(fontsize=8)
-        self.save(figure, "loopgain")
+        self.loop_gain_plot("loopgain")
 
         lines = ["## Loop", "",
                  "![Loop start-up and imbalance step](datasheet_loop.png)", "",
@@ -1047,24 +1242,150 @@ class Writer:
              for key, label in zip("0pn", STATES.values())])
         return lines
 
+    def loop_gain_plot(self, name):
+        """|T| and its phase at the typical corner in the three states, from one loop gain record."""
+        records = self.records
+        typical = records.corners[0]
+        figure, (gain, phase) = self.pyplot.subplots(2, 1, figsize=(6.4, 4.0), sharex=True)
+        frequency = records.curve(name, "frequency_hz")
+        for state, label in STATES.items():
+            gain.semilogx(frequency, records.curve(name, f"{typical}_{state}_db"), label=label)
+            phase.semilogx(frequency, records.curve(name, f"{typical}_{state}_deg"))
+        gain.axhline(0, color="k", linewidth=0.8)
+        gain.set_ylabel("|T| (dB)")
+        phase.set_ylabel("Phase of T (deg)")
+        phase.set_xlabel("Frequency (Hz)")
+        gain.legend(fontsize=8)
+        self.save(figure, name)
+
+    def optional_figure(self, bench, name, mode=None):
+        """A reported figure by corner, or None once what is missing has been noted."""
+        if self.records.has(bench, name, mode):
+            return self.records.figure(bench, name, mode)
+        self.missing.append(f"{bench}.{name}{' at ' + mode_words(mode) if mode else ''} in runs/ci")
+        return None
+
+    def range_high(self):
+        records = self.records
+        typical = records.corners[0]
+        lines = ["### RANGE high", "",
+                 "RANGE high halves the integrator's G_m, so f_u and the loop corner halve at the same TIA gain. "
+                 "The loop rows at RANGE high run with a 10 kOhm TIA, which brings the loop corner back into the "
+                 "band that the 5 kOhm bench TIA gives at RANGE low. The loop bench then scales its photocurrent "
+                 "data to +-40 uA, so that the TIA outputs swing the same +-400 mV. An open RANGE pin is held low "
+                 "by a weak pull-down in the core.", ""]
+        if not any(records.has(bench, name, mode) for bench, name, mode in
+                   (("ugf", "ugf_khz", {"range": "1"}), ("loopstab", "fc0_khz", RANGE_HIGH))):
+            self.missing.append("the runs at RANGE high in runs/ci")
+            return lines + ["Not run yet."]
+
+        rows = []
+        ugf, lin = f"ugf, {records.view('ugf')}", f"lin, {records.view('lin')}"
+        fu = {level: self.optional_figure("ugf", "ugf_khz", mode)
+              for level, mode in (("low", {}), ("high", {"range": "1"}), ("open", {"range_open": "1"}))}
+        rows += [(f"Integrator f_u, RANGE {level} (ugf_khz)", values, "kHz", ugf)
+                 for level, values in fu.items() if values]
+        gm = {level: self.optional_figure("lin", "gm0_us", mode)
+              for level, mode in (("low", {}), ("high", {"range": "1"}))}
+        rows += [(f"G_m at zero input, RANGE {level} (gm0_us)", values, "uS", lin)
+                 for level, values in gm.items() if values]
+        for label, pair, bench in (("f_u", fu, ugf), ("G_m at zero input", gm, lin)):
+            if pair["low"] and pair["high"]:
+                rows.append((f"{label}, RANGE high over RANGE low", ratio(pair["high"], pair["low"]), "", bench))
+        if records.has("model", "gm_ratio"):
+            rows.append(("Model's G_m0, RANGE high over RANGE low (gm_ratio)", records.figure("model", "gm_ratio"),
+                         "", f"model, {records.view('model')}"))
+        lines += self.corner_table(rows, extra="Bench") if rows else ["The records hold no run at RANGE high."]
+
+        if records.loopgain_range is None:
+            self.missing.append(relative(records.folder / "loopgain_range.csv"))
+            lines += ["", "The loop gain at RANGE high is not run yet."]
+        else:
+            self.loop_gain_plot("loopgain_range")
+            lines += ["", "![Loop gain at RANGE high](datasheet_loopgain_range.png)", "",
+                      f"The loopstab bench ({records.view('loopstab')}, {records.run_name()}) at RANGE high with a "
+                      f"10 kOhm TIA. The plot is the loop gain T at {typical}, at balance and at both ends of the "
+                      "correction range.", ""]
+        rows = []
+        for prefix, words, unit in (("fc", "Loop corner", "kHz"), ("pm", "Phase margin", "deg")):
+            for key, label in zip("0pn", STATES.values()):
+                values = self.optional_figure("loopstab", f"{prefix}{key}_{unit.lower()}", RANGE_HIGH)
+                if values:
+                    rows.append((f"{words} at RANGE high, 10 kOhm, {label}", values, unit))
+        if rows:
+            lines += self.corner_table(rows)
+        return lines
+
+    def range_toggle(self):
+        records = self.records
+        lines = ["### Toggling RANGE in the settled loop", ""]
+        if not records.has("rangestep", "range_step_mv"):
+            self.missing.append("the rangestep bench's figures in runs/ci")
+            return lines + ["Not run yet."]
+        row = next((row for row in records.rows if row["config"] == records.main and row["bench"] == "rangestep"
+                    and row["figure"] == "range_step_mv"), None)
+        limit = f" The specification's {row['row']} row holds it to {row['limit']} {row['unit']}." if row else ""
+        lines += [f"The rangestep bench ({records.view('rangestep')}, {records.run_name()}) settles the loop at "
+                  "+35 uA of imbalance with the 5 kOhm bench TIA and no data, then toggles RANGE up and down with "
+                  "10 ns edges and again with 1 us edges, 40 us apart. Each figure is the largest departure of the "
+                  "TIA's differential output, averaged over 100 ns, from its mean over the 1 us before the first "
+                  f"toggle. range_step_mv is the largest of the four.{limit}", ""]
+        names = [("Largest move, any edge (range_step_mv)", "range_step_mv"),
+                 ("RANGE rising, 10 ns edge (rise_fast_mv)", "rise_fast_mv"),
+                 ("RANGE falling, 10 ns edge (fall_fast_mv)", "fall_fast_mv"),
+                 ("RANGE rising, 1 us edge (rise_slow_mv)", "rise_slow_mv"),
+                 ("RANGE falling, 1 us edge (fall_slow_mv)", "fall_slow_mv"),
+                 ("Settled mean before the first toggle (settled_mv)", "settled_mv"),
+                 ("Mean over the last 1 us, from the settled mean (end_mv)", "end_mv")]
+        return lines + self.corner_table([(label, records.figure("rangestep", name), "mV") for label, name in names])
+
     def tia_gains(self):
-        """The loop corner f_c = f_u R_T G_s, scaled from the bench TIA to others."""
-        corners = {state: self.records.figure("loopstab", f"fc{key}_khz") for state, key in zip(STATES, "0pn")}
-        every = [value for values in corners.values() for value in values.values()]
-        low_kohm, high_kohm = BENCH_TIA_KOHM * 20 / min(every), BENCH_TIA_KOHM * 80 / max(every)
+        """The loop corner f_c = f_u R_T G_s, scaled from the simulated TIA to others at each setting of RANGE."""
+        records = self.records
+        band = loop_band(records.config)
+        settings = {"0": ("low", {}, BENCH_TIA_KOHM)}
+        sentences = []
+        if all(records.has("loopstab", f"fc{key}_khz", RANGE_HIGH) for key in "0pn"):
+            settings["1"] = ("high", RANGE_HIGH, RANGE_HIGH_TIA_KOHM)
+        else:
+            sentences.append("The loop corners at RANGE high are not run yet.")
         lines = ["### Loop corner with other TIA gains", "",
-                 "The loop corner is f_c = f_u R_T G_s, so it moves in proportion to the TIA's differential "
-                 f"transimpedance R_T. The table scales the corners of the bench TIA ({BENCH_TIA_KOHM:g} kOhm) above "
-                 "and gives each as its range over the corners. The phase margin at other gains was not simulated.",
-                 "", "| R_T | Balance | +35 uA | -35 uA |", "|---|---|---|---|"]
-        for kohm in TIA_GAINS_KOHM:
-            cells = [span([value * kohm / BENCH_TIA_KOHM for value in corners[state].values()]) + " kHz"
-                     for state in STATES]
-            lines.append(f"| {kohm:g} kOhm | " + " | ".join(cells) + " |")
-        if low_kohm <= high_kohm:
-            return lines + ["", f"Every corner and state stays within 20-80 kHz for R_T from {low_kohm:.1f} to "
-                                f"{high_kohm:.1f} kOhm."]
-        return lines + ["", "No single R_T keeps every corner and state within 20-80 kHz."]
+                 "The loop corner is f_c = f_u R_T G_s, so at one setting of RANGE it moves in proportion to the "
+                 "TIA's differential transimpedance R_T. The loopstab bench simulates the 5 kOhm bench TIA at RANGE "
+                 f"low and a 10 kOhm TIA at RANGE high ({records.run_name()}), at every corner at balance and at "
+                 "+-35 uA. The other lines are scaled from those, and their phase margin was not simulated. Each "
+                 "loop corner is given as its range over the corners. The photocurrent swing is the differential "
+                 f"data current that gives the TIA outputs the same +-{TIA_SWING_MV // 2} mV as the benches' data, "
+                 f"{TIA_SWING_MV} mV / R_T peak to peak.", "",
+                 "| RANGE | R_T | Photocurrent swing | Balance | +35 uA | -35 uA | Loop corners |",
+                 "|---|---|---|---|---|---|---|"]
+        for key, (level, mode, simulated) in settings.items():
+            corners = {state: records.figure("loopstab", f"fc{code}_khz", mode) for state, code in zip(STATES, "0pn")}
+            for kohm in TIA_GAINS_KOHM[key]:
+                cells = [span([value * kohm / simulated for value in corners[state].values()]) + " kHz"
+                         for state in STATES]
+                source = "simulated" if kohm == simulated else f"scaled from {simulated:g} kOhm"
+                lines.append(f"| {level} | {kohm:g} kOhm | {swing(kohm)} | " + " | ".join(cells) + f" | {source} |")
+
+            every = [value for values in corners.values() for value in values.values()]
+            window = gain_window(every, simulated, band)
+            if window is None:
+                sentences.append(f"At RANGE {level} no single R_T keeps every corner and state within the "
+                                 f"specification's {band[0]:g}-{band[1]:g} kHz.")
+                continue
+            sentences.append(f"At RANGE {level} every corner and state stays within the specification's "
+                             f"{band[0]:g}-{band[1]:g} kHz for R_T from {window[0]:.1f} to {window[1]:.1f} kOhm, "
+                             f"that is for photocurrent swings from {swing(window[1])} to {swing(window[0])}.")
+            ends = [other for other in records.modes("loopstab", "fc0_khz")
+                    if "iref" in other and {name: value for name, value in other.items() if name != "iref"} == mode]
+            if ends and all(records.has("loopstab", f"fc{code}_khz", other) for other in ends for code in "0pn"):
+                wider = every + [value for other in ends for code in "0pn"
+                                 for value in records.figure("loopstab", f"fc{code}_khz", other).values()]
+                window = gain_window(wider, simulated, band)
+                sentences[-1] += (f" With IREF at either end of its +-10% as well, that narrows to "
+                                  f"{window[0]:.1f}-{window[1]:.1f} kOhm." if window else
+                                  " With IREF at either end of its +-10% as well, no single R_T does.")
+        return lines + ["", " ".join(sentences)]
 
     def rail(self):
         records = self.records
@@ -1195,7 +1516,30 @@ class Writer:
                 ("Pole of the rail coupling (buf_fdd_mhz)", "buf_fdd_mhz", "MHz"),
                 ("Steering G_s at balance (gs_us)", "gs_us", "uS"),
                 ("Steering tail of the tanh (itail_ua)", "itail_ua", "uA")]
-        return lines + self.corner_table([(label, reported("model", name), unit) for label, name, unit in rows])
+        found = [(label, reported("model", name), unit) for label, name, unit in rows]
+        for label, name, unit in (("G_m0 at RANGE high over G_m0 at RANGE low (gm_ratio)", "gm_ratio", ""),
+                                  ("Error of the model's f_u at RANGE high (ugf_err_range_pct)", "ugf_err_range_pct",
+                                   "%")):
+            values = self.optional_figure("model", name)
+            if values:
+                found.append((label, values, unit))
+        return lines + self.corner_table(found)
+
+    def run_times(self):
+        records = self.records
+        lines = ["## Simulation time", ""]
+        if records.runtimes is None:
+            self.missing.append(relative(records.folder / "runtimes.csv"))
+            return lines + ["The records hold no run times yet."]
+        table, runs, total = runtime_table(records.runtimes, records.folder / "runtimes.csv")
+        configs = join_words([run["config_file"] for run in records.runs])
+        lines += [f"The {runs} bench runs of the signoff runs of {configs} at commit {records.runs[0]['commit'][:7]} "
+                  f"took {total:,.0f} s ({duration(total)}) of CPU time. A run's time is the span from the start of "
+                  "its deck or command (the modification time of run.log.cmd, or of command.log.cmd for the model "
+                  "bench) to the last write of its log or of its post script's log. Every run holds one core, so "
+                  "the spans add up to CPU time, but a run that waited for a free core counts its wait. The "
+                  "extractions, the layout checks and the planted faults are not in it.", ""]
+        return lines + table
 
     def long_runs(self):
         lines = ["## Long patterns and line rate", "", "### Baseline error under long patterns", ""]
@@ -1248,6 +1592,39 @@ class Writer:
         return lines
 
 
+def ratio(numerator, denominator):
+    return {corner: numerator[corner] / denominator[corner] for corner in numerator if denominator.get(corner)}
+
+
+def swing(kohm):
+    """Peak differential photocurrent that gives the benches' output swing at a TIA gain."""
+    return f"+-{TIA_SWING_MV / 2 / kohm:.3g} uA"
+
+
+def loop_band(config):
+    row = next((row for row in config.get("spec", []) if row.get("name") == "loop_fc"), None)
+    if row is None or "min" not in row or "max" not in row:
+        raise DatasheetError("the configuration has no row loop_fc with min and max, the loop corner's band")
+    return row["min"], row["max"]
+
+
+def gain_window(corners_khz, simulated_kohm, band):
+    """R_T in kOhm from which to which every loop corner, simulated at simulated_kohm, stays within band, or None."""
+    low = simulated_kohm * band[0] / min(corners_khz)
+    high = simulated_kohm * band[1] / max(corners_khz)
+    return (low, high) if low <= high else None
+
+
+def runtimes_text(records_folder):
+    """The run time table of runtimes.csv, and a sentence with the total, for quoting."""
+    path = records_folder / "runtimes.csv"
+    rows = read_record(records_folder, "runtimes")
+    source = path.read_text().splitlines()[0].split(" collect ", 1)[1].rstrip(".")
+    table, runs, total = runtime_table(rows, path)
+    hours = f" ({duration(total)})" if total >= 60 else ""
+    return "\n".join(table + ["", f"{runs} runs, {total:,.0f} s of CPU time{hours}, {source}."])
+
+
 def write(records_folder, long_md, long_data, out):
     """Write the datasheet and its plots. They replace the old ones only once every part is written."""
     records = Records(records_folder)
@@ -1279,12 +1656,16 @@ def main():
     writing.add_argument("--long", default="runs/long.md")
     writing.add_argument("--long-data", default="runs/long")
     writing.add_argument("--out", default="doc")
+    timing = commands.add_parser("runtimes", help="print the run times of the records as a Markdown table")
+    timing.add_argument("--records", default=RECORDS)
     arguments = parser.parse_args()
     try:
         if arguments.command == "collect":
             files = collect(ROOT / arguments.build, ROOT / arguments.out, arguments.config or CONFIGS,
                             arguments.commit)
             print(f"datasheet.py collect: wrote {', '.join(sorted(files))} in {arguments.out}")
+        elif arguments.command == "runtimes":
+            print(runtimes_text(ROOT / arguments.records))
         else:
             write(ROOT / arguments.records, ROOT / arguments.long, ROOT / arguments.long_data, ROOT / arguments.out)
             print(f"datasheet.py write: wrote {arguments.out}/datasheet.md")

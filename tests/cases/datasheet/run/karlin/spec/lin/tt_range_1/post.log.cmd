@@ -1,0 +1,1 @@
+cd /work/karlin && bash -e -o pipefail -c 'python3 benches/lin.py'

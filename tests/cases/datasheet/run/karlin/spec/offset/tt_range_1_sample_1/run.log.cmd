@@ -1,0 +1,1 @@
+cd /work/karlin/build/signoff/karlin/spec/offset/tt_range_1_sample_1 && stdbuf -oL ngspice -b /work/karlin/build/signoff/karlin/spec/offset/tt_range_1_sample_1/run.sp

@@ -1,0 +1,4 @@
+* The cells of bench offset
+* core, extracted by Magic
+.subckt core VDD VSS IREF INP INN VINT IBUF ISTEER RANGE
+.ends

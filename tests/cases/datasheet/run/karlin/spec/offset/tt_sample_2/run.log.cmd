@@ -1,0 +1,1 @@
+cd /work/karlin/build/signoff/karlin/spec/offset/tt_sample_2 && stdbuf -oL ngspice -b /work/karlin/build/signoff/karlin/spec/offset/tt_sample_2/run.sp
