@@ -35,7 +35,7 @@ PEX_core := ugf lin psrr
 PEX_buf := bufstab psrr
 PEX_steer := corr noise
 
-.PHONY: all tables stimuli sim test layout drc lvs pex model long linerate records datasheet clean
+.PHONY: all tables stimuli sim test layout drc lvs pex model long linerate records runtimes datasheet clean
 
 all: stimuli
 
@@ -125,6 +125,9 @@ linerate: stimuli layout
 RUNS ?= build/signoff
 records:
 	$(PYTHON) tools/datasheet.py collect --build $(RUNS)
+
+runtimes:
+	$(PYTHON) tools/datasheet.py runtimes
 
 datasheet:
 	$(PYTHON) tools/datasheet.py write
