@@ -201,7 +201,8 @@ def test_range_ratio_from_a_garbled_run_fails(tmp_path, case, words):
 @pytest.mark.parametrize("name", ["lin", "ugf"])
 def test_range_is_set_after_the_deck_own(name):
     lines = bench.project_deck(name, "/run/header.spice", "/run/cells.spice", level=1).splitlines()
-    own, again = lines.index(".param range=0"), lines.index(".param range=1")
+    own = next(number for number, line in enumerate(lines) if line.startswith(".param range=0"))
+    again = lines.index(".param range=1")
     assert own < again and lines[again + 1:] == [".end"]
     assert ".param range=1" not in bench.project_deck(name, "/run/header.spice", "/run/cells.spice")
 
