@@ -3,7 +3,7 @@ from collections import defaultdict
 from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parent))
-from kit import GAP, ROOT, Drawing, Mos as KitMos, span as device_span  # noqa: E402
+from kit import GAP, ROOT, WIRE, Drawing, Mos as KitMos, span as device_span  # noqa: E402
 
 drawing = Drawing("core", ROOT / "build/layout/core.gds", ROOT / "doc/core_layout.png")
 box, wire, via, label = drawing.box, drawing.wire, drawing.via, drawing.label
@@ -102,6 +102,8 @@ DEVICES = {
     "xmrl6": ("nmos", 0.3, 10, 1, "rl5", "VDD", "VSS", "VSS"),
     "xmri_p": ("pmos", 2, 0.5, 1, "full", "RANGE", "VDD", "VDD"),
     "xmri_n": ("nmos", 1, 0.5, 1, "full", "RANGE", "VSS", "VSS"),
+    "xmrh_p": ("pmos", 2, 0.5, 1, "half", "full", "VDD", "VDD"),
+    "xmrh_n": ("nmos", 1, 0.5, 1, "half", "full", "VSS", "VSS"),
 }
 
 # As in cells/core.spice; a MIM's top plate comes first.
@@ -117,6 +119,7 @@ PASSIVES = {
     "xcint2": ("cmim", 57.7, 57.7, "VINT", "VSS"),
     "xcint3": ("cmim", 57.7, 57.7, "VINT", "VSS"),
     "xcint4": ("cmim", 57.7, 57.7, "VINT", "VSS"),
+    "xckick": ("cmim", 6, 6, "pd", "half"),
 }
 
 def span(name, fingers=None):
@@ -276,7 +279,7 @@ def pmos_block(x0, y0, right_min):
         via(net, track[net], highest[net], "m2", "m3")
     for net, y in highest.items():
         wire("m3", net, (track[net], y), (track[net], y0))
-    return track, rungs[-1] + 0.6
+    return track, rungs
 
 
 # INPUT PAIR
@@ -473,22 +476,26 @@ def mirrors(x0, y0):
 
 # RANGE INPUT
 # The pull-down's six devices stand in one column and zigzag as the bias stacks do, their gates joined
-# by a Metal1 spine over the channels. The inverter's NMOS stands beside them in the same substrate ring,
-# its PMOS in a well of its own to the left. Both gates and the top of the pull-down share the RANGE
-# line, which runs out to the block's edge.
+# by a Metal1 spine over the channels. The inverters' NMOS stand beside them in the same substrate ring,
+# their PMOS in a well of their own to the left. The first inverter's gates and the top of the pull-down
+# share the RANGE line, which runs out to the block's edge. The second inverter, which drives the kick
+# capacitor, stands inside the first one, so that full passes over both of its gates and half stays
+# between them, under the full line.
 
 PULL_DOWN = [f"xmrl{n}" for n in range(1, 7)]
 
 
 def range_input(edge, vdd_y):
-    """Draw the inverter and the pull-down with the right edge at edge and the well tie centred at vdd_y."""
+    """Draw the inverters and the pull-down with the right edge at edge and the well tie centred at vdd_y."""
     h = finger("xmrl1")
     pitch = h + 1.1
     ring_right = edge - 0.3
     column = ring_right - 1.0 - span("xmrl1")
     n_x = column - 1.4 - span("xmri_n")
-    ring_left = n_x - 1.0
-    p_x = ring_left - 1.2 - 0.62 - span("xmri_p")
+    half_n_x = n_x - GAP - span("xmrh_n")
+    ring_left = half_n_x - 1.0
+    half_p_x = ring_left - 1.2 - 0.62 - span("xmrh_p")
+    p_x = half_p_x - GAP - span("xmri_p")
     tap_y = vdd_y - 0.3
     p_y = tap_y + 1.8
     range_y = p_y + finger("xmri_p") + 0.36
@@ -520,13 +527,28 @@ def range_input(edge, vdd_y):
     nmos.drop((0,), y0 + 0.3, "VSS")
     pmos = Mos("xmri_p", p_x, p_y, "VDD", "full")
     pmos.drop((0,), tap_y + 0.3, "VDD")
-    tap("n", "VDD", p_x, tap_y, pmos.right, tap_y + 0.6)
-    box("nwell", p_x - 0.62, tap_y - 0.62, pmos.right + 0.62, pmos.top + 0.62)
+    half_n = Mos("xmrh_n", half_n_x, nmos.y, "VSS", "half")
+    half_n.drop((0,), y0 + 0.3, "VSS")
+    half_p = Mos("xmrh_p", half_p_x, p_y, "VDD", "half")
+    half_p.drop((0,), tap_y + 0.3, "VDD")
+    tap("n", "VDD", p_x, tap_y, half_p.right, tap_y + 0.6)
+    box("nwell", p_x - 0.62, tap_y - 0.62, half_p.right + 0.62, half_p.top + 0.62)
     full_y = nmos.y + 0.5
     for device in (nmos, pmos):
         device.pin(1, "full", full_y)
         via("RANGE", device.x + 0.59, device.strap, "m1", "m3")
     wire("m2", "full", (pmos.strips[1], full_y), (nmos.strips[1], full_y))
+
+    # second inverter: gates down to the full line, drains joined below it
+    for device in (half_n, half_p):
+        via("full", device.x + 0.59, device.strap, "m1", "m2")
+        wire("m2", "full", (device.x + 0.59, device.strap), (device.x + 0.59, full_y))
+    half_y = p_y + 0.4
+    half_n.drop((1,), half_y - 0.2, "half")
+    half_n.pin(1, "half", half_y)
+    via("half", half_p.strips[1], half_y, "m1", "m5")
+    wire("m2", "half", (half_p.strips[1], half_y), (half_n.strips[1], half_y))
+
     via("RANGE", pulls[0].strips[0], range_y, "m1", "m3")
     wire("m3", "RANGE", (pmos.x + 0.59, range_y), (edge, range_y))
     label("RANGE", edge - 0.2, range_y, "m3")
@@ -534,8 +556,8 @@ def range_input(edge, vdd_y):
     top = range_y + 1.35
     ladder("p", "VSS", ring_left, ring_right, [y0, top])
     box("tgo", p_x - 0.62, y0 - 0.3, edge, top + 0.9)
-    return {"full": (pmos.strips[1], full_y), "VDD": (p_x, vdd_y), "spine": (spine, vdd_y),
-            "VSS": (ring_left, ring_right, y0 + 0.3)}
+    return {"full": (pmos.strips[1], full_y), "half": (half_p.strips[1], half_y), "VDD": (p_x, vdd_y),
+            "spine": (spine, vdd_y), "VSS": (ring_left, ring_right, y0 + 0.3)}
 
 
 # BIAS
@@ -647,7 +669,8 @@ def main():
     pair_x = early["sa"] - pair_offsets()[3] - unit + 1.3
     pres_x = pair_x + pair_offsets()[5] + unit + 3.14
     right = max(2.6 + mirror_width(), 2.6 + bias_width(), pres_x + pres_width() + 0.62) + 0.9
-    track, pmos_top = pmos_block(0, 0, right)
+    track, rungs = pmos_block(0, 0, right)
+    pmos_top = rungs[-1] + 0.6
     pair = input_pair(pair_x, PAIR_Y)
     pres = pres_element(pres_x, pair["top"], pair["lanes"])
     mirror_y = MIRROR_TOP - mirror_rows()[1]
@@ -782,6 +805,24 @@ def main():
     box("m5", left + 0.3, plate_top - 0.6, right_x - 0.3, y + 0.31, "VSS")
     for n in range(5):
         via("VSS", left + 1.0 + n * (right_x - left - 2.0) / 4, y, "m1", "m5")
+
+    # RANGE KICK
+    # xckick lies over the PMOS mirror's diode stack, just left of its cascode, and pd rises from its track
+    # into the top plate. The plate stays off the cascode, whose gates are vcp. half comes over from the
+    # second inverter in Metal5 along the VDD rung above the mirror row, which keeps it off every signal
+    # line but three bias tracks that it crosses.
+    kick = PASSIVES["xckick"][1]
+    half_line = rungs[2] + 0.3
+    cascode_x = track["sa"] - 0.66 - span("xmpd_c")
+    kick_x = cascode_x - 0.5 - 0.6 - kick
+    kick_y = half_line + WIRE / 2 - 0.6 - kick
+    capacitor("xckick", kick_x, kick_y)
+    pd_y = kick_y + kick / 2
+    assert pd_y <= rungs[1] + 1.8 + finger("xmpd_1") + 0.36, "the pd track ends at the mirror's gate strap"
+    via("pd", track["pd"], pd_y, "m3", "m4")
+    top_plate("pd", track["pd"], pd_y, kick_x + kick - 1.0)
+    x, y = ranged["half"]
+    wire("m5", "half", (x, y), (x, half_line), (kick_x + kick, half_line))
 
     # PORTS
     for net, x, y, layer in (("VDD", 0.3, 20.0, "m1"), ("VSS", 2.9, mirror_y + 10.0, "m1"),
