@@ -775,7 +775,7 @@ def main():
     via("VSS", ring, strap, "m1", "m5")
 
     # RANGE INPUT
-    # The inverter and the pull-down stand right of the PMOS block, above the filter capacitors, with
+    # The inverters and the pull-down stand right of the PMOS block, above the filter capacitors, with
     # their well tie in line with the block's lowest rung. Two Metal3 risers in the channel left of the
     # capacitors carry full and VDD down to the switch row.
     edge = cf_x + cf + 0.6
