@@ -23,6 +23,7 @@ karlin is the DC-restore integrator for the optical receiver of a 3.3 V network-
 | IREF | current input | 2 uA +-10%, sunk into an NMOS diode | every bias current derives from it |
 | INP, INN | inputs | common mode 1.1-1.3 V, +-400 mV differential linear, +-1 V tolerated | TIA outputs |
 | CORP, CORN | current outputs | 0.75-1.0 V, 0-48 uA each, 48 uA together | TIA inputs |
+| RANGE | static 3.3 V CMOS input | VSS: f_u 20-80 kHz. VDD: G_m and f_u halved. An open pin is held at VSS | second corner range, for a 10 kOhm TIA or a lower loop corner |
 
 The tail and every bias current follow IREF, so the rows at the ends of its range (1.8 uA and 2.2 uA) hold the correction range, the start-up and the loop corner. The start-up drive row stays at 2 uA, because a 43.2 uA tail can't leave 43 uA on the reference side.
 
@@ -162,8 +163,9 @@ The devices are those that LVS matched, with every multi-finger device counted o
 The core holds the input filter, ota, pres, bias and Cint.
 
 - The input pair is in common centroid, D A B B A D, each device drawn as two one-finger halves. The two A wells are tied to SB and the B well to SA. The dummies have every terminal on SB.
-- The NMOS mirrors stand in columns D ad bd ao bo D, each a cascode over its four-device stack, with dummies at both ends of every row. Side A and side B alternate, so a linear gradient shifts both mirrors alike.
-- The PMOS source stacks of SA and SB sit side by side in one orientation.
+- The NMOS mirrors stand in columns D ad bd ao ax bo bx D, one column a stack: a cascode over its four-device stack over its foot switch, with dummies at both ends of every row. Each output column of the earlier layout is now its two one-finger stacks side by side, and the gap between ad and bd is widened so that bd sits as far from ad as bo from ao (22.16 um), so side B is side A moved by that step and a linear gradient shifts both mirrors alike at either range. Alternating the halves (ao bo ax bx) would leave the output centroids about 11 um off the diodes'.
+- The PMOS source stacks of SA and SB are in common centroid, xmsa1 xmsb1 xmsb2 xmsa2 in one row and one orientation, with sa1 on a lane of its own over the B devices.
+- The RANGE input (the pull-down, both inverters) stands at the right edge above the filter capacitors, in a substrate ring and an n-well of its own. The kick capacitor sits over the PMOS mirror's diode stack beside the pd track, and the complement line reaches it in Metal5 along a VDD tie row, away from VINT and the filtered inputs.
 - The two halves of the pseudo-resistor are mirror images about M_bias, with the ja, jb and mid wells each on their own node.
 - Cint is one 2 x 2 block of cap_cmim left of the active area. The filter resistors are laid in the order p, n, n, p so that both sides share a centroid, and their capacitors sit side by side on the right.
 - Substrate ties ring every column and n-well ties run between the PMOS rows.
@@ -211,17 +213,19 @@ tools/kitrules.py measures two of the kit's rules on the GDS in a script of our 
 
 | Block | File | Subcircuit ports |
 |---|---|---|
-| Transconductor | cells/ota.spice | VDD VSS INP INN OUT SA SB PB |
+| Transconductor | cells/ota.spice | VDD VSS INP INN OUT SA SB PB FULL HALF |
 | Pseudo-resistor | cells/pres.spice | A B VDD VSS PB NB |
 | Bias | cells/bias.spice | VDD VSS IREF PB NB IBUF ISTEER |
 | Buffer | cells/buf.spice | VDD VSS INP INM OUT IBIAS |
 | Steering pair | cells/steer.spice | VDD VSS CTL OUTP OUTN IBIAS |
-| Core | cells/core.spice | VDD VSS IREF INP INN VINT IBUF ISTEER |
-| Top level | cells/karlin.spice | VDD VSS IREF INP INN CORP CORN |
+| Core | cells/core.spice | VDD VSS IREF INP INN VINT IBUF ISTEER RANGE |
+| Top level | cells/karlin.spice | VDD VSS IREF INP INN CORP CORN RANGE |
 
 The core holds the input filter (R_F of rppd and C_F of cap_cmim, about 400 kHz), the transconductor, the pseudo-resistor, the bias block and Cint as four 5 pF cap_cmim units. The top level joins the core, the buffer (as a follower) and the steering pair, with estimated wire loads on the nets between them. The core's own schematic carries no wire loads, because its extraction brings them.
 
 - Each input PMOS sits in its own n-well with its bulk on the other device's source. The pseudo-resistor between the two sources is two composite blocks in opposite series, each a wide short device and a narrow long one with their bulk on their junction. Its gate comes from a diode-connected copy of the narrow device, fed by matched 6 uA source and sink currents. The transconductor's source currents I_B are 3 uA.
+- The output branch of each NMOS mirror is two equal one-finger stacks, each with its own cascode and a foot switch. RANGE high turns off the second stack of each side (xmax, xmbx) through an inverter, so the output current and G_m halve while the pair, the pseudo-resistor and the linear range stay as they are. Every other stack, the diode stacks included, ends in an equal switch with its gate on VDD at the same current density, so that every switch drops the same (under 1 mV) and the mirror ratios match. No switch touches a shared bias line. Six long NMOS in series with their gates on VDD hold an open RANGE pin at VSS.
+- When RANGE switches, side A's output changes at once, while side B reaches VINT through the PMOS mirror, whose gate node pd needs about 300 ns to move. A 54 fF cap_cmim from the complement of the inverter's output to pd pushes that charge at the edge, which took the toggle's disturbance at the TIA output from 6.0-8.8 mV to 1.9-3.0 mV over the corners on the schematic (notes on the RANGE toggle).
 - Every OTA mirror is cascoded, so the integrator's DC gain stays above 86 dB and the loop's residual stays under 0.3 mV at every corner (0.4 mV with IREF at 1.8 uA), in the CI run at commit f3b473e with every block extracted.
 - The steering pair's reference VREFS comes from a scaled replica of one half, which holds the tail node at 0.23-0.28 V at balance (same run). It reaches the reference device's gate through 500 kOhm of rppd and 4 pF of cap_cmim (80 kHz), which keeps the replica's noise off the TIA inputs. VCTL is inside the loop and is not filtered.
 - The buffer has complementary input pairs, a folded cascode summing stage, floating class-AB control and one Miller capacitor on the NMOS output gate. The PMOS output gate has its capacitor to VDD, which keeps the rail ripple out of the summing node.
