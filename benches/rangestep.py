@@ -6,9 +6,10 @@ from loop import integral
 from wrdata import MeasureError, main, read_wrdata
 
 # TOGGLES
-# As in benches/rangestep.spice: RANGE up and down with 10 ns edges, then with 1 us edges.
-TOGGLES_US = {"rise_fast": 5.0, "fall_fast": 45.0, "rise_slow": 85.0, "fall_slow": 125.0}
-STOP_US = 165.0
+# As in benches/rangestep.spice: RANGE up and down with 10 ns edges, with 1 us edges and with 50 us ramps.
+TOGGLES_US = {"rise_fast": 5.0, "fall_fast": 45.0, "rise_slow": 85.0, "fall_slow": 125.0,
+              "rise_ramp": 165.0, "fall_ramp": 255.0}
+STOP_US = 345.0
 SETTLED_US = 1.0        # the reference is the mean over this span before the first toggle
 WINDOW_NS = 100.0
 GRID_NS = 10.0

@@ -23,8 +23,14 @@ xmrl3 rl2 VDD rl3 VSS sg13_hv_nmos w=0.3u l=10u ng=1
 xmrl4 rl3 VDD rl4 VSS sg13_hv_nmos w=0.3u l=10u ng=1
 xmrl5 rl4 VDD rl5 VSS sg13_hv_nmos w=0.3u l=10u ng=1
 xmrl6 rl5 VDD VSS VSS sg13_hv_nmos w=0.3u l=10u ng=1
-xmri_p full RANGE VDD VDD sg13_hv_pmos w=2u l=0.5u ng=1   ; drives the two switched feet, about 60 fF
-xmri_n full RANGE VSS VSS sg13_hv_nmos w=1u l=0.5u ng=1
+* Three inverters regenerate a slow pin edge, so that full and half switch within nanoseconds of
+* each other and the kick meets the stacks it compensates.
+xmra_p rangeb RANGE VDD VDD sg13_hv_pmos w=2u l=2u ng=1  ; long, to limit the through current of a pin held mid-rail
+xmra_n rangeb RANGE VSS VSS sg13_hv_nmos w=1u l=2u ng=1
+xmrb_p ranged rangeb VDD VDD sg13_hv_pmos w=2u l=0.5u ng=1
+xmrb_n ranged rangeb VSS VSS sg13_hv_nmos w=1u l=0.5u ng=1
+xmri_p full ranged VDD VDD sg13_hv_pmos w=2u l=0.5u ng=1  ; drives the two switched feet, about 60 fF
+xmri_n full ranged VSS VSS sg13_hv_nmos w=1u l=0.5u ng=1
 xmrh_p half full VDD VDD sg13_hv_pmos w=2u l=0.5u ng=1    ; complement for the kick capacitor
 xmrh_n half full VSS VSS sg13_hv_nmos w=1u l=0.5u ng=1
 

@@ -11,7 +11,7 @@ SETTLED = -0.3e-3
 HOLD = 2e-6
 
 
-def waveform(plateaus, spike=None, stop=165e-6):
+def waveform(plateaus, spike=None, stop=345e-6):
     """A settled level with a plateau of the given height for 2 us from 1 us after each toggle.
 
     The grid is irregular, as ngspice's is, and holds every corner of the shape twice.
@@ -36,8 +36,9 @@ def waveform(plateaus, spike=None, stop=165e-6):
     return time, value
 
 
-@pytest.mark.parametrize("plateaus, worst", [((3e-3, -4e-3, 2e-3, -5e-3), 5.0), ((5e-3, -2e-3, 4e-3, -3e-3), 5.0),
-                                              ((1e-3, -6e-3, 2e-3, -1e-3), 6.0)])
+@pytest.mark.parametrize("plateaus, worst", [((3e-3, -4e-3, 2e-3, -1e-3, 1e-3, -5e-3), 5.0),
+                                              ((5e-3, -2e-3, 4e-3, -3e-3, 1e-3, -1e-3), 5.0),
+                                              ((1e-3, -2e-3, 2e-3, -1e-3, 6e-3, -1e-3), 6.0)])
 def test_deviation_after_each_toggle(plateaus, worst):
     found = rangestep.deviations(*waveform(plateaus))
     names = sorted(rangestep.TOGGLES_US, key=rangestep.TOGGLES_US.get)
@@ -47,30 +48,30 @@ def test_deviation_after_each_toggle(plateaus, worst):
 
 
 def test_short_spike_is_averaged_over_100_ns():
-    found = rangestep.deviations(*waveform((1e-3, -1e-3, 1e-3, -1e-3), spike=(20e-6, 80e-3)))
+    found = rangestep.deviations(*waveform((1e-3, -1e-3, 1e-3, -1e-3, 1e-3, -1e-3), spike=(20e-6, 80e-3)))
     assert 1e3 * found["rise_fast"] == pytest.approx(8.0, abs=1e-6)
 
 
 def test_level_that_moves_is_seen_at_the_end():
-    time, value = waveform((1e-3, -1e-3, 1e-3, -1e-3))
-    value = np.where(time > 150e-6, value + 2e-3, value)
+    time, value = waveform((1e-3, -1e-3, 1e-3, -1e-3, 1e-3, -1e-3))
+    value = np.where(time > 330e-6, value + 2e-3, value)
     found = rangestep.deviations(time, value)
     assert 1e3 * found["end"] == pytest.approx(2.0, abs=1e-6)
-    assert 1e3 * found["fall_slow"] == pytest.approx(2.0, abs=1e-6)
+    assert 1e3 * found["fall_ramp"] == pytest.approx(2.0, abs=1e-6)
 
 
 def test_post_prints_figures(tmp_path):
-    time, value = waveform((3e-3, -4e-3, 2e-3, -7e-3))
+    time, value = waveform((3e-3, -4e-3, 2e-3, -7e-3, 1e-3, -1e-3))
     write_wrdata(tmp_path / "rangestep.txt", "time", time, {"vout": value, "vint": value})
     values = figures(run_post("rangestep.py", tmp_path))
-    assert set(values) == {"rise_fast_mv", "fall_fast_mv", "rise_slow_mv", "fall_slow_mv", "range_step_mv",
-                           "settled_mv", "end_mv"}
+    assert set(values) == {"rise_fast_mv", "fall_fast_mv", "rise_slow_mv", "fall_slow_mv", "rise_ramp_mv",
+                           "fall_ramp_mv", "range_step_mv", "settled_mv", "end_mv"}
     assert values["range_step_mv"] == pytest.approx(7.0, abs=1e-4)
     assert values["fall_fast_mv"] == pytest.approx(4.0, abs=1e-4)
 
 
 def test_short_run_fails(tmp_path):
-    time, value = waveform((3e-3, -4e-3, 2e-3, -5e-3), stop=150e-6)
+    time, value = waveform((3e-3, -4e-3, 2e-3, -5e-3, 1e-3, -1e-3), stop=300e-6)
     with pytest.raises(MeasureError):
         rangestep.deviations(time, value)
     write_wrdata(tmp_path / "rangestep.txt", "time", time, {"vout": value})
