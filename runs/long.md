@@ -24,7 +24,7 @@ The linear part is half the difference between the pattern and its inverse. Beyo
 <!-- end linerate -->
 
 <!-- begin baseline -->
-`make long CORNER=tt` ran model/long.py at commit 4f03ec6 on 2026-12-24, in 22.2 min. It fitted the model with the model bench (transistors with the extracted core) at every corner and at tt, and ran these records on the compiled model. The tables are in runs/long/*.csv.
+`make long CORNER=tt` ran model/long.py at commit 85d365a on 2026-12-24, in 20.8 min. It fitted the model with the model bench (transistors with the extracted core) at every corner and at tt, and ran these records on the compiled model. The tables are in runs/long/*.csv.
 
 The model's loop corner at tt is 55.3 kHz (f_u R_T G_s with R_T = 5 kOhm), so one loop time constant is 3596 bits at 1.25 Gb/s and 36 bits at 12.5 Mb/s. Every event runs on three integrators with the same G_m0 of 7.64 uS:
 
@@ -43,11 +43,11 @@ At 1.25 Gb/s every event follows 30 us of PRBS7 with +35 uA of imbalance and is 
 | 72 identical digits | fitted | 2.80 | 3.06 | -2.93 | +0.13 | +0.00 | 0.00 and 0.00 |
 | 72 identical digits | linear range cut to 150 mV | 2.77 | 3.02 | -2.90 | +0.13 | -0.03 | 0.00 and 0.00 |
 | 72 identical digits | tanh removed | 2.80 | 3.06 | -2.93 | +0.13 |  | 0.00 and 0.00 |
-| worst PRBS31 stretch | fitted | 68.44 | 44.39 | +56.35 | +12.18 | -0.09 | 8.24 and 10.95 |
-| worst PRBS31 stretch | linear range cut to 150 mV | 56.50 | 38.85 | +47.64 | +8.91 | -8.80 | 7.80 and 9.80 |
-| worst PRBS31 stretch | tanh removed | 68.56 | 44.45 | +56.44 | +12.22 |  | 8.24 and 10.96 |
+| worst PRBS31 stretch | fitted | 68.44 | 44.39 | +56.34 | +12.18 | -0.09 | 8.24 and 10.95 |
+| worst PRBS31 stretch | linear range cut to 150 mV | 56.50 | 38.84 | +47.63 | +8.91 | -8.80 | 7.81 and 9.80 |
+| worst PRBS31 stretch | tanh removed | 68.55 | 44.45 | +56.43 | +12.22 |  | 8.24 and 10.97 |
 | imbalance step from +35 to -35 uA | fitted | 349.72 | 349.66 | -1.23 | -349.67 | +0.01 | 12.26 and 12.59 |
-| imbalance step from +35 to -35 uA | linear range cut to 150 mV | 349.50 | 349.40 | -2.14 | -349.42 | +0.92 | 15.07 and 15.33 |
+| imbalance step from +35 to -35 uA | linear range cut to 150 mV | 349.50 | 349.40 | -2.14 | -349.42 | +0.92 | 15.08 and 15.34 |
 | imbalance step from +35 to -35 uA | tanh removed | 349.72 | 349.66 | -1.22 | -349.67 |  | 12.23 and 12.57 |
 
 At 12.5 Mb/s the input filter passes the data. Every event sits in a clock pattern (1010), 30 us of it before and 30 us after, at balance. A PRBS7 lead would move the loop by itself at this rate, and at +35 uA the steering pair has only 15 uA left below I_tail, which a stretch of ones would use up. Here the worst 36-bit stretch of the first 10^7 bits of PRBS31 starts at bit 262112 with a disparity of -34. Each 5-in-8 stretch lasts 20 time constants, because the compressed loop settles more slowly: the word 11111000 runs 90 times (720 bits) and the word 1111111111000000 runs 45 times (720 bits).
@@ -55,25 +55,28 @@ At 12.5 Mb/s the input filter passes the data. Every event sits in a clock patte
 | Pattern | Model | Peak, pattern (mV) | Peak, inverse (mV) | Linear part (mV) | Even part (mV) | Compression adds (mV) | Back within 10 mV, pattern and inverse (us) |
 |---|---|---|---|---|---|---|---|
 | 72 identical digits | fitted | 237.85 | 237.81 | -237.83 | -0.02 | -0.22 | 11.72 and 11.72 |
-| 72 identical digits | linear range cut to 150 mV | 202.72 | 202.69 | -202.71 | -0.02 | -35.35 | 11.35 and 11.35 |
-| 72 identical digits | tanh removed | 238.07 | 238.04 | -238.06 | -0.02 |  | 11.72 and 11.72 |
-| worst PRBS31 stretch | fitted | 185.66 | 185.68 | +185.67 | -0.01 | -0.69 | 9.04 and 9.04 |
-| worst PRBS31 stretch | linear range cut to 150 mV | 125.37 | 125.38 | +125.37 | -0.01 | -60.98 | 8.13 and 8.13 |
+| 72 identical digits | linear range cut to 150 mV | 202.71 | 202.68 | -202.70 | -0.02 | -35.35 | 11.35 and 11.35 |
+| 72 identical digits | tanh removed | 238.07 | 238.03 | -238.05 | -0.02 |  | 11.72 and 11.72 |
+| worst PRBS31 stretch | fitted | 185.65 | 185.67 | +185.66 | -0.01 | -0.69 | 9.04 and 9.04 |
+| worst PRBS31 stretch | linear range cut to 150 mV | 125.36 | 125.38 | +125.37 | -0.01 | -60.98 | 8.13 and 8.13 |
 | worst PRBS31 stretch | tanh removed | 186.34 | 186.36 | +186.35 | -0.01 |  | 9.05 and 9.05 |
 | 5-in-8 stretch with runs of 5 ones | fitted | 100.01 | 100.01 | -100.01 | +0.00 | +0.01 | 5.85 and 5.85 |
-| 5-in-8 stretch with runs of 5 ones | linear range cut to 150 mV | 101.21 | 101.21 | -101.21 | +0.00 | +1.22 | 6.37 and 6.37 |
+| 5-in-8 stretch with runs of 5 ones | linear range cut to 150 mV | 101.21 | 101.21 | -101.21 | +0.00 | +1.21 | 6.37 and 6.37 |
 | 5-in-8 stretch with runs of 5 ones | tanh removed | 100.00 | 100.00 | -100.00 | +0.00 |  | 5.85 and 5.85 |
-| 5-in-8 stretch with runs of 10 ones | fitted | 100.13 | 100.13 | -100.13 | +0.00 | +0.13 | 5.02 and 5.02 |
-| 5-in-8 stretch with runs of 10 ones | linear range cut to 150 mV | 110.22 | 110.22 | -110.22 | +0.00 | +10.22 | 6.34 and 6.34 |
+| 5-in-8 stretch with runs of 10 ones | fitted | 100.12 | 100.12 | -100.12 | +0.00 | +0.13 | 5.02 and 5.02 |
+| 5-in-8 stretch with runs of 10 ones | linear range cut to 150 mV | 110.20 | 110.20 | -110.20 | +0.00 | +10.20 | 6.34 and 6.34 |
 | 5-in-8 stretch with runs of 10 ones | tanh removed | 100.00 | 100.00 | -100.00 | +0.00 |  | 5.00 and 5.01 |
 
-At 1.25 Gb/s the 150 mV model shows no more baseline error than the fitted one on any data pattern: 72 identical digits (3.02 against 3.06 mV) and the worst PRBS31 stretch (56.5 against 68.4 mV). Against the linear integrator, compression changes the peak of the 150 mV model's linear part at 1.25 Gb/s by -0.03 mV on 72 identical digits and -8.80 mV on the worst PRBS31 stretch. At 12.5 Mb/s the 150 mV model shows more baseline error than the fitted one on the 5-in-8 stretch with runs of 5 ones (101.2 against 100.0 mV) and the 5-in-8 stretch with runs of 10 ones (110.2 against 100.1 mV), and no more on 72 identical digits (202.7 against 237.9 mV) and the worst PRBS31 stretch (125.4 against 185.7 mV). Against the linear integrator, compression changes the peak of the 150 mV model's linear part at 12.5 Mb/s by -35.3 mV on 72 identical digits, -61.0 mV on the worst PRBS31 stretch, +1.22 mV on the 5-in-8 stretch with runs of 5 ones and +10.2 mV on the 5-in-8 stretch with runs of 10 ones. On the fitted model it changes that peak by at most 0.69 mV. The even part of the data patterns is at most 12.2 mV, on the worst PRBS31 stretch at 1.25 Gb/s (fitted model), where the linear integrator gives 12.2 mV. After the imbalance step the error is back within 10 mV in 12.3 us on the fitted model, 15.1 us on the 150 mV one and 12.2 us on the linear one.
+At 1.25 Gb/s the 150 mV model shows no more baseline error than the fitted one on any data pattern: 72 identical digits (3.02 against 3.06 mV) and the worst PRBS31 stretch (56.5 against 68.4 mV). Against the linear integrator, compression changes the peak of the 150 mV model's linear part at 1.25 Gb/s by -0.03 mV on 72 identical digits and -8.80 mV on the worst PRBS31 stretch. At 12.5 Mb/s the 150 mV model shows more baseline error than the fitted one on the 5-in-8 stretch with runs of 5 ones (101.2 against 100.0 mV) and the 5-in-8 stretch with runs of 10 ones (110.2 against 100.1 mV), and no more on 72 identical digits (202.7 against 237.8 mV) and the worst PRBS31 stretch (125.4 against 185.7 mV). Against the linear integrator, compression changes the peak of the 150 mV model's linear part at 12.5 Mb/s by -35.4 mV on 72 identical digits, -61.0 mV on the worst PRBS31 stretch, +1.21 mV on the 5-in-8 stretch with runs of 5 ones and +10.2 mV on the 5-in-8 stretch with runs of 10 ones. On the fitted model it changes that peak by at most 0.69 mV. The even part of the data patterns is at most 12.2 mV, on the worst PRBS31 stretch at 1.25 Gb/s (fitted model), where the linear integrator gives 12.2 mV. After the imbalance step the error is back within 10 mV in 12.3 us on the fitted model, 15.1 us on the 150 mV one and 12.2 us on the linear one.
+
+At range = 1 (RANGE high) the model's G_m0 is that at range = 0 times the fitted ratio, 0.5000 at ss_hot to 0.5000 at ff_cold, and V_L and the polynomial are kept, so its HD3 is the same at both ranges. The range = 1 sweeps are in runs/long/gm_range1.csv and runs/long/hd3_range1.csv.
 
 HD3 of the integrator current on the model, worst over the corners:
 
 | Amplitude (mVpp) | 100 | 300 | 500 | 700 | 900 |
 |---|---|---|---|---|---|
-| HD3 (dBc) | -78.6 | -60.2 | -52.8 | -49.0 | -45.5 |
+| HD3 at range = 0 (dBc) | -78.6 | -60.2 | -52.8 | -49.0 | -45.5 |
+| HD3 at range = 1 (dBc) | -78.6 | -60.2 | -52.8 | -49.0 | -45.5 |
 
 Every run finished.
 <!-- end baseline -->
