@@ -100,8 +100,12 @@ DEVICES = {
     "xmrl4": ("nmos", 0.3, 10, 1, "rl3", "VDD", "rl4", "VSS"),
     "xmrl5": ("nmos", 0.3, 10, 1, "rl4", "VDD", "rl5", "VSS"),
     "xmrl6": ("nmos", 0.3, 10, 1, "rl5", "VDD", "VSS", "VSS"),
-    "xmri_p": ("pmos", 2, 0.5, 1, "full", "RANGE", "VDD", "VDD"),
-    "xmri_n": ("nmos", 1, 0.5, 1, "full", "RANGE", "VSS", "VSS"),
+    "xmra_p": ("pmos", 2, 2, 1, "rangeb", "RANGE", "VDD", "VDD"),
+    "xmra_n": ("nmos", 1, 2, 1, "rangeb", "RANGE", "VSS", "VSS"),
+    "xmrb_p": ("pmos", 2, 0.5, 1, "ranged", "rangeb", "VDD", "VDD"),
+    "xmrb_n": ("nmos", 1, 0.5, 1, "ranged", "rangeb", "VSS", "VSS"),
+    "xmri_p": ("pmos", 2, 0.5, 1, "full", "ranged", "VDD", "VDD"),
+    "xmri_n": ("nmos", 1, 0.5, 1, "full", "ranged", "VSS", "VSS"),
     "xmrh_p": ("pmos", 2, 0.5, 1, "half", "full", "VDD", "VDD"),
     "xmrh_n": ("nmos", 1, 0.5, 1, "half", "full", "VSS", "VSS"),
 }
@@ -476,26 +480,36 @@ def mirrors(x0, y0):
 
 # RANGE INPUT
 # The pull-down's six devices stand in one column and zigzag as the bias stacks do, their gates joined
-# by a Metal1 spine over the channels. The inverters' NMOS stand beside them in the same substrate ring,
-# their PMOS in a well of their own to the left. The first inverter's gates and the top of the pull-down
-# share the RANGE line, which runs out to the block's edge. The second inverter, which drives the kick
-# capacitor, stands inside the first one, so that full passes over both of its gates and half stays
-# between them, under the full line.
+# by a Metal1 spine over the channels. The four inverters' NMOS stand beside them in the same substrate
+# ring, their PMOS in a well of their own to the left. Each inverter stands inside the one before it, so
+# that the line from the one before passes over both of its gates, and its own output line runs 0.6 um
+# lower. Only the first inverter's gates and the top of the pull-down are on the RANGE line, which runs
+# over all the gate straps out to the block's edge.
 
 PULL_DOWN = [f"xmrl{n}" for n in range(1, 7)]
+INVERTERS = ("xmra", "xmrb", "xmri", "xmrh")  # in signal order, outermost first
 
 
 def range_input(edge, vdd_y):
     """Draw the inverters and the pull-down with the right edge at edge and the well tie centred at vdd_y."""
+    assert len({finger(name + "_p") for name in INVERTERS}) == 1, "the inverters' PMOS share one row"
+    assert len({finger(name + "_n") for name in INVERTERS}) == 1, "the inverters' NMOS share one row"
     h = finger("xmrl1")
     pitch = h + 1.1
     ring_right = edge - 0.3
     column = ring_right - 1.0 - span("xmrl1")
-    n_x = column - 1.4 - span("xmri_n")
-    half_n_x = n_x - GAP - span("xmrh_n")
-    ring_left = half_n_x - 1.0
-    half_p_x = ring_left - 1.2 - 0.62 - span("xmrh_p")
-    p_x = half_p_x - GAP - span("xmri_p")
+    n_x, x = {}, column - 1.4
+    for name in INVERTERS:
+        x -= span(name + "_n")
+        n_x[name] = x
+        x -= GAP
+    ring_left = n_x[INVERTERS[-1]] - 1.0
+    p_x, x = {}, ring_left - 1.2 - 0.62
+    for name in reversed(INVERTERS):
+        x -= span(name + "_p")
+        p_x[name] = x
+        x -= GAP
+    left = p_x[INVERTERS[0]]
     tap_y = vdd_y - 0.3
     p_y = tap_y + 1.8
     range_y = p_y + finger("xmri_p") + 0.36
@@ -523,41 +537,52 @@ def range_input(edge, vdd_y):
     spine = column + span("xmrl1") / 2
     box("m1", spine - 0.14, pulls[-1].strap - 0.14, spine + 0.14, pulls[0].strap + 0.14, "VDD")
 
-    nmos = Mos("xmri_n", n_x, range_y - 0.36 - finger("xmri_n"), "VSS", "full")
-    nmos.drop((0,), y0 + 0.3, "VSS")
-    pmos = Mos("xmri_p", p_x, p_y, "VDD", "full")
-    pmos.drop((0,), tap_y + 0.3, "VDD")
-    half_n = Mos("xmrh_n", half_n_x, nmos.y, "VSS", "half")
-    half_n.drop((0,), y0 + 0.3, "VSS")
-    half_p = Mos("xmrh_p", half_p_x, p_y, "VDD", "half")
-    half_p.drop((0,), tap_y + 0.3, "VDD")
-    tap("n", "VDD", p_x, tap_y, half_p.right, tap_y + 0.6)
-    box("nwell", p_x - 0.62, tap_y - 0.62, half_p.right + 0.62, half_p.top + 0.62)
-    full_y = nmos.y + 0.5
-    for device in (nmos, pmos):
-        device.pin(1, "full", full_y)
-        via("RANGE", device.x + 0.59, device.strap, "m1", "m3")
-    wire("m2", "full", (pmos.strips[1], full_y), (nmos.strips[1], full_y))
-
-    # second inverter: gates down to the full line, drains joined below it
-    for device in (half_n, half_p):
-        via("full", device.x + 0.59, device.strap, "m1", "m2")
-        wire("m2", "full", (device.x + 0.59, device.strap), (device.x + 0.59, full_y))
-    half_y = p_y + 0.4
-    half_n.drop((1,), half_y - 0.2, "half")
-    half_n.pin(1, "half", half_y)
-    via("half", half_p.strips[1], half_y, "m1", "m5")
-    wire("m2", "half", (half_p.strips[1], half_y), (half_n.strips[1], half_y))
+    # inverter chain
+    # rangeb and ranged are in Metal3, because the gate drops of the inverters further in cross them. Each
+    # output line runs below its own inverter's gate drop, which passes 0.44 um from the drain strip of a
+    # 0.5 um device.
+    lines = {}
+    for n, net in enumerate(DEVICES[name + "_p"][4] for name in INVERTERS):
+        lines[net] = (range_y - 0.6 * (n + 1), "m3" if n < 2 else "m2")
+    wells = {}
+    for name in INVERTERS:
+        out, gate = DEVICES[name + "_p"][4:6]
+        nmos = Mos(name + "_n", n_x[name], range_y - 0.36 - finger(name + "_n"), "VSS", out)
+        nmos.drop((0,), y0 + 0.3, "VSS")
+        pmos = Mos(name + "_p", p_x[name], p_y, "VDD", out)
+        pmos.drop((0,), tap_y + 0.3, "VDD")
+        for device in (pmos, nmos):
+            x = device.x + 0.59
+            if gate == "RANGE":
+                via(gate, x, device.strap, "m1", "m3")
+                continue
+            y, layer = lines[gate]
+            via(gate, x, device.strap, "m1", "m2")
+            wire("m2", gate, (x, device.strap), (x, y))
+            if layer != "m2":
+                via(gate, x, y, "m2", layer)
+        y, layer = lines[out]
+        if y - 0.16 < nmos.y:
+            nmos.drop((1,), y - 0.16, out)
+        for device in (pmos, nmos):
+            via(out, device.strips[1], y, "m1", layer)
+        wire(layer, out, (pmos.strips[1], y), (nmos.strips[1], y))
+        wells[name] = pmos
+    right = wells[INVERTERS[-1]].right
+    tap("n", "VDD", left, tap_y, right, tap_y + 0.6)
+    box("nwell", left - 0.62, tap_y - 0.62, right + 0.62, p_y + finger("xmri_p") + 0.62)
+    half_x, half_y = wells["xmrh"].strips[1], lines["half"][0]
+    via("half", half_x, half_y, "m2", "m5")
 
     via("RANGE", pulls[0].strips[0], range_y, "m1", "m3")
-    wire("m3", "RANGE", (pmos.x + 0.59, range_y), (edge, range_y))
+    wire("m3", "RANGE", (left + 0.59, range_y), (edge, range_y))
     label("RANGE", edge - 0.2, range_y, "m3")
 
     top = range_y + 1.35
     ladder("p", "VSS", ring_left, ring_right, [y0, top])
-    box("tgo", p_x - 0.62, y0 - 0.3, edge, top + 0.9)
-    return {"full": (pmos.strips[1], full_y), "half": (half_p.strips[1], half_y), "VDD": (p_x, vdd_y),
-            "spine": (spine, vdd_y), "VSS": (ring_left, ring_right, y0 + 0.3)}
+    box("tgo", left - 0.62, y0 - 0.3, edge, top + 0.9)
+    return {"full": (wells["xmri"].strips[1], lines["full"][0]), "half": (half_x, half_y), "VDD": (left, vdd_y),
+            "spine": (spine, vdd_y), "VSS": (ring_left, ring_right, y0 + 0.3, column + 1.0)}
 
 
 # BIAS
@@ -779,7 +804,7 @@ def main():
     # their well tie in line with the block's lowest rung. Two Metal3 risers in the channel left of the
     # capacitors carry full and VDD down to the switch row.
     edge = cf_x + cf + 0.6
-    ranged = range_input(edge, 0.3)
+    inverters = range_input(edge, 0.3)
     risers = {"full": track["VG"] + 3.0, "VDD": track["VG"] + 3.8}
     for net, x in risers.items():
         start, y = switch_lines[net]
@@ -787,29 +812,32 @@ def main():
         via(net, x, y, "m2", "m3")
 
     # inverter output to the switched feet
-    x, y = ranged["full"]
+    x, y = inverters["full"]
     wire("m3", "full", (risers["full"], switch_lines["full"][1]), (risers["full"], y))
     via("full", risers["full"], y, "m2", "m3")
     wire("m2", "full", (risers["full"], y), (x, y))
 
     # VDD from the block's lowest rung to the well tie, the pull-down's gates and the switch row
-    x, y = ranged["VDD"]
+    x, y = inverters["VDD"]
     wire("m1", "VDD", (track["VG"] + 0.9, y), (x, y))
     via("VDD", risers["VDD"], y, "m1", "m3")
-    via("VDD", *ranged["spine"], "m1", "m3")
-    wire("m3", "VDD", (risers["VDD"], switch_lines["VDD"][1]), (risers["VDD"], y), ranged["spine"])
+    via("VDD", *inverters["spine"], "m1", "m3")
+    wire("m3", "VDD", (risers["VDD"], switch_lines["VDD"][1]), (risers["VDD"], y), inverters["spine"])
 
     # substrate ring to the Metal5 of xcfn
-    left, right_x, y = ranged["VSS"]
+    left, right_x, y, first = inverters["VSS"]
     plate_top = bottom + 0.6 + 2 * cf + 2.1 + 0.6
     box("m5", left + 0.3, plate_top - 0.6, right_x - 0.3, y + 0.31, "VSS")
+
+    # The vias stand under the pull-down only, where no strip comes down onto the rail. A via's Metal1
+    # pad is 10 nm taller than the rail and leaves a notch beside a strip that ends on it (M1.b).
     for n in range(5):
-        via("VSS", left + 1.0 + n * (right_x - left - 2.0) / 4, y, "m1", "m5")
+        via("VSS", first + n * (right_x - 1.0 - first) / 4, y, "m1", "m5")
 
     # RANGE KICK
     # xckick lies over the PMOS mirror's diode stack, just left of its cascode, and pd rises from its track
     # into the top plate. The plate stays off the cascode, whose gates are vcp. half comes over from the
-    # second inverter in Metal5 along the VDD rung above the mirror row, which keeps it off every signal
+    # last inverter in Metal5 along the VDD rung above the mirror row, which keeps it off every signal
     # line but three bias tracks that it crosses.
     kick = PASSIVES["xckick"][1]
     half_line = rungs[2] + 0.3
@@ -821,7 +849,7 @@ def main():
     assert pd_y <= rungs[1] + 1.8 + finger("xmpd_1") + 0.36, "the pd track ends at the mirror's gate strap"
     via("pd", track["pd"], pd_y, "m3", "m4")
     top_plate("pd", track["pd"], pd_y, kick_x + kick - 1.0)
-    x, y = ranged["half"]
+    x, y = inverters["half"]
     wire("m5", "half", (x, y), (x, half_line), (kick_x + kick, half_line))
 
     # PORTS
