@@ -334,7 +334,7 @@ def range_records(folder):
             add("loopstab", f"{corner} iref={iref} range=1 rt=10k", fc0_khz=corner_khz, fcp_khz=corner_khz,
                 fcn_khz=corner_khz, pm0_deg=77, pmp_deg=80, pmn_deg=79)
         add("rangestep", corner, range_step_mv=2.25, rise_fast_mv=2.18, fall_fast_mv=2.14, rise_slow_mv=2.25,
-            fall_slow_mv=1.9, settled_mv=-0.033, end_mv=0)
+            fall_slow_mv=1.9, rise_ramp_mv=2.1, fall_ramp_mv=2.0, settled_mv=-0.033, end_mv=0)
         add("model", corner, gm_ratio=0.5, ugf_err_range_pct=0.6)
     rewrite(folder / "figures.csv", lambda rows: [row for row in rows if plain(row)] + figures)
 
@@ -390,10 +390,14 @@ def test_write_range_high(tmp_path):
     assert int.from_bytes(png[16:20], "big") == 640 and int.from_bytes(png[20:24], "big") == 400
     high = text.split("### RANGE high")[1].split("\n## ")[0]
     assert "(datasheet_loopgain_range.png)" in high and "the run of signoff/karlin.toml at commit" in high
-    assert "| f_u, RANGE high over RANGE low | 0.5018 |" in high
+    first = datasheet.corner_of(next(row["where"] for row in read_rows(ROOT / "runs/ci/figures.csv")
+                                     if row["bench"] == "ugf" and row["figure"] == "ugf_khz"))
+    low = next(float(row["value"]) for row in read_rows(ROOT / "runs/ci/figures.csv")
+               if row["bench"] == "ugf" and row["figure"] == "ugf_khz" and row["where"] == first)
+    assert f"| f_u, RANGE high over RANGE low | {datasheet.show(30 / low)} |" in high
     assert "| Loop corner at RANGE high, 10 kOhm, balance | 50 | 51 | 52 | 53 | 54 | kHz |" in high
     assert "| Largest move, any edge (range_step_mv) | 2.25 | 2.25 |" in high
-    assert "The specification's range_step row holds it to at most 10 mV." in high
+    assert "The specification's range_step and range_step_10k rows hold it to at most 10 mV." in high
 
     gains = text.split("### Loop corner with other TIA gains")[1].split("\n## ")[0]
     assert "| high | 10 kOhm | +-40 uA | 50-54 kHz | 40 kHz | 42 kHz | simulated |" in gains

@@ -42,8 +42,8 @@ REPORTED = {
     "loopstab": ["fc0_khz", "fcp_khz", "fcn_khz", "pm0_deg", "pmp_deg", "pmn_deg"],
     "noise": ["in100k_bal_pa", "in1m_bal_pa", "in100m_bal_pa", "irms_bal_na",
               "in100k_pos_pa", "in1m_pos_pa", "in100m_pos_pa", "irms_pos_na"],
-    "rangestep": ["range_step_mv", "rise_fast_mv", "fall_fast_mv", "rise_slow_mv", "fall_slow_mv", "settled_mv",
-                  "end_mv"],
+    "rangestep": ["range_step_mv", "rise_fast_mv", "fall_fast_mv", "rise_slow_mv", "fall_slow_mv", "rise_ramp_mv",
+                  "fall_ramp_mv", "settled_mv", "end_mv"],
     "model": ["ugf_err_pct", "hd3_800_dbc", "fu_model_khz", "fu_transistors_khz", "gm0_us", "vl_mv",
               "fit_error_pct", "cint_pf", "ro_gohm", "buf_a0_db", "buf_gbw_mhz", "buf_sr_vus", "buf_kdd_db",
               "buf_fdd_mhz", "gs_us", "itail_ua", "gm_ratio", "ugf_err_range_pct"],
@@ -657,8 +657,7 @@ def run_span(folder):
     """Seconds from the start of a run to its last log line, and the files that bound the span.
 
     signoff writes LOG.cmd as it starts ngspice or a command, and a post script logs into post.log after
-    the deck. The model bench is a command, which logs into command.log. LOG.cmd is written before signoff
-    waits for a free core, so a run that queued counts its wait.
+    the deck. The model bench is a command, which logs into command.log.
     """
     log = "command.log" if (folder / "command.log.cmd").is_file() else "run.log"
     start = folder / f"{log}.cmd"
@@ -1322,22 +1321,35 @@ class Writer:
         if not records.has("rangestep", "range_step_mv"):
             self.missing.append("the rangestep bench's figures in runs/ci")
             return lines + ["Not run yet."]
-        row = next((row for row in records.rows if row["config"] == records.main and row["bench"] == "rangestep"
-                    and row["figure"] == "range_step_mv"), None)
-        limit = f" The specification's {row['row']} row holds it to {row['limit']} {row['unit']}." if row else ""
+        held = sorted((row for row in records.rows if row["config"] == records.main and row["bench"] == "rangestep"
+                       and row["figure"] == "range_step_mv"), key=lambda row: row["row"])
+        limit = ""
+        if held and len({(row["limit"], row["unit"]) for row in held}) == 1:
+            names = join_words([row["row"] for row in held])
+            verb = "row holds" if len(held) == 1 else "rows hold"
+            limit = f" The specification's {names} {verb} it to {held[0]['limit']} {held[0]['unit']}."
+        tenfold = {"rt": "10k"}
+        both = records.has("rangestep", "range_step_mv", tenfold)
         lines += [f"The rangestep bench ({records.view('rangestep')}, {records.run_name()}) settles the loop at "
-                  "+35 uA of imbalance with the 5 kOhm bench TIA and no data, then toggles RANGE up and down with "
-                  "10 ns edges and again with 1 us edges, 40 us apart. Each figure is the largest departure of the "
-                  "TIA's differential output, averaged over 100 ns, from its mean over the 1 us before the first "
-                  f"toggle. range_step_mv is the largest of the four.{limit}", ""]
+                  "+35 uA of imbalance with no data, then toggles RANGE up and down with 10 ns edges, with 1 us "
+                  "edges and with 50 us ramps, 40 us apart. Each figure is the largest departure of the TIA's "
+                  "differential output, averaged over 100 ns, from its mean over the 1 us before the first toggle. "
+                  f"range_step_mv is the largest of the six.{limit}"
+                  + (" The bench runs with the 5 kOhm bench TIA and again with a 10 kOhm TIA, with which every "
+                     "move doubles." if both else ""), ""]
         names = [("Largest move, any edge (range_step_mv)", "range_step_mv"),
                  ("RANGE rising, 10 ns edge (rise_fast_mv)", "rise_fast_mv"),
                  ("RANGE falling, 10 ns edge (fall_fast_mv)", "fall_fast_mv"),
                  ("RANGE rising, 1 us edge (rise_slow_mv)", "rise_slow_mv"),
                  ("RANGE falling, 1 us edge (fall_slow_mv)", "fall_slow_mv"),
+                 ("RANGE rising, 50 us ramp (rise_ramp_mv)", "rise_ramp_mv"),
+                 ("RANGE falling, 50 us ramp (fall_ramp_mv)", "fall_ramp_mv"),
                  ("Settled mean before the first toggle (settled_mv)", "settled_mv"),
                  ("Mean over the last 1 us, from the settled mean (end_mv)", "end_mv")]
-        return lines + self.corner_table([(label, records.figure("rangestep", name), "mV") for label, name in names])
+        rows = [(label + (", 5 kOhm" if both else ""), records.figure("rangestep", name), "mV") for label, name in names]
+        if both:
+            rows += [(label + ", 10 kOhm", records.figure("rangestep", name, tenfold), "mV") for label, name in names[:7]]
+        return lines + self.corner_table(rows)
 
     def tia_gains(self):
         """The loop corner f_c = f_u R_T G_s, scaled from the simulated TIA to others at each setting of RANGE."""
@@ -1536,8 +1548,9 @@ class Writer:
         lines += [f"The {runs} bench runs of the signoff runs of {configs} at commit {records.runs[0]['commit'][:7]} "
                   f"took {total:,.0f} s ({duration(total)}) of CPU time. A run's time is the span from the start of "
                   "its deck or command (the modification time of run.log.cmd, or of command.log.cmd for the model "
-                  "bench) to the last write of its log or of its post script's log. Every run holds one core, so "
-                  "the spans add up to CPU time, but a run that waited for a free core counts its wait. The "
+                  "bench) to the last write of its log or of its post script's log. signoff writes run.log.cmd as "
+                  "it launches a run, not while the run waits for a core (the samples of one offset run carry "
+                  "times spread over the run), and every run holds one core, so the spans add up to CPU time. The "
                   "extractions, the layout checks and the planted faults are not in it.", ""]
         return lines + table
 
