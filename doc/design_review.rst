@@ -1,7 +1,7 @@
 Design review findings
 ======================
 
-Failing cases were worked through the plan before any circuit existed, and a second reading of the plan and the specification added one more case (DR1 to DR8). The first cut was then read as netlists and benches and its benches were run again at single corners, which gave R1 to R5. Each row names the fix and the bench that covers it. Figures in the failing cases come from schematic runs of the plan's first cut. Figures in the fixes and the status of DR1 to R5 come from the CI run at commit 8895e18, in which the core is extracted and the buffer and steering pair are schematics. A review of the landed IP and of the plan's work beyond the specification gave R6 to R8 and A1 to A5. The figures of R6, R7 and A1 come from the runs that their rows name, with all three blocks extracted. R8 and A2 to A5 are open, and their figures come from the review's own runs and estimates. They wait for the second corner range and the drawn macro, which signoff/pending lists.
+Failing cases were worked through the plan before any circuit existed, and a second reading of the plan and the specification added one more case (DR1 to DR8). The first cut was then read as netlists and benches and its benches were run again at single corners, which gave R1 to R5. Each row names the fix and the bench that covers it. Figures in the failing cases come from schematic runs of the plan's first cut. Figures in the fixes and the status of DR1 to R5 come from the CI run at commit 8895e18, in which the core is extracted and the buffer and steering pair are schematics. A review of the landed IP and of the plan's work beyond the specification gave R6 to R8 and A1 to A5. The figures of R6, R7 and A1 come from the runs that their rows name, with all three blocks extracted. Their failing cases come from the review's own runs and estimates. R8, A3 and A5 are closed by the second corner range (RANGE), whose figures come from the CI run at commit 724b5d0 with every block extracted. A2 and A4 wait for the drawn macro, which signoff/pending lists. A review of the drawn buffer and steering pair and of the plan for SLEEP gave R9 to R11 and B1 to B4, of which R10, B1 (its RANGE part) and B2 concern RANGE and are kept here. The RANGE design itself was then reviewed, which gave C1 to C5.
 
 .. list-table::
    :header-rows: 1
@@ -106,9 +106,9 @@ Failing cases were worked through the plan before any circuit existed, and a sec
    * - R8
      - A 10 kOhm TIA. The loop corner is f_u R_T G_s, so loopstab with a 10 kOhm TIA gave 124.5 kHz at balance at ff_cold and 93.4 kHz at ff_hot, and the phase margin fell to 63.3 deg at ff_cold. The usable TIA gain is only about 4.1-6.2 kOhm.
      - Gap for other TIA gains
-     - A second corner range (RANGE) that halves G_m, so that a 10 kOhm TIA keeps the loop corner within 20-80 kHz. Not built yet.
-     - Own rows of the RANGE mode with a 10 kOhm TIA, once RANGE is built. Until then the item range of signoff/pending.
-     - Open
+     - RANGE, a static input that halves G_m by switching off the second of two equal output stacks in each NMOS mirror. At RANGE high G_m0 is half its RANGE low value at every corner and f_u is 23.4-36.6 kHz. With a 10 kOhm TIA the loop corner is 37.4-72.8 kHz at balance and 27.5-54.7 kHz and 29.5-58.5 kHz at +-35 uA, within 0.1% of the 5 kOhm TIA at RANGE low, and the phase margin is at least 74.9 deg.
+     - Own rows ugf_range, loop_fc_range, loop_fc_pos_range, loop_fc_neg_range and loop_pm_range at every corner, with null_range and startup_range (CI run at commit 724b5d0).
+     - Met with every block extracted
    * - A1
      - ss_hot, IREF 1.8 uA, +35 uA. The tail is 42.2 uA, so the light half of the pair keeps 3.7 uA and G_s R_T falls from 0.776 at balance to 0.467. The loop corner came out at 18.0 kHz (loopstab, extracted core). The top of the range, ff_cold at 2.2 uA and balance, was 69.4 kHz, a spread of 3.85:1 against the 4:1 band.
      - Misses a limit
@@ -124,9 +124,9 @@ Failing cases were worked through the plan before any circuit existed, and a sec
    * - A3
      - A RANGE switch on the shared cascode bias vcn. While RANGE passes between about 0.7 V and the inverter's trip point, a transmission gate and a pull-down both conduct, and vcn (about 0.35 pF, recharged by the cascode branch) is held near VSS for about 0.25 us, so every NMOS cascode drops out.
      - Degrades margin at a mode change
-     - No switch is to touch a shared bias node. Each output stack ends in a series switch at its foot, with equal switches held on in every other stack of both mirrors. Not built yet.
-     - A RANGE toggle row with a slow and a fast edge, once RANGE is built. Until then the item range of signoff/pending.
-     - Open
+     - No switch touches a shared bias node. Each output stack ends in a series switch at its foot, and every other stack of both mirrors, the diode stacks included, ends in an equal switch held on from VDD at the same current density, which drops under 1 mV. The toggle bench moves RANGE with 10 ns edges, 1 us edges and 50 us ramps in the settled loop at +35 uA. The largest move of the TIA output is 3.06 mV with the 5 kOhm TIA and 6.08 mV with 10 kOhm (ff_hot), and 4.01 and 7.87 mV at the ff_hot_low crossing.
+     - Own rows range_step and range_step_10k at every corner, and the crossings in runs/crossings.md.
+     - Met with every block extracted
    * - A4
      - Once the macro is drawn, cells/karlin.spice drops its wire loads for the macro's LVS, but signoff/karlin.toml would still simulate the top as a schematic over the block extractions, so loop, idd and psrr would run with no load between the blocks.
      - Gap
@@ -136,14 +136,81 @@ Failing cases were worked through the plan before any circuit existed, and a sec
    * - A5
      - A 10 kOhm TIA with the bench's +-80 uA of data swings +-800 mV, and after the input filter a 7-bit run at 12.5 Mb/s reaches about +-620 mV at the integrator, past the 475 mV where G_m is 10% down at ff_cold. At the -35 uA step at ss_cold one input nears 1.96 V and its source node the supply.
      - Degrades margin
-     - The 10 kOhm benches are to run the data at +-40 uA, and the datasheet is to give the photocurrent swing that each TIA gain allows. Not built yet.
-     - The RANGE rows with a 10 kOhm TIA, once RANGE is built. Until then the item range of signoff/pending.
-     - Open
+     - benches/tia.spice takes its transimpedance from rt, and the loop deck scales its data by 5 kOhm over rt, so the 10 kOhm runs take +-40 uA and the TIA outputs swing the same +-400 mV. The datasheet gives the photocurrent swing for every TIA gain in its table of loop corners. With the 10 kOhm TIA at RANGE high the residual is at most 0.31 mV and start-up takes 30.5-61.0 us. A schematic run of the -35 uA step with 10 kOhm at ss_cold and ff_hot kept SA - SB under 0.36 V and both source nodes at least 0.75 V under VDD (review of the RANGE design).
+     - Own rows null_range and startup_range with the 10 kOhm TIA at every corner (CI run at commit 724b5d0).
+     - Met with every block extracted
+   * - R10
+     - With the 5 kOhm TIA the loop corner lies within 20.5-78.1 kHz over every corner, state and reference current, about 2.5% inside each end. RANGE halves f_u and a 10 kOhm TIA doubles R_T, so the 10 kOhm rows at RANGE high sit at the same two ends, but only IREF = 2 uA would have been held there.
+     - Gap at the ends of IREF
+     - The three loop-corner rows at RANGE high with 10 kOhm also run at IREF 1.8 uA and 2.2 uA. They give 20.51 kHz at ss_hot, +35 uA and 1.8 uA, and 78.11 kHz at ff_cold, balance and 2.2 uA, within 0.1% of the RANGE low rows, because the two output stacks share OUT and their gate, so the halving is exact.
+     - Own rows loop_fc_iref_range, loop_fc_pos_iref_range and loop_fc_neg_iref_range at every corner.
+     - Met with every block extracted
+   * - B1
+     - Each block taking the raw SLEEP or RANGE pin would switch at its own threshold, and a floating pin would leave the mode undefined.
+     - Breaks the hold (SLEEP)
+     - For RANGE: six long NMOS in series with their gates on VDD hold an open pin at VSS (1.1-2.6 uA from a pin at VDD over the corners, schematic run of the RANGE review), so an open pin keeps the specified range, and the mode's switches take their gates from the inverter chain, never from the pin. The SLEEP part (one Schmitt trigger and a fixed order of entry and exit) comes with SLEEP.
+     - Own row ugf_open (the ugf deck with the pin unconnected) at every corner: 46.4-72.4 kHz, the values at RANGE low.
+     - Met for RANGE. Open for SLEEP
+   * - B2
+     - The plan forecast CI at 13-15 minutes after the buffer, the steering pair and the macro were drawn, and CI took 17 minutes with the first two alone. RANGE adds about 15 loop-length runs, each at least 33,500 points because the loop deck's 10 ns print step also caps its time step.
+     - Breaks the 30-minute aim
+     - The per-deck times are counted from the CI run (runs/ci/runtimes.csv, `make runtimes`, in the README). The loop deck's largest step is now 40 ns, half a bit, which cut its points by 26% and moved its figures by microvolts at tt (notes on the loop bench's maximum step). RANGE adds one loop run per corner (the 10 kOhm TIA), and its other rows and its fault run on short decks. CI took 23 min 41 s from a fresh clone on 8 cores at commit 724b5d0, of which the loop deck's 20 runs are three quarters of the 2 h 21 min of bench CPU time.
+     - The CI wall time in the README, under 30 minutes.
+     - Met for RANGE. The macro and SLEEP add to it
 
 Lesser remarks on the landed IP
 -------------------------------
 
 - bufstab held the buffer's input at 1.0 V, while VINT spans about 0.6-1.4 V over the corners and the correction range, and the buffer's NMOS input pair nears cut-off at the low end. bufstab now finds the input levels of balance and +-35 uA from the steering pair's currents and keeps the worst phase margin of the three (buf_pm, 78.8 deg at ff_cold in the CI run at commit f3b473e). The buffer's own configuration runs it at 0.6, 1.0 and 1.4 V on its extraction.
 - The psrr bench judged the buffer output at +-35 uA only. It now takes the worst of balance and both ends for psrr and psrr_1m, reports the rejection at balance, and reports the rail's coupling into the differential correction current at 100 kHz and 1 MHz in nA per volt of ripple (datasheet, rail rejection).
-- The PMOS source stacks of SA and SB sit side by side in one orientation. They are not yet in common centroid; the core is redrawn for the second corner range, and the stacks go into A B B A then. Listed in signoff/pending.
+- The PMOS source stacks of SA and SB sat side by side in one orientation. With the core redrawn for RANGE they stand in common centroid, xmsa1 xmsb1 xmsb2 xmsa2 in one row, and the offset is 1.77 mV sigma at RANGE low and 2.28 mV at RANGE high (40 samples at tt, CI run at commit 724b5d0).
 - The buffer makes most of the correction noise at 1 MHz. No change was made. noise_1m holds the density under 10 pA/rtHz, and with every block extracted it is 8.53 pA/rtHz at worst (ff_hot, CI run at commit f3b473e).
+
+Review of the RANGE design
+--------------------------
+
+The RANGE change (the split output stacks with their foot switches, the pull-down, the inverters, a 54 fF kick capacitor from the complement of FULL to the PMOS mirror's gate pd, the benches and rows at RANGE high) was read and run by one reviewer who had no part in it, on the schematic at single corners, with decks of its own for cases the benches did not reach. The kick capacitor was added before the review because the first toggle bench gave 6.0-8.8 mV: side A's output halves at once, while side B reaches VINT through the PMOS mirror, whose gate pd needs about 300 ns to move (notes on the RANGE toggle). Figures of the failing cases are the review's own. Figures of the fixes come from the CI run at commit 724b5d0 and the crossings at that commit, with every block extracted.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 10 30 16 8
+
+   * - Finding
+     - Failing case
+     - Severity
+     - Fix taken
+     - Covered by
+     - Status
+   * - C1
+     - A 50 us RANGE ramp with the 10 kOhm TIA moved the TIA output by 15.2 mV at ff_hot and 15.3 mV at ff_cold. With one inverter on the pin, full crossed the foot switches' threshold about 1.7 us away from the moment half switched, so the kick landed as an error of its own. The toggle bench had only 10 ns and 1 us edges and the 5 kOhm TIA.
+     - Misses a limit
+     - Three inverters regenerate the pin's edge before full, the first one 2 um long to limit its current while the pin is mid-rail. The toggle bench adds 50 us ramps and runs again with the 10 kOhm TIA. The ramps now give the same as the fast edges: at most 3.06 mV with 5 kOhm and 6.08 mV with 10 kOhm (ff_hot).
+     - Own rows range_step and range_step_10k at every corner.
+     - Met with every block extracted
+   * - C2
+     - The kick's charge is 54 fF times VDD, while pd's move follows the process (100.5 mV at ff_cold to 125.9 mV at ss_hot, the same within 0.2 mV from 3.0 V to 3.6 V), so the kick cancels between 56% and 148% of the lag. ff_hot at 3.0 V gave 3.95 mV with 5 kOhm and 7.8 mV with 10 kOhm.
+     - Degrades margin
+     - None. Switching half of the PMOS mirror's output instead of side B's NMOS output would keep pd still, but needs the PMOS mirror redrawn with an even finger count and PMOS foot switches, which the plan did not review. The toggle rows hold with 2.5 times margin at 5 kOhm, and the ff_hot_low crossing (3.0 V) gives 4.01 and 7.87 mV.
+     - range_step and range_step_10k at every corner, and the crossings in runs/crossings.md.
+     - Met with every block extracted
+   * - C3
+     - While RANGE is low, half sits at VSS and the kick capacitor ties pd to ground. Rail rejection at 100 kHz fell to 47.6-48.6 dB from 53.1-59.4 dB without it (schematic, every corner).
+     - Degrades margin
+     - None. The psrr row is at least 46.2 dB at every corner, against the specification's 30 dB. The budget's statement that the buffer's own rejection dominates at 100 kHz no longer holds, and the README says where the drop comes from.
+     - psrr at every corner.
+     - Met with every block extracted
+   * - C4
+     - The toggle deck stopped with "Timestep too small" at ff_hot with the 10 kOhm TIA during a 1 us falling edge. With the inverter chain it stopped at 4 of 10 runs, each while the first inverter passed mid-rail.
+     - Gap
+     - The deck runs with `.options trtol=1` and a 50 ns largest step, which ran all ten on the schematic and all ten of CI on the extractions, for about 30% more points (notes on the toggle bench's time step).
+     - range_step and range_step_10k at every corner.
+     - Met
+   * - C5
+     - The comment beside the kick capacitor and the note on the RANGE toggle said that pd moves by about 80 mV. It moves by 100-126 mV over the corners.
+     - Documentation
+     - Both corrected.
+     - Reading the netlist and the note.
+     - Met
+
+The review also ran cases that held, on the schematic. The offset is 2.21 mV sigma at RANGE high and 1.82 mV at RANGE low. A pin at 0.8 V or 2.0 V switches cleanly, while a pin held at such a level draws static inverter current (up to 15 uA at 0.8 V and 82 uA at 2.0 V with one inverter of 0.5 um; the first inverter is now 2 um long to lower it, which was not simulated at those levels). RANGE high with the 5 kOhm TIA at IREF 1.8 uA starts up in 132 us at ss_cold and 122 us at ss_hot, against the 200 us of the startup row. No row holds that case, because five more loop runs cost about 25 CPU-minutes of CI.
+

@@ -29,85 +29,134 @@ The tail and every bias current follow IREF, so the rows at the ends of its rang
 
 ## Results
 
-The figures below are from spec/table.md of `signoff run signoff/karlin.toml` in the CI run at commit f3b473e (2026-12-24, five corners, 40 mismatch samples for the offset), which ended in SIGNOFF PASS. The core, the buffer and the steering pair are drawn, so every bench simulates their extractions (Magic, capacitance only). The top level is not drawn yet, so the nets between the blocks carry the estimated wire loads of cells/karlin.spice. The last column names the netlists each row ran on. Rows with iref in their place ran with IREF at 1.8 uA and 2.2 uA, and every other row at 2 uA.
+The figures below are from spec/table.md of `signoff run signoff/karlin.toml` in the CI run at commit 724b5d0 (2026-12-24, five corners, 40 mismatch samples for each offset row), which ended in SIGNOFF PASS. The core, the buffer and the steering pair are drawn, so every bench simulates their extractions (Magic, capacitance only). The top level is not drawn yet, so the nets between the blocks carry the estimated wire loads of cells/karlin.spice. The last column names the netlists each row ran on. Rows with iref in their place ran with IREF at 1.8 uA and 2.2 uA, rows with range=1 at RANGE high, rows with rt=10k with a 10 kOhm TIA (and the loop's data at +-40 uA), and every other row at 2 uA, RANGE low and the 5 kOhm bench TIA.
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status | Netlists |
 |---|---|---|---|---|---|---|---|---|
-| Integrator unity-gain frequency with its 20 pF cap_cmim | at least 20, at most 80 | 72.471 | kHz | ff_cold | 46.445 | 72.471 | met | extracted core, extracted buffer as load |
-| Differential input where incremental Gm is 10% below its zero-input value, smaller side | at least 400 | 509.87 | mV | ff_cold | 509.87 | 629.98 | met | extracted core |
+| Integrator unity-gain frequency with its 20 pF cap_cmim | at least 20, at most 80 | 72.445 | kHz | ff_cold | 46.432 | 72.445 | met | extracted core and buffer |
+| Differential input where incremental Gm is 10% below its zero-input value, smaller side | at least 400 | 509.86 | mV | ff_cold | 509.86 | 629.98 | met | extracted core |
 | HD3 of the integrator current at 400 mVpp differential, from the DC transfer | at most -40 | -60.305 | dBc | ff_cold | -63.307 | -60.305 | met | extracted core |
-| Input offset sigma, untrimmed, mismatch at typical | at most 6 | 2.1032 | mV | tt, sigma of 40 samples | 2.1032 | 2.1032 | met | extracted core |
+| Input offset sigma, untrimmed, mismatch at typical | at most 6 | 1.7694 | mV | tt, sigma of 40 samples | 1.7694 | 1.7694 | met | extracted core |
 | Positive differential correction current over the buffer's output range, 3.0 V supply | at least 35 | 46.684 | uA | ff_hot vdd=3.0 | 46.684 | 46.954 | met | extracted core, buffer and steering pair |
 | Negative differential correction current (magnitude) over the buffer's output range, 3.0 V supply | at least 35 | 49.288 | uA | ss_hot vdd=3.0 | 49.288 | 50.789 | met | extracted core, buffer and steering pair |
-| Rejection from the supply rail to the buffer output at 100 kHz, loop closed | at least 30 | 51.875 | dB | ff_cold | 51.875 | 56.842 | met | extracted core, buffer and steering pair |
+| Rejection from the supply rail to the buffer output at 100 kHz, loop closed | at least 30 | 46.193 | dB | ff_cold | 46.193 | 47.197 | met | extracted core, buffer and steering pair |
 | Supply current including the steering tail, idle, from a transient | at most 180 | 125.83 | uA | tt | 125.83 | 125.83 | met | extracted core, buffer and steering pair |
-| Mean TIA output after settling with +35 uA and -35 uA imbalance and data, typical | at most 10 | 0.029069 | mV | tt | 0.029069 | 0.029069 | met | extracted core, buffer and steering pair |
-| Mean TIA output after settling with +35 uA and -35 uA imbalance and data, every corner | at most 10 | 0.298 | mV | ff_hot | 0.026678 | 0.298 | met | extracted core, buffer and steering pair |
+| Mean TIA output after settling with +35 uA and -35 uA imbalance and data, typical | at most 10 | 0.030776 | mV | tt | 0.030776 | 0.030776 | met | extracted core, buffer and steering pair |
+| Mean TIA output after settling with +35 uA and -35 uA imbalance and data, every corner | at most 10 | 0.29545 | mV | ff_hot | 0.021174 | 0.29545 | met | extracted core, buffer and steering pair |
 | Supply ramp start to the loop held within 10 mV of balance, +35 uA imbalance and data running | at most 200 | 50.8 | us | ss_cold | 30.48 | 50.8 | met | extracted core, buffer and steering pair |
-| Buffer phase margin as a unity-gain follower with its steering-pair load | at least 45 | 78.827 | deg | ff_cold | 78.827 | 81.737 | met | extracted buffer and steering pair, extracted core as bias |
-| DC-restore loop phase margin through the TIA model | at least 60 | 74.811 | deg | ff_cold | 74.811 | 79.388 | met | extracted core, buffer and steering pair |
-| Model against transistors on integrator unity-gain frequency, magnitude of the error | at most 10 | 0.63629 | % | ff_cold | 0.4262 | 0.63629 | met | extracted core, buffer and steering pair, and the model fitted from them |
-| Rail rejection at 1 MHz | at least 30 | 52.578 | dB | ss_hot | 52.578 | 57.195 | met (stretch) | extracted core, buffer and steering pair |
-| HD3 of the integrator current at 800 mVpp differential, on the model | at most -40 | -47.341 | dBc | ff_cold | -50.674 | -47.341 | met (stretch) | model fitted from the extracted core |
-| DC-restore loop corner at balance, with the bench TIA (5 kOhm) | at least 20, at most 80 | 72.871 | kHz | ff_cold | 37.381 | 72.871 | met | extracted core, buffer and steering pair |
-| DC-restore loop corner at +35 uA of imbalance, with the bench TIA (5 kOhm) | at least 20, at most 80 | 27.513 | kHz | ss_hot | 27.513 | 54.722 | met | extracted core, buffer and steering pair |
-| DC-restore loop corner at -35 uA of imbalance, with the bench TIA (5 kOhm) | at least 20, at most 80 | 29.477 | kHz | ss_hot | 29.477 | 58.536 | met | extracted core, buffer and steering pair |
+| Buffer phase margin as a unity-gain follower with its steering-pair load | at least 45 | 78.827 | deg | ff_cold | 78.827 | 81.737 | met | extracted core, buffer and steering pair |
+| DC-restore loop phase margin through the TIA model | at least 60 | 74.746 | deg | ff_cold | 74.746 | 79.339 | met | extracted core, buffer and steering pair |
+| Model against transistors on integrator unity-gain frequency, magnitude of the error | at most 10 | 0.65779 | % | ff_cold | 0.44426 | 0.65779 | met | model fitted from the extracted core, buffer and steering pair |
+| Rail rejection at 1 MHz | at least 30 | 53.406 | dB | ff_cold | 53.406 | 57.338 | met (stretch) | extracted core, buffer and steering pair |
+| HD3 of the integrator current at 800 mVpp differential, on the model | at most -40 | -47.341 | dBc | ff_cold | -50.674 | -47.341 | met (stretch) | model fitted from the extracted core, buffer and steering pair |
+| DC-restore loop corner at balance, with the bench TIA (5 kOhm) | at least 20, at most 80 | 72.846 | kHz | ff_cold | 37.372 | 72.846 | met | extracted core, buffer and steering pair |
+| DC-restore loop corner at +35 uA of imbalance, with the bench TIA (5 kOhm) | at least 20, at most 80 | 27.505 | kHz | ss_hot | 27.505 | 54.705 | met | extracted core, buffer and steering pair |
+| DC-restore loop corner at -35 uA of imbalance, with the bench TIA (5 kOhm) | at least 20, at most 80 | 29.47 | kHz | ss_hot | 29.47 | 58.518 | met | extracted core, buffer and steering pair |
 | Positive differential correction current at 3.0 V, at each end of the reference current's +-10% | at least 35 | 41.793 | uA | ff_hot iref=1.8u vdd=3.0 | 41.793 | 51.695 | met | extracted core, buffer and steering pair |
 | Negative differential correction current (magnitude) at 3.0 V, at each end of the reference current's +-10% | at least 35 | 44.575 | uA | ss_hot iref=1.8u vdd=3.0 | 44.575 | 55.562 | met | extracted core, buffer and steering pair |
 | Supply ramp start to the loop held within 10 mV of balance, at each end of the reference current's +-10% | at most 200 | 71.12 | us | ss_cold iref=1.8u | 20.32 | 71.12 | met | extracted core, buffer and steering pair |
-| DC-restore loop corner at balance, at each end of the reference current's +-10% | at least 20, at most 80 | 78.142 | kHz | ff_cold iref=2.2u | 34.382 | 78.142 | met | extracted core, buffer and steering pair |
-| DC-restore loop corner at +35 uA of imbalance, at each end of the reference current's +-10% | at least 20, at most 80 | 20.529 | kHz | ss_hot iref=1.8u | 20.529 | 64.439 | met | extracted core, buffer and steering pair |
-| DC-restore loop corner at -35 uA of imbalance, at each end of the reference current's +-10% | at least 20, at most 80 | 23.271 | kHz | ss_hot iref=1.8u | 23.271 | 67.481 | met | extracted core, buffer and steering pair |
+| DC-restore loop corner at balance, at each end of the reference current's +-10% | at least 20, at most 80 | 78.115 | kHz | ff_cold iref=2.2u | 34.373 | 78.115 | met | extracted core, buffer and steering pair |
+| DC-restore loop corner at +35 uA of imbalance, at each end of the reference current's +-10% | at least 20, at most 80 | 20.523 | kHz | ss_hot iref=1.8u | 20.523 | 64.419 | met | extracted core, buffer and steering pair |
+| DC-restore loop corner at -35 uA of imbalance, at each end of the reference current's +-10% | at least 20, at most 80 | 23.265 | kHz | ss_hot iref=1.8u | 23.265 | 67.459 | met | extracted core, buffer and steering pair |
+| Integrator unity-gain frequency at RANGE high | at least 10, at most 40 | 36.625 | kHz | ff_cold range=1 | 23.417 | 36.625 | met | extracted core and buffer |
+| Differential input where incremental Gm is 10% below its zero-input value, smaller side, at RANGE high | at least 400 | 509.86 | mV | ff_cold range=1 | 509.86 | 630.02 | met | extracted core |
+| HD3 of the integrator current at 400 mVpp differential, from the DC transfer, at RANGE high | at most -40 | -60.305 | dBc | ff_cold range=1 | -63.307 | -60.305 | met | extracted core |
+| Input offset sigma, untrimmed, mismatch at typical, at RANGE high | at most 6 | 2.2776 | mV | tt range=1, sigma of 40 samples | 2.2776 | 2.2776 | met | extracted core |
+| DC-restore loop corner at balance, at RANGE high with a 10 kOhm TIA | at least 20, at most 80 | 72.844 | kHz | ff_cold range=1 rt=10k | 37.358 | 72.844 | met | extracted core, buffer and steering pair |
+| DC-restore loop corner at +35 uA of imbalance, at RANGE high with a 10 kOhm TIA | at least 20, at most 80 | 27.491 | kHz | ss_hot range=1 rt=10k | 27.491 | 54.674 | met | extracted core, buffer and steering pair |
+| DC-restore loop corner at -35 uA of imbalance, at RANGE high with a 10 kOhm TIA | at least 20, at most 80 | 29.47 | kHz | ss_hot range=1 rt=10k | 29.47 | 58.522 | met | extracted core, buffer and steering pair |
+| DC-restore loop phase margin at RANGE high with a 10 kOhm TIA | at least 60 | 74.871 | deg | ff_cold range=1 rt=10k | 74.871 | 79.389 | met | extracted core, buffer and steering pair |
+| Mean TIA output after settling with +35 uA and -35 uA imbalance and data, at RANGE high with a 10 kOhm TIA | at most 10 | 0.30515 | mV | ff_hot range=1 rt=10k | 0.022109 | 0.30515 | met | extracted core, buffer and steering pair |
+| Supply ramp start to the loop held within 10 mV of balance, at RANGE high with a 10 kOhm TIA | at most 200 | 60.96 | us | ss_hot range=1 rt=10k | 30.48 | 60.96 | met | extracted core, buffer and steering pair |
+| DC-restore loop corner at balance, at RANGE high with a 10 kOhm TIA, at each end of the reference current's +-10% | at least 20, at most 80 | 78.112 | kHz | ff_cold iref=2.2u range=1 rt=10k | 34.36 | 78.112 | met | extracted core, buffer and steering pair |
+| DC-restore loop corner at +35 uA of imbalance, at RANGE high with a 10 kOhm TIA, at each end of the reference current's +-10% | at least 20, at most 80 | 20.508 | kHz | ss_hot iref=1.8u range=1 rt=10k | 20.508 | 64.387 | met | extracted core, buffer and steering pair |
+| DC-restore loop corner at -35 uA of imbalance, at RANGE high with a 10 kOhm TIA, at each end of the reference current's +-10% | at least 20, at most 80 | 23.266 | kHz | ss_hot iref=1.8u range=1 rt=10k | 23.266 | 67.461 | met | extracted core, buffer and steering pair |
+| Integrator unity-gain frequency with the RANGE pin left open | at least 20, at most 80 | 72.445 | kHz | ff_cold range_open=1 | 46.432 | 72.445 | met | extracted core and buffer |
+| Largest move of the 100 ns mean of the TIA output when RANGE is toggled in the settled loop at +35 uA, 10 ns and 1 us edges and 50 us ramps | at most 10 | 3.0588 | mV | ff_hot | 2.0023 | 3.0588 | met | extracted core, buffer and steering pair |
+| Largest move of the 100 ns mean of the TIA output when RANGE is toggled in the settled loop at +35 uA, with a 10 kOhm TIA | at most 10 | 6.0821 | mV | ff_hot rt=10k | 3.9897 | 6.0821 | met | extracted core, buffer and steering pair |
+| Model against transistors on integrator unity-gain frequency at RANGE high, magnitude of the error | at most 10 | 0.3138 | % | ff_hot | 0.23157 | 0.3138 | met | model fitted from the extracted core, buffer and steering pair |
 | Reference side's current at VINT = 0, 3.0 V supply | at least 43 | 46.684 | uA | ff_hot vdd=3.0 | 46.684 | 46.954 | met | extracted core, buffer and steering pair |
-| Capacitance on the transconductor's source node SA, from the extracted core | at most 500 | 248.44 | fF | ff_hot | 190.49 | 248.44 | met | extracted core, extracted buffer as load |
-| Capacitance on the transconductor's source node SB, from the extracted core | at most 500 | 252.19 | fF | ff_hot | 193.62 | 252.19 | met | extracted core, extracted buffer as load |
-| Differential noise current of the correction outputs at 1 MHz at balance, into AC-grounded TIA inputs | at most 10 | 8.5328 | pA/rtHz | ff_hot | 6.5636 | 8.5328 | met | extracted buffer and steering pair, extracted core as bias |
-| Integrator unity-gain frequency of the fitted model, from the transistors' DC transfer and the netlist's capacitors | at least 20, at most 80 | 72.855 | kHz | ff_cold | 46.574 | 72.855 | met | extracted core, buffer and steering pair, and the model fitted from them |
+| Capacitance on the transconductor's source node SA, from the extracted core | at most 500 | 250.02 | fF | ff_hot | 192.16 | 250.02 | met | extracted core and buffer |
+| Capacitance on the transconductor's source node SB, from the extracted core | at most 500 | 250.75 | fF | ff_hot | 192.46 | 250.75 | met | extracted core and buffer |
+| Differential noise current of the correction outputs at 1 MHz at balance, into AC-grounded TIA inputs | at most 10 | 8.5328 | pA/rtHz | ff_hot | 6.5636 | 8.5328 | met | extracted core, buffer and steering pair |
+| Integrator unity-gain frequency of the fitted model, from the transistors' DC transfer and the netlist's capacitors | at least 20, at most 80 | 72.845 | kHz | ff_cold | 46.57 | 72.845 | met | model fitted from the extracted core, buffer and steering pair |
 
-Reported figures from the same run (every block extracted, IREF 2 uA unless named):
+Reported figures from the same run (every block extracted, IREF 2 uA and RANGE low unless named):
 
 | Figure | Over the five corners | Bench |
 |---|---|---|
-| Integrator DC gain (a0_db) | 86.8-91.3 dB | ugf |
-| Input filter corner (filter_khz) | 329-491 kHz | ugf |
-| Reference side's current at VINT = 0, 3.0 V | 46.7-46.9 uA, and 41.8-51.7 uA over IREF 1.8-2.2 uA | corr |
+| Integrator DC gain (a0_db) | 86.8-91.4 dB, and 86.9-91.5 dB at RANGE high | ugf |
+| Input filter corner (filter_khz) | 329-490 kHz | ugf |
+| Reference side's current at VINT = 0, 3.0 V | 46.7-47.0 uA, and 41.8-51.7 uA over IREF 1.8-2.2 uA | corr |
 | Smallest steering or tail V_DS at +-35 uA, 3.0 V | 0.165 V (tail, ff_hot), and 0.141 V at IREF 1.8 uA | corr |
 | Steering G_s at balance | 161-202 uS, and 156-207 uS over IREF 1.8-2.2 uA | corr |
 | Tail node at balance | 0.23-0.28 V | corr |
-| Capacitance added to the TIA input at balance, CORP and CORN (ccorp_ff, ccorn_ff) | 64.1-67.8 fF and 69.8-76.2 fF | corr |
+| Capacitance added to the TIA input at balance, CORP and CORN (ccorp_ff, ccorn_ff) | 64.0-67.8 fF and 69.8-76.2 fF | corr |
 | Correction noise current at 1 MHz, +35 uA (in1m_pos_pa) | 7.8-9.6 pA/rtHz | noise |
 | Correction noise current at 100 MHz, balance (in100m_bal_pa) | 2.9-3.4 pA/rtHz | noise |
 | Correction noise current from 100 kHz to 1 GHz, balance (irms_bal_na) | 89-102 nA rms | noise |
-| Rail rejection at 100 kHz at balance (psrr100k_bal_db) | 53.3-58.9 dB | psrr |
-| Rail's coupling into the differential correction current at 100 kHz and 1 MHz (icoup100k_na, icoup1m_na) | 323-429 nA/V and 1.21-1.38 uA/V | psrr |
-| Loop phase margin at balance, +35 uA and -35 uA (worst of the three is loop_pm) | 74.8-79.4, 78.5-82.2 and 77.8-81.6 deg | loopstab |
-| The same over IREF 1.8-2.2 uA | 74.1-80.0, 76.9-84.1 and 76.3-83.2 deg | loopstab |
+| Rail rejection at 100 kHz at balance (psrr100k_bal_db) | 47.4-47.9 dB | psrr |
+| Rail's coupling into the differential correction current at 100 kHz and 1 MHz (icoup100k_na, icoup1m_na) | 313-342 nA/V and 1.19-1.37 uA/V | psrr |
+| Loop phase margin at balance, +35 uA and -35 uA (worst of the three is loop_pm) | 74.7-79.3, 78.5-82.2 and 77.7-81.6 deg | loopstab |
+| The same over IREF 1.8-2.2 uA | 74.1-79.9, 76.8-84.1 and 76.2-83.2 deg | loopstab |
+| The same at RANGE high with a 10 kOhm TIA | 74.9-79.4, 78.6-82.2 and 77.8-81.6 deg | loopstab |
 | Loop residual and start-up over IREF 1.8-2.2 uA | at most 0.40 mV (ff_hot, 1.8 uA) and 20.3-71.1 us | loop |
+| Loop residual and start-up at RANGE high with a 10 kOhm TIA | at most 0.31 mV (ff_hot) and 30.5-61.0 us | loop |
+| TIA output move when RANGE is toggled, per edge, 5 kOhm and 10 kOhm | 1.9-3.1 mV and 3.7-6.1 mV | rangestep |
 
 The noise bench holds VINT with a noiseless source, so the integrator's own noise is not in it. It is small at 1 MHz but not at 100 kHz, so the 100 kHz densities it prints are lower bounds. The source-node capacitance is taken from an AC probe at 10 MHz on the extracted core. Magic's extraction has no n-well to substrate capacitance, and the wells on SA (92.7 um^2) and SB (185.4 um^2) add to it by that much junction area. The capacitance that the correction outputs add to the TIA inputs rose from 43-54 fF with the steering pair as a schematic (CI at commit 8895e18) to 64-76 fF with its extraction.
 
-In the same run the loop bench reports wander_mv = 55.6 mV at tt, the pattern wander that the scaled data rate brings and that is never judged. The rail couples 358 nA/V into the differential correction current at 100 kHz at tt, so 50 mVpp of ripple moves the TIA's output by about 0.09 mVpp through 5 kOhm.
+The rail rejection at 100 kHz fell from 51.9 dB (worst, CI at commit f3b473e) to 46.2 dB with RANGE, because the kick capacitor ties pd to VSS while RANGE is low. A schematic run without the capacitor gives 53.1-59.4 dB over the corners (review of the RANGE design, see doc/design_review.rst). It stays 16 dB above the specification's 30 dB. In the same run the loop bench reports wander_mv = 55.5 mV at tt, the pattern wander that the scaled data rate brings and that is never judged. The rail couples 335 nA/V into the differential correction current at 100 kHz at tt, so 50 mVpp of ripple moves the TIA's output by about 0.08 mVpp through 5 kOhm.
 
-Each block's shortest bench was also run at the crossings of the specification's ranges (slow and cold, fast and hot at 3.0 V, slow devices with bcs passives and fast devices with wcs passives), with every block extracted and IREF at both ends of its range, at commit 80cae55, whose circuits and benches are those of the CI run. Every row was met there. The table is in runs/crossings.md.
+At RANGE high the integrator's G_m at zero input is exactly half its RANGE low value at every corner (lin), f_u is 0.504-0.506 of it (ugf), and the model bench fits a ratio of 0.500. The loop corners with the 10 kOhm TIA at RANGE high equal those of the 5 kOhm TIA at RANGE low within 0.1%, so they sit at the same two ends of the band: 20.51 kHz at ss_hot, +35 uA and IREF 1.8 uA, and 78.11 kHz at ff_cold, balance and IREF 2.2 uA.
 
-The CI run (.ci/run in a fresh clone with an empty HOME, at commit f3b473e, 2026-12-24) took 16 min 55 s of wall time on 8 cores, with make linerate and the layout targets of the table under Layout running beside it. It ended with SIGNOFF PASS for signoff/karlin.toml, core.toml, buf.toml and steer.toml, the three planted faults caught. After a review of the change (the psrr bench's worst-of written with vecmin and vecmax, comments realigned, an unused helper of model/long.py removed), .ci/run passed again in a fresh clone at commit a1ef3e6 in 15 min 7 s, with nothing else running. Its values.csv and table of every configuration are equal byte for byte to those of the run at f3b473e, so the records were not taken again. runs/ci holds its tables and the small curves of the datasheet, taken by `make records RUNS=build/ci/signoff`. signoff/pending lists what is not built yet, and every CI run prints it: the second corner range (RANGE), the drawn macro, and the PMOS source stacks of the core, which are not yet in common centroid. The datasheet, doc/datasheet.md with its plots, is generated by `make datasheet` from runs/ci and the long records, and says which run each figure comes from.
+Each block's shortest bench was also run at the crossings of the specification's ranges (slow and cold, fast and hot at 3.0 V, slow devices with bcs passives and fast devices with wcs passives), with every block extracted, at commit 724b5d0, the commit of the CI run: ugf, lin, loopstab and rangestep, each at every condition that its rows set, RANGE high and the 10 kOhm TIA among them. Every row was met there. The table is in runs/crossings.md, with an earlier round at RANGE low only for the benches that RANGE does not touch.
+
+### CI time
+
+The CI run (.ci/run in a fresh clone with an empty HOME, at commit 724b5d0, 2026-12-24) took 23 min 41 s of wall time on 8 cores, with nothing else running. It ended with SIGNOFF PASS for signoff/karlin.toml, core.toml, buf.toml and steer.toml, the four planted faults caught, and 271 pytest cases passed. runs/ci holds its tables and the small curves of the datasheet, taken by `make records RUNS=build/ci/signoff`. signoff/pending lists what is not built yet, and every CI run prints it: only the drawn macro. The datasheet, doc/datasheet.md with its plots, is generated by `make datasheet` from runs/ci and the long records, and says which run each figure comes from.
+
+Seconds of each deck per corner in that run, summed over its runs (`make runtimes`, from runs/ci/runtimes.csv; a run's time runs from signoff's launch of it to the last write of its logs, one core each):
+
+| Bench | tt | ss_cold | ss_hot | ff_cold | ff_hot | Runs | Total (s) |
+|---|---|---|---|---|---|---|---|
+| bufstab | 10 | 12 | 12 | 12 | 19 | 5 | 66 |
+| corr | 26 | 37 | 32 | 30 | 22 | 15 | 147 |
+| idd | 8.1 |  |  |  |  | 1 | 8.1 |
+| lin | 12 | 12 | 13 | 8.9 | 10 | 10 | 56 |
+| loop | 1,160 | 1,689 | 1,132 | 1,184 | 1,137 | 20 | 6,302 |
+| loopstab | 69 | 111 | 66 | 76 | 59 | 30 | 381 |
+| model | 61 | 70 | 63 | 62 | 56 | 5 | 312 |
+| noise | 11 | 12 | 10 | 8.2 | 11 | 5 | 53 |
+| offset | 437 |  |  |  |  | 80 | 437 |
+| psrr | 11 | 14 | 9.8 | 9.9 | 13 | 5 | 58 |
+| rangestep | 74 | 128 | 79 | 95 | 86 | 10 | 462 |
+| ugf | 14 | 20 | 17 | 15 | 30 | 15 | 95 |
+| lin (core) | 5.8 | 7.2 | 5.8 | 8.9 | 7.6 | 5 | 35 |
+| bufstab (buf) | 1.8 | 1.7 | 1.9 | 1.9 | 1.6 | 5 | 8.9 |
+| corr (steer) | 1.4 | 2.0 | 1.0 | 1.4 | 1.3 | 5 | 7.1 |
+| Every bench | 1,904 | 2,118 | 1,442 | 1,513 | 1,453 | 216 | 8,430 |
+The karlin configuration's spec check took 19.4 min of the run and its two faults 2.4 min. The loop deck is three quarters of the CPU time. Its 20 runs (three reference currents and RANGE high with the 10 kOhm TIA at every corner) cost 271-437 s each, after the deck's largest time step went from 10 ns to half a bit (40 ns), which cut its points by 26% and moved its figures by microvolts (notes on the loop bench's maximum step). The new RANGE rows run on the short decks: the toggle bench (35-74 s a run on the extractions), loopstab, ugf, lin and offset. The RANGE fault reruns only ugf at RANGE high.
 
 ## Model
 
 model/karlin.va holds three modules, compiled by OpenVAF into one OSDI library. The integrator is I = G_m0 V_L tanh(p(u) / V_L), where u is the input behind the core's RC filter less its offset and p(u) = u + c3 u^3 + c5 u^5, into C_int with the output resistance r_o that sets the DC gain. The buffer is a tanh-limited transconductor into one internal node, which gives its A_0, unity-gain frequency and slew rate, with an output resistance and a rail coupling that rises as a one-pole high-pass. The steering pair is G_s with a tanh limit at I_tail.
 
-The model bench (model/bench.py, a command bench of signoff/karlin.toml with the core, buffer and steering pair in its cell list) runs at every corner of CI. It simulates the blocks from the run's own netlists, so the core is its extraction. G_m0, V_L, the polynomial and the offset come from the DC transfer of the lin bench's own deck, r_o from a sweep of VINT, C_int and the filter's R and C from the netlist's own capacitors and resistors (simulated alone at that corner), the buffer's figures from an open-loop AC run, a follower step and a rail AC run, and the steering pair's from a DC sweep. It then compiles the model, runs it, and compares its f_u with the f_u of the ugf bench's own deck, run in the same bench at the same corner, which the fit never reads. In the CI run at commit f3b473e:
+The model bench (model/bench.py, a command bench of signoff/karlin.toml with the core, buffer and steering pair in its cell list) runs at every corner of CI. It simulates the blocks from the run's own netlists, so the core is its extraction. G_m0, V_L, the polynomial and the offset come from the DC transfer of the lin bench's own deck, r_o from a sweep of VINT, C_int and the filter's R and C from the netlist's own capacitors and resistors (simulated alone at that corner), the buffer's figures from an open-loop AC run, a follower step and a rail AC run, and the steering pair's from a DC sweep. It then compiles the model, runs it, and compares its f_u with the f_u of the ugf bench's own deck, run in the same bench at the same corner, which the fit never reads. The lin and ugf decks run again at RANGE high, and the ratio of the two G_m0 values is the model's gm_ratio; at RANGE high the model scales G_m0 by it and r_o by its inverse (a run with RANGE high gave r_o 2.00-2.06 times its RANGE low value at tt, ss_hot and ff_cold). In the CI run at commit 724b5d0:
 
 | Figure | Over the five corners |
 |---|---|
 | f_u, transistors and model | 46.4-72.4 kHz and 46.6-72.9 kHz |
-| Error of the model's f_u (model_ugf) | 0.43-0.64% |
+| Error of the model's f_u (model_ugf) | 0.44-0.66% |
+| f_u at RANGE high, transistors and model | 23.4-36.6 kHz and 23.4-36.7 kHz |
+| Error of the model's f_u at RANGE high (model_ugf_range) | 0.23-0.31% |
+| G_m0 at RANGE high over RANGE low (gm_ratio) | 0.50000-0.50001 |
 | G_m0 from the DC transfer | 6.52-8.35 uS |
 | V_L of the tanh | 776-1123 mV |
 | Rms error of the fit over +-1 V | 0.005-0.22% of the largest current |
 | C_int from the netlist's capacitors | 18.1-22.1 pF |
 | HD3 at 800 mVpp on the model (hd3_800, stretch) | -50.7 to -47.3 dBc |
-| Buffer A_0, unity-gain frequency and slew rate | 117-123 dB, 5.2-7.9 MHz, 2.5-3.0 V/us |
+| Buffer A_0, unity-gain frequency and slew rate | 117-122 dB, 5.2-7.9 MHz, 2.5-3.0 V/us |
 | Steering G_s and I_tail | 161-202 uS, 50.2-51.0 uA |
 
 The own row model_fu holds the fitted model's f_u within the integrator's 20-80 kHz band, because the long runs use it. At 400 mVpp the model's HD3 is about 3 dB above the transistors' at tt (-58.8 dBc in runs/long/hd3.csv from make long at commit 4f03ec6, against -61.5 dBc from the lin bench in the CI run), because the odd polynomial fits the current, not its third harmonic, so the model's HD3 figures lean to the pessimistic side.
@@ -118,29 +167,30 @@ The own row model_fu holds the fitted model's f_u within the integrator's 20-80 
 
 Records too long for CI are make targets, and runs/long.md keeps what they printed, with the commit and corner of each run and any failure.
 
-`make long CORNER=tt` fits the model at every corner and at the corner given, then runs on the compiled model. Each pattern runs through the whole loop with the bench TIA, with its bits as given and inverted, on three integrators of the same G_m0: the fitted model, the same with its linear range cut to 150 mV (what a smaller poly-degenerated integrator would give), and a linear integrator with the tanh removed. The baseline error is 5 kOhm times the move of the differential correction current. Half the difference of a pattern and its inverse is the linear part, the loop's tracking of the pattern's own content, and half their sum is the even part. What compression adds is the growth of the linear part's peak over the linear integrator. At 1.25 Gb/s each pattern follows PRBS7 at +35 uA of imbalance. At 12.5 Mb/s, where the 400 kHz input filter passes the data, each pattern sits in a clock pattern at balance, and the unbalanced ones are long stretches at five ones in eight. In the run recorded at commit 4f03ec6 (tt, the model fitted on transistors with every block extracted), peaks of the worse polarity:
+`make long CORNER=tt` fits the model at every corner and at the corner given, then runs on the compiled model. Each pattern runs through the whole loop with the bench TIA, with its bits as given and inverted, on three integrators of the same G_m0: the fitted model, the same with its linear range cut to 150 mV (what a smaller poly-degenerated integrator would give), and a linear integrator with the tanh removed. The baseline error is 5 kOhm times the move of the differential correction current. Half the difference of a pattern and its inverse is the linear part, the loop's tracking of the pattern's own content, and half their sum is the even part. What compression adds is the growth of the linear part's peak over the linear integrator. At 1.25 Gb/s each pattern follows PRBS7 at +35 uA of imbalance. At 12.5 Mb/s, where the 400 kHz input filter passes the data, each pattern sits in a clock pattern at balance, and the unbalanced ones are long stretches at five ones in eight. In the run recorded at commit 85d365a (tt, the model fitted on transistors with every block extracted; the sources changed after it only in the RANGE pin's inverter chain and in benches that make long does not run), peaks of the worse polarity:
 
 | Event | Fitted | 150 mV | Linear | Compression adds, fitted and 150 mV |
 |---|---|---|---|---|
 | 72 identical digits, 1.25 Gb/s | 3.06 mV | 3.02 mV | 3.06 mV | 0.00 mV and -0.03 mV |
 | Worst PRBS31 stretch of one loop time constant (3596 bits, disparity -1258), 1.25 Gb/s | 68.4 mV | 56.5 mV | 68.6 mV | -0.09 mV and -8.80 mV |
-| 72 identical digits, 12.5 Mb/s | 237.9 mV | 202.7 mV | 238.1 mV | -0.22 mV and -35.4 mV |
+| 72 identical digits, 12.5 Mb/s | 237.8 mV | 202.7 mV | 238.1 mV | -0.22 mV and -35.4 mV |
 | Worst PRBS31 stretch (36 bits, disparity -34), 12.5 Mb/s | 185.7 mV | 125.4 mV | 186.4 mV | -0.69 mV and -61.0 mV |
-| Five ones in eight, runs of five ones (720 bits), 12.5 Mb/s | 100.0 mV | 101.2 mV | 100.0 mV | +0.01 mV and +1.22 mV |
+| Five ones in eight, runs of five ones (720 bits), 12.5 Mb/s | 100.0 mV | 101.2 mV | 100.0 mV | +0.01 mV and +1.21 mV |
 | Five ones in eight, runs of ten ones (720 bits), 12.5 Mb/s | 100.1 mV | 110.2 mV | 100.0 mV | +0.13 mV and +10.2 mV |
 | Imbalance reversed from +35 uA to -35 uA, back within 10 mV | 12.3 us | 15.1 us | 12.2 us | |
 
-What the records show about the linear range: compression adds baseline error only where the filter passes the data and the data's mean is off one half, and there the 150 mV integrator adds 10.2 mV on runs of ten ones and 1.2 mV on runs of five, while the fitted one adds at most 0.69 mV on any pattern. On patterns that the loop follows as a whole (a long run, or a PRBS31 stretch whose mean is off), a compressing integrator follows less, so the narrow model shows less error there, not more: that lower figure is the loop tracking less, not a better integrator. At 1.25 Gb/s the filter keeps the data away from the transconductor, and compression only lowers the tracking (by 8.8 mV on the 150 mV model on the worst PRBS31 stretch). The even parts are at most 12.2 mV (worst PRBS31 stretch at 1.25 Gb/s) and the linear integrator gives the same, so they come from the rest of the loop, not from the transconductor. The narrow model's current is limited to G_m0 times 150 mV after the imbalance step, which costs it 2.8 us. The linearity sweeps (G_m against input and HD3 against amplitude from 100 to 1000 mVpp at every corner) are in runs/long/gm.csv and runs/long/hd3.csv. HD3 on the model stays below -45.5 dBc up to 900 mVpp, worst over the corners, and reaches -43.5 dBc at 1000 mVpp at ff_cold.
+What the records show about the linear range: compression adds baseline error only where the filter passes the data and the data's mean is off one half, and there the 150 mV integrator adds 10.2 mV on runs of ten ones and 1.2 mV on runs of five, while the fitted one adds at most 0.69 mV on any pattern. On patterns that the loop follows as a whole (a long run, or a PRBS31 stretch whose mean is off), a compressing integrator follows less, so the narrow model shows less error there, not more: that lower figure is the loop tracking less, not a better integrator. At 1.25 Gb/s the filter keeps the data away from the transconductor, and compression only lowers the tracking (by 8.8 mV on the 150 mV model on the worst PRBS31 stretch). The even parts are at most 12.2 mV (worst PRBS31 stretch at 1.25 Gb/s) and the linear integrator gives the same, so they come from the rest of the loop, not from the transconductor. The narrow model's current is limited to G_m0 times 150 mV after the imbalance step, which costs it 2.8 us. The linearity sweeps (G_m against input and HD3 against amplitude from 100 to 1000 mVpp at every corner) are in runs/long/gm.csv and runs/long/hd3.csv. HD3 on the model stays below -45.5 dBc up to 900 mVpp, worst over the corners, and reaches -43.5 dBc at 1000 mVpp at ff_cold. The same sweeps at RANGE high are in runs/long/gm_range1.csv and runs/long/hd3_range1.csv. The model keeps V_L and the polynomial at RANGE high and scales G_m0 by the fitted ratio (0.5000 at every corner), so its HD3 is the same at both ranges, which the lin rows at RANGE high confirm on transistors (-60.3 dBc at worst at either range).
 
-`make linerate CORNER=tt` runs 2.032 us (20 periods) of 1.25 Gb/s PRBS7 at +-40 uA per input through the settled loop on transistors, with every block extracted, and again with the pattern inverted and with its mean current alone. In the runs at commit f3b473e the integrator's mean current moves by 6.19 nA at tt and 4.10 nA at ss_hot, which is the loop's linear answer to the pattern's own content. The part that keeps its sign when the data is inverted, which is what the loop rectifies of the data's edges, is 1.7 pA at tt and 1.0 pA at ss_hot.
+`make linerate CORNER=tt` runs 2.032 us (20 periods) of 1.25 Gb/s PRBS7 at +-40 uA per input through the settled loop on transistors, with every block extracted, and again with the pattern inverted and with its mean current alone. It was not rerun after the RANGE change, which split the NMOS mirrors' output stacks. In the runs at commit f3b473e the integrator's mean current moves by 6.19 nA at tt and 4.10 nA at ss_hot, which is the loop's linear answer to the pattern's own content. The part that keeps its sign when the data is inverted, which is what the loop rectifies of the data's edges, is 1.7 pA at tt and 1.0 pA at ss_hot.
 
 ## Planted faults
 
-Each fault is a patch that signoff applies to a copy of the project, whose first lines say that it is a deliberate test bug. The two circuit faults change the schematic and layout/core.py alike, so LVS still matches and the catch is a figure. In the CI run at commit f3b473e all three were caught:
+Each fault is a patch that signoff applies to a copy of the project, whose first lines say that it is a deliberate test bug. The three circuit faults change the schematic and layout/core.py alike, so LVS still matches and the catch is a figure. In the CI run at commit 724b5d0 all four were caught:
 
 | Fault | Slip | Caught by |
 |---|---|---|
 | pres_bias_wide (signoff/karlin.toml) | the pseudo-resistor's bias diode drawn at the wide element device's size, 20/1 instead of 5/9 | model_fu: the fitted model's f_u falls to 7.6-11.3 kHz |
+| range_inverter_bypass (signoff/karlin.toml) | the second output stacks' foot switches driven from the RANGE pin instead of through the inverter chain, so the mode is inverted | ugf_range: f_u at RANGE high is 46.4-72.4 kHz against at most 40 kHz |
 | bulk_on_own_source (signoff/core.toml) | each input PMOS with its bulk on its own source, which removes the bulk degeneration | lin: 288-368 mV against at least 400 mV |
 | bwell_on_sb (signoff/core.toml) | the B input device's well tied to its own source node in the layout only | LVS of the core |
 
@@ -150,11 +200,11 @@ Every block is drawn by a short script of its own in layout/, which places the k
 
 | Block | Script | Size | Area | Devices | DRC | LVS | Wiring extracted |
 |---|---|---|---|---|---|---|---|
-| Core | layout/core.py | 276.9 x 139.9 um | 38,741 um^2 | 74 | 0 violations | 74 devices and 8 ports match | 1135 fF |
+| Core | layout/core.py | 280.5 x 146.5 um | 41,092 um^2 | 105 | 0 violations | 105 devices and 9 ports match | 1238 fF |
 | Buffer | layout/buf.py | 86.0 x 60.4 um | 5,194 um^2 | 35 | 0 violations | 35 devices and 6 ports match | 236.5 fF |
 | Steering pair | layout/steer.py | 149.6 x 74.7 um | 11,171 um^2 | 38 | 0 violations | 38 devices and 6 ports match | 538.9 fF |
 
-The devices are those that LVS matched, with every multi-finger device counted once. DRC, LVS and the extraction's wiring capacitance are from the checks of each block's own configuration in the CI run at commit f3b473e.
+The devices are those that LVS matched, with every multi-finger device counted once. DRC, LVS and the extraction's wiring capacitance are from the checks of each block's own configuration in the CI run at commit 724b5d0.
 
 ### Core
 
@@ -189,7 +239,7 @@ The core holds the input filter, ota, pres, bias and Cint.
 - The PMOS references (xmp_rep, xmp_in, xmp_tail) sit in one row between dummies, not in common centroid: xmp_tail is one 11.4 um pitch from xmp_in.
 - The VREFS filter (eight rppd units, 500 kOhm, and 4 pF of cap_cmim) runs along the top edge.
 
-Each block has a configuration of its own, which lists it alone with its schematic and GDS and judges DRC, LVS, extraction and one row on its extraction. signoff/core.toml runs the lin row and two of the planted faults, signoff/buf.toml runs buf_pm with the buffer as a follower (IBIAS from a 2 uA bench reference, the steering pair's gate as load, inputs at 0.6, 1.0 and 1.4 V), and signoff/steer.toml runs corr_pos with the control swept over the buffer's output swing through the buffer's output resistance into the bench TIA's inputs. In the CI run at commit f3b473e each ended in SIGNOFF PASS:
+Each block has a configuration of its own, which lists it alone with its schematic and GDS and judges DRC, LVS, extraction and one row on its extraction. signoff/core.toml runs the lin row and two of the planted faults, signoff/buf.toml runs buf_pm with the buffer as a follower (IBIAS from a 2 uA bench reference, the steering pair's gate as load, inputs at 0.6, 1.0 and 1.4 V), and signoff/steer.toml runs corr_pos with the control swept over the buffer's output swing through the buffer's output resistance into the bench TIA's inputs. In the CI run at commit 724b5d0 each ended in SIGNOFF PASS:
 
 | Configuration | Row on the extraction | Worst | Where |
 |---|---|---|---|
@@ -205,9 +255,9 @@ From a fresh clone at commit f3b473e, the designer's targets printed:
 | make lvs | for each of buf.gds, core.gds and steer.gds: Status PASS, "Comparison mode: PASS (netlists match)", Errors 0 (the kit's KLayout deck) |
 | make pex CORNER=tt | wrote build/extracted/buf.spice, core.spice and steer.spice. Buffer: bufstab pm 80.2 deg at VINT of 0.83, 1.03 and 1.24 V, psrr 54.2 dB at 100 kHz. Core: ugf 59.8 kHz with csa_ff 199.4 and csb_ff 202.6, lin 549.0 mV and hd3 -61.5 dBc, psrr 54.2 and 55.7 dB at 100 kHz and 1 MHz. Steering pair: corr +46.9 and -50.1 uA at 3.0 V (42.2 and 45.4 uA at IREF 1.8 uA, 51.6 and 54.9 uA at 2.2 uA), noise 7.32 pA/rtHz at 1 MHz |
 
-make drc and make lvs need make layout first, and say so when a GDS is missing. make pex draws what it needs.
+After the core was redrawn for RANGE, make drc BLOCK=core and make lvs BLOCK=core were run again on it (at the core layout of commit 724b5d0): 0 violations, and Status PASS with the netlists matching. make pex was not run again. make drc and make lvs need make layout first, and say so when a GDS is missing. make pex draws what it needs.
 
-tools/kitrules.py measures two of the kit's rules on the GDS in a script of our own: LU.b (every part of an N+ area outside a well within 20 um of a substrate tie) and the wide-line spacing on Metal1 to Metal5 and TopMetal2. In the CI run at commit f3b473e the largest distance to a tie is 9.93 um on the core, 11.60 um on the buffer and 10.60 um on the steering pair, and no wide line of any block has a neighbour within twice its rule. The kit's deck checks LU.b only as "no tie within 20 um of the whole area", so a long N+ strip with a tie at one end passes there and fails here.
+tools/kitrules.py measures two of the kit's rules on the GDS in a script of our own: LU.b (every part of an N+ area outside a well within 20 um of a substrate tie) and the wide-line spacing on Metal1 to Metal5 and TopMetal2. In the CI run at commit 724b5d0 the largest distance to a tie is 10.78 um on the core, 11.60 um on the buffer and 10.60 um on the steering pair, and no wide line of any block has a neighbour within twice its rule. The kit's deck checks LU.b only as "no tie within 20 um of the whole area", so a long N+ strip with a tie at one end passes there and fails here.
 
 ## Blocks
 
@@ -226,7 +276,7 @@ The core holds the input filter (R_F of rppd and C_F of cap_cmim, about 400 kHz)
 - Each input PMOS sits in its own n-well with its bulk on the other device's source. The pseudo-resistor between the two sources is two composite blocks in opposite series, each a wide short device and a narrow long one with their bulk on their junction. Its gate comes from a diode-connected copy of the narrow device, fed by matched 6 uA source and sink currents. The transconductor's source currents I_B are 3 uA.
 - The output branch of each NMOS mirror is two equal one-finger stacks, each with its own cascode and a foot switch. RANGE high turns off the second stack of each side (xmax, xmbx) through an inverter, so the output current and G_m halve while the pair, the pseudo-resistor and the linear range stay as they are. Every other stack, the diode stacks included, ends in an equal switch with its gate on VDD at the same current density, so that every switch drops the same (under 1 mV) and the mirror ratios match. No switch touches a shared bias line. Six long NMOS in series with their gates on VDD hold an open RANGE pin at VSS.
 - When RANGE switches, side A's output changes at once, while side B reaches VINT through the PMOS mirror, whose gate node pd needs about 300 ns to move. A 54 fF cap_cmim from the complement of the inverter's output to pd pushes that charge at the edge, which took the toggle's disturbance at the TIA output from 6.0-8.8 mV to 1.9-3.0 mV over the corners on the schematic (notes on the RANGE toggle).
-- Every OTA mirror is cascoded, so the integrator's DC gain stays above 86 dB and the loop's residual stays under 0.3 mV at every corner (0.4 mV with IREF at 1.8 uA), in the CI run at commit f3b473e with every block extracted.
+- Every OTA mirror is cascoded, so the integrator's DC gain stays above 86 dB and the loop's residual stays under 0.31 mV at every corner and at either range (0.40 mV with IREF at 1.8 uA), in the CI run at commit 724b5d0 with every block extracted.
 - The steering pair's reference VREFS comes from a scaled replica of one half, which holds the tail node at 0.23-0.28 V at balance (same run). It reaches the reference device's gate through 500 kOhm of rppd and 4 pF of cap_cmim (80 kHz), which keeps the replica's noise off the TIA inputs. VCTL is inside the loop and is not filtered.
 - The buffer has complementary input pairs, a folded cascode summing stage, floating class-AB control and one Miller capacitor on the NMOS output gate. The PMOS output gate has its capacitor to VDD, which keeps the rail ripple out of the summing node.
 
@@ -247,9 +297,10 @@ The tests draw every block, run pytest on the measurement, model and record scri
 | make sim CORNER=... | runs every bench of signoff/karlin.toml at one corner into build/sim/ |
 | make test | the CI job: layout, pytest, kit rules, open items, `signoff run` on signoff/karlin.toml, core.toml, buf.toml and steer.toml |
 | make model CORNER=ss VDD=3.0 TEMP=0 | runs the model bench at that corner and leaves params.json, karlin.model and karlin.osdi in build/model/ |
-| make long CORNER=tt | fits the model at every corner and at the one given, runs the long patterns and the linearity sweeps on it, and records them in runs/long.md and runs/long/*.csv |
+| make long CORNER=tt | fits the model at every corner and at the one given, runs the long patterns and the linearity sweeps at both settings of RANGE on it, and records them in runs/long.md and runs/long/*.csv |
 | make linerate CORNER=tt | runs 2 us of 1.25 Gb/s PRBS7 through the settled loop on transistors and records it in runs/long.md |
-| make records RUNS=build/ci/signoff | copies a finished CI run's tables and small curves into runs/ci/ |
+| make records RUNS=build/ci/signoff | copies a finished CI run's tables, small curves and run times into runs/ci/ |
+| make runtimes | prints each deck's time per corner from runs/ci/runtimes.csv |
 | make datasheet | writes doc/datasheet.md and its plots from runs/ci/ and runs/long* |
 | make layout | draws build/layout/core.gds, buf.gds and steer.gds and their pictures doc/*_layout.png |
 | make drc BLOCK=buf | runs the kit's KLayout DRC deck on one block, one thread; every block without BLOCK |

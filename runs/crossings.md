@@ -38,3 +38,23 @@ The corr bench ran at 3.0 V at every crossing, as its rows are bound there. corr
 | loopstab.pm_deg at IREF = 2.2 uA | at least 60 deg | 76.3 | 77.6 | 75.1 | 78.6 |
 
 Every block works at every crossing, at both ends of the reference range too, and no row is missed, so no crossing was added as a row. The closest figures are the loop corner at +35 uA with IREF at 1.8 uA at ff_wcs_hot (21.7 kHz against 20 kHz), where slow-corner passives meet hot fast devices, and the correction noise at ff_hot_low (8.6 pA/rtHz against 10 pA/rtHz). The loop corner at ss_hot with 1.8 uA, which the locked corners hold, is lower still (20.5 kHz).
+
+## RANGE high
+
+The shortest benches that carry rows at RANGE high (ugf, lin, loopstab and rangestep) were run again at the four crossings, with every block extracted, at commit 724b5d0, the commit of the CI run that first judged RANGE, with `signoff sim runs/crossings.toml BENCH --corner NAME`. Each ran at every condition that its rows set: RANGE high, the open pin, the 10 kOhm TIA with IREF at 2 uA, 1.8 uA and 2.2 uA, and the toggle bench with both TIA gains. Every row was met. The same runs at RANGE low gave the figures of the table above within 0.1%.
+
+| Figure | Limit | ss_cold | ff_hot_low | ss_bcs_cold | ff_wcs_hot |
+|---|---|---|---|---|---|
+| ugf.ugf_khz at RANGE high | 10-40 kHz | 28.4 | 29.6 | 34.7 | 24.2 |
+| ugf.ugf_khz with the RANGE pin open | 20-80 kHz | 56 | 58.7 | 68.8 | 48 |
+| lin.vlin_mv at RANGE high | at least 400 mV | 537 | 629 | 538 | 629 |
+| lin.hd3_dbc at RANGE high | at most -40 dBc | -61.4 | -62.8 | -61.5 | -62.8 |
+| loopstab.fc0_khz at RANGE high, 10 kOhm, IREF 1.8-2.2 uA | 20-80 kHz | 45.5-52.8 | 49.4-57.4 | 63-73.5 | 36.1-41.6 |
+| loopstab.fcp_khz at RANGE high, 10 kOhm, IREF 1.8-2.2 uA | 20-80 kHz | 29.3-44.4 | 27.2-45.3 | 38.6-60.5 | 21.6-33.8 |
+| loopstab.fcn_khz at RANGE high, 10 kOhm, IREF 1.8-2.2 uA | 20-80 kHz | 32.6-46.3 | 32.3-48 | 43.8-63.4 | 24.5-35.3 |
+| loopstab.pm_deg at RANGE high, 10 kOhm, IREF 1.8-2.2 uA, worst | at least 60 deg | 76.3 | 77.6 | 75.1 | 78.6 |
+| rangestep.range_step_mv, 5 kOhm | at most 10 mV | 2.04 | 4.01 | 2.74 | 2.33 |
+| rangestep.range_step_mv, 10 kOhm | at most 10 mV | 4.08 | 7.87 | 5.47 | 4.62 |
+
+The toggle bench's largest move comes at ff_hot_low, fast devices and hot at 3.0 V, where the kick capacitor brings about a sixth less charge than at ff_hot's 3.6 V while pd must move as far. With the 10 kOhm TIA that is 7.87 mV against the 10 mV limit.
+
