@@ -106,7 +106,7 @@ Reported figures from the same run (every block extracted, IREF 2 uA and RANGE l
 
 The noise bench holds VINT with a noiseless source, so the integrator's own noise is not in it. It is small at 1 MHz but not at 100 kHz, so the 100 kHz densities it prints are lower bounds. The source-node capacitance is taken from an AC probe at 10 MHz on the extracted core. Magic's extraction has no n-well to substrate capacitance, and the wells on SA (92.7 um^2) and SB (185.4 um^2) add to it by that much junction area. The capacitance that the correction outputs add to the TIA inputs rose from 43-54 fF with the steering pair as a schematic (CI at commit 8895e18) to 64-76 fF with its extraction.
 
-The rail rejection at 100 kHz fell from 51.9 dB (worst, CI at commit f3b473e) to 46.2 dB with RANGE, because the kick capacitor ties pd to VSS while RANGE is low. A schematic run without the capacitor gives 53.1-59.4 dB over the corners (review of the RANGE design, see doc/design_review.rst). It stays 16 dB above the specification's 30 dB. In the same run the loop bench reports wander_mv = 55.5 mV at tt, the pattern wander that the scaled data rate brings and that is never judged. The rail couples 335 nA/V into the differential correction current at 100 kHz at tt, so 50 mVpp of ripple moves the TIA's output by about 0.08 mVpp through 5 kOhm.
+The rail rejection at 100 kHz fell from 51.9 dB (worst, CI at commit f3b473e) to 46.2 dB with RANGE, because the kick capacitor ties pd to VSS while RANGE is low. A schematic run without the capacitor gives 53.1-59.4 dB over the corners (the design review's section on the RANGE design). It stays 16 dB above the specification's 30 dB. In the same run the loop bench reports wander_mv = 55.5 mV at tt, the pattern wander that the scaled data rate brings and that is never judged. The rail couples 335 nA/V into the differential correction current at 100 kHz at tt, so 50 mVpp of ripple moves the TIA's output by about 0.08 mVpp through 5 kOhm.
 
 At RANGE high the integrator's G_m at zero input is exactly half its RANGE low value at every corner (lin), f_u is 0.504-0.506 of it (ugf), and the model bench fits a ratio of 0.500. The loop corners with the 10 kOhm TIA at RANGE high equal those of the 5 kOhm TIA at RANGE low within 0.1%, so they sit at the same two ends of the band: 20.51 kHz at ss_hot, +35 uA and IREF 1.8 uA, and 78.11 kHz at ff_cold, balance and IREF 2.2 uA.
 
@@ -215,7 +215,7 @@ The core holds the input filter, ota, pres, bias and Cint.
 - The input pair is in common centroid, D A B B A D, each device drawn as two one-finger halves. The two A wells are tied to SB and the B well to SA. The dummies have every terminal on SB.
 - The NMOS mirrors stand in columns D ad bd ao ax bo bx D, one column a stack: a cascode over its four-device stack over its foot switch, with dummies at both ends of every row. Each output column of the earlier layout is now its two one-finger stacks side by side, and the gap between ad and bd is widened so that bd sits as far from ad as bo from ao (22.16 um), so side B is side A moved by that step and a linear gradient shifts both mirrors alike at either range. Alternating the halves (ao bo ax bx) would leave the output centroids about 11 um off the diodes'.
 - The PMOS source stacks of SA and SB are in common centroid, xmsa1 xmsb1 xmsb2 xmsa2 in one row and one orientation, with sa1 on a lane of its own over the B devices.
-- The RANGE input (the pull-down, both inverters) stands at the right edge above the filter capacitors, in a substrate ring and an n-well of its own. The kick capacitor sits over the PMOS mirror's diode stack beside the pd track, and the complement line reaches it in Metal5 along a VDD tie row, away from VINT and the filtered inputs.
+- The RANGE input (the pull-down and the four inverters) stands at the right edge above the filter capacitors, in a substrate ring and an n-well of its own. The kick capacitor sits over the PMOS mirror's diode stack beside the pd track, and the complement line reaches it in Metal5 along a VDD tie row, away from VINT and the filtered inputs.
 - The two halves of the pseudo-resistor are mirror images about M_bias, with the ja, jb and mid wells each on their own node.
 - Cint is one 2 x 2 block of cap_cmim left of the active area. The filter resistors are laid in the order p, n, n, p so that both sides share a centroid, and their capacitors sit side by side on the right.
 - Substrate ties ring every column and n-well ties run between the PMOS rows.
@@ -274,8 +274,8 @@ tools/kitrules.py measures two of the kit's rules on the GDS in a script of our 
 The core holds the input filter (R_F of rppd and C_F of cap_cmim, about 400 kHz), the transconductor, the pseudo-resistor, the bias block and Cint as four 5 pF cap_cmim units. The top level joins the core, the buffer (as a follower) and the steering pair, with estimated wire loads on the nets between them. The core's own schematic carries no wire loads, because its extraction brings them.
 
 - Each input PMOS sits in its own n-well with its bulk on the other device's source. The pseudo-resistor between the two sources is two composite blocks in opposite series, each a wide short device and a narrow long one with their bulk on their junction. Its gate comes from a diode-connected copy of the narrow device, fed by matched 6 uA source and sink currents. The transconductor's source currents I_B are 3 uA.
-- The output branch of each NMOS mirror is two equal one-finger stacks, each with its own cascode and a foot switch. RANGE high turns off the second stack of each side (xmax, xmbx) through an inverter, so the output current and G_m halve while the pair, the pseudo-resistor and the linear range stay as they are. Every other stack, the diode stacks included, ends in an equal switch with its gate on VDD at the same current density, so that every switch drops the same (under 1 mV) and the mirror ratios match. No switch touches a shared bias line. Six long NMOS in series with their gates on VDD hold an open RANGE pin at VSS.
-- When RANGE switches, side A's output changes at once, while side B reaches VINT through the PMOS mirror, whose gate node pd needs about 300 ns to move. A 54 fF cap_cmim from the complement of the inverter's output to pd pushes that charge at the edge, which took the toggle's disturbance at the TIA output from 6.0-8.8 mV to 1.9-3.0 mV over the corners on the schematic (notes on the RANGE toggle).
+- The output branch of each NMOS mirror is two equal one-finger stacks, each with its own cascode and a foot switch. RANGE high turns off the second stack of each side (xmax, xmbx) through a chain of three inverters, which squares up a slow pin edge, so the output current and G_m halve while the pair, the pseudo-resistor and the linear range stay as they are. Every other stack, the diode stacks included, ends in an equal switch with its gate on VDD at the same current density, so that every switch drops the same (under 1 mV) and the mirror ratios match. No switch touches a shared bias line. Six long NMOS in series with their gates on VDD hold an open RANGE pin at VSS.
+- When RANGE switches, side A's output changes at once, while side B reaches VINT through the PMOS mirror, whose gate node pd needs about 300 ns to move. A 54 fF cap_cmim from the complement of full (a fourth inverter) to pd pushes that charge at the edge, which took the toggle's disturbance at the TIA output from 6.0-8.8 mV to 1.9-3.0 mV over the corners on the schematic, and 2.0-3.1 mV with every block extracted in the CI run at commit 724b5d0 (notes on the RANGE toggle).
 - Every OTA mirror is cascoded, so the integrator's DC gain stays above 86 dB and the loop's residual stays under 0.31 mV at every corner and at either range (0.40 mV with IREF at 1.8 uA), in the CI run at commit 724b5d0 with every block extracted.
 - The steering pair's reference VREFS comes from a scaled replica of one half, which holds the tail node at 0.23-0.28 V at balance (same run). It reaches the reference device's gate through 500 kOhm of rppd and 4 pF of cap_cmim (80 kHz), which keeps the replica's noise off the TIA inputs. VCTL is inside the loop and is not filtered.
 - The buffer has complementary input pairs, a folded cascode summing stage, floating class-AB control and one Miller capacitor on the NMOS output gate. The PMOS output gate has its capacitor to VDD, which keeps the rail ripple out of the summing node.
