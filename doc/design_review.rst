@@ -1,7 +1,7 @@
 Design review findings
 ======================
 
-Failing cases were worked through the plan before any circuit existed, and a second reading of the plan and the specification added one more case (DR1 to DR8). The first cut was then read as netlists and benches and its benches were run again at single corners, which gave R1 to R5. Each row names the fix and the bench that covers it. Figures in the failing cases come from schematic runs of the plan's first cut. Figures in the fixes and the status of DR1 to R5 come from the CI run at commit 8895e18, in which the core is extracted and the buffer and steering pair are schematics. A review of the landed IP and of the plan's work beyond the specification gave R6 to R8 and A1 to A5. The figures of R6, R7 and A1 come from the runs that their rows name, with all three blocks extracted. Their failing cases come from the review's own runs and estimates. R8, A3 and A5 are closed by the second corner range (RANGE), whose figures come from the CI run at commit 724b5d0 with every block extracted. A2 and A4 wait for the drawn macro, which signoff/pending lists. A review of the drawn buffer and steering pair and of the plan for SLEEP gave R9 to R11 and B1 to B4, of which R10, B1 (its RANGE part) and B2 concern RANGE and are kept here. The RANGE design itself was then reviewed, which gave C1 to C5.
+Failing cases were worked through the plan before any circuit existed, and a second reading of the plan and the specification added one more case (DR1 to DR8). The first cut was then read as netlists and benches and its benches were run again at single corners, which gave R1 to R5. Each row names the fix and the bench that covers it. Figures in the failing cases come from schematic runs of the plan's first cut. Figures in the fixes and the status of DR1 to R5 come from the CI run at commit 8895e18, in which the core is extracted and the buffer and steering pair are schematics. A review of the landed IP and of the plan's work beyond the specification gave R6 to R8 and A1 to A5. The figures of R6, R7 and A1 come from the runs that their rows name, with all three blocks extracted. Their failing cases come from the review's own runs and estimates. R8, A3 and A5 are closed by the second corner range (RANGE), whose figures come from the CI run at commit 724b5d0 with every block extracted. A2 and A4 wait for the drawn macro, which signoff/pending lists. A review of the drawn buffer and steering pair and of the plan for SLEEP gave R9 to R11 and B1 to B4. R10, B1 (its RANGE part) and B2 concern RANGE and are closed with it. R9, R11 and B4 wait for the drawn macro, and B3 and the rest of B1 for SLEEP. The RANGE design itself was then reviewed, which gave C1 to C5.
 
 .. list-table::
    :header-rows: 1
@@ -157,6 +157,30 @@ Failing cases were worked through the plan before any circuit existed, and a sec
      - The per-deck times are counted from the CI run (runs/ci/runtimes.csv, `make runtimes`, in the README). The loop deck's largest step is now 40 ns, half a bit, which cut its points by 26% and moved its figures by microvolts at tt (notes on the loop bench's maximum step). RANGE adds one loop run per corner (the 10 kOhm TIA), and its other rows and its fault run on short decks. CI took 23 min 41 s from a fresh clone on 8 cores at commit 724b5d0, of which the loop deck's 20 runs are three quarters of the 2 h 21 min of bench CPU time.
      - The CI wall time in the README, under 30 minutes.
      - Met for RANGE. The macro and SLEEP add to it
+   * - R9
+     - Nothing checks antenna rules. signoff's DRC runs none, and make drc calls the kit's deck without them, while RANGE and later SLEEP are pins at the macro's edge that drive gates.
+     - Gap at integration
+     - make drc is to run the kit's antenna deck on every drawn block and the macro, and make test to fail on a violation, with a pending row for signoff. Not built yet.
+     - make drc in make test, once the macro is drawn. Until then the item top of signoff/pending.
+     - Open
+   * - R11
+     - loopstab opens the loop between the buffer output and the steering gate. Above the buffer's unity-gain frequency its output impedance rises while the gate's falls, so the loop-gain plot shows the injection, not the loop, above a few MHz. The phase margin at the crossing is unaffected.
+     - Misleading figure
+     - loopstab is to open the loop at karlin's inputs once the macro is drawn. Not built yet.
+     - loop_pm and the loop-corner rows on the macro's extraction. Until then the item top of signoff/pending.
+     - Open
+   * - B3
+     - In power-down the supply current would count IREF, which the receiver keeps feeding, against a 1 uA row.
+     - Misses its own row (SLEEP)
+     - The SLEEP decks are to feed IREF from a source of their own and judge the current out of VDD. SLEEP is not built yet.
+     - The power-down current row, with SLEEP.
+     - Open
+   * - B4
+     - ccorp_ff and ccorn_ff (64-76 fF) come from the corr bench, which instantiates the steering pair alone, so neither the estimated wire loads nor the routing to the macro's pins is in them.
+     - Misleading figure
+     - The figure is to come from a deck that instantiates karlin once the macro is drawn. Not built yet.
+     - The macro's run. Until then the item top of signoff/pending.
+     - Open
 
 Lesser remarks on the landed IP
 -------------------------------
