@@ -74,7 +74,7 @@ xmpo_2 ppo pd po1 VDD sg13_hv_pmos w=24u l=6.5u ng=3
 xmpo_c OUT vcp ppo VDD sg13_hv_pmos w=20u l=1u ng=2
 
 * RANGE KICK
-* When RANGE switches, pd must move by 100-130 mV, and for about 300 ns the PMOS output keeps
+* When RANGE switches, pd must move by 100-126 mV, and for about 300 ns the PMOS output keeps
 * its old current while side A has already switched, which puts some 200 fC on Cint. The
 * complement of FULL pushes the same charge into pd at the edge.
 xckick pd HALF cap_cmim w=6u l=6u                    ; 54 fF, sized on the toggle bench at the five corners
