@@ -29,19 +29,23 @@ def window_means(time, value, start, stop):
     return integral(time, value, starts, starts + window) / window
 
 
+def mean_before(time, value, moment):
+    """Mean over the SETTLED_US span that ends at moment."""
+    span = SETTLED_US * 1e-6
+    return integral(time, value, np.array([moment - span]), np.array([moment]))[0] / span
+
+
 def deviations(time, value):
     """Largest deviation of the 100 ns means from the settled level after each toggle, in V."""
     check_waveform(time)
-    first = min(TOGGLES_US.values()) * 1e-6
-    settled = integral(time, value, np.array([first - SETTLED_US * 1e-6]), np.array([first]))[0] / (SETTLED_US * 1e-6)
+    settled = mean_before(time, value, min(TOGGLES_US.values()) * 1e-6)
     moments = sorted(TOGGLES_US.items(), key=lambda item: item[1])
     ends = [moment for _, moment in moments[1:]] + [STOP_US]
     found = {"settled": settled}
     for (name, begin), end in zip(moments, ends):
         means = window_means(time, value, begin * 1e-6, end * 1e-6)
         found[name] = float(np.max(np.abs(means - settled)))
-    last = STOP_US * 1e-6
-    found["end"] = integral(time, value, np.array([last - SETTLED_US * 1e-6]), np.array([last]))[0] / (SETTLED_US * 1e-6) - settled
+    found["end"] = mean_before(time, value, STOP_US * 1e-6) - settled
     return found
 
 

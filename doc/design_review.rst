@@ -124,7 +124,7 @@ Failing cases were worked through the plan before any circuit existed, and a sec
    * - A3
      - A RANGE switch on the shared cascode bias vcn. While RANGE passes between about 0.7 V and the inverter's trip point, a transmission gate and a pull-down both conduct, and vcn (about 0.35 pF, recharged by the cascode branch) is held near VSS for about 0.25 us, so every NMOS cascode drops out.
      - Degrades margin at a mode change
-     - No switch touches a shared bias node. Each output stack ends in a series switch at its foot, and every other stack of both mirrors, the diode stacks included, ends in an equal switch held on from VDD at the same current density, which drops under 1 mV. The toggle bench moves RANGE with 10 ns edges, 1 us edges and 50 us ramps in the settled loop at +35 uA. The largest move of the TIA output is 3.06 mV with the 5 kOhm TIA and 6.08 mV with 10 kOhm (ff_hot), and 4.01 and 7.87 mV at the ff_hot_low crossing.
+     - No switch touches a shared bias node. Each output stack ends in a series switch at its foot, and every other stack of both mirrors, the diode stacks included, ends in an equal switch held on from VDD at the same current density, which drops 0.85 mV at 1.5 uA (schematic run of one switch at tt). The toggle bench moves RANGE with 10 ns edges, 1 us edges and 50 us ramps in the settled loop at +35 uA. The largest move of the TIA output is 3.06 mV with the 5 kOhm TIA and 6.08 mV with 10 kOhm (ff_hot), and 4.01 and 7.87 mV at the ff_hot_low crossing.
      - Own rows range_step and range_step_10k at every corner, and the crossings in runs/crossings.md.
      - Met with every block extracted
    * - A4

@@ -274,7 +274,7 @@ tools/kitrules.py measures two of the kit's rules on the GDS in a script of our 
 The core holds the input filter (R_F of rppd and C_F of cap_cmim, about 400 kHz), the transconductor, the pseudo-resistor, the bias block and Cint as four 5 pF cap_cmim units. The top level joins the core, the buffer (as a follower) and the steering pair, with estimated wire loads on the nets between them. The core's own schematic carries no wire loads, because its extraction brings them.
 
 - Each input PMOS sits in its own n-well with its bulk on the other device's source. The pseudo-resistor between the two sources is two composite blocks in opposite series, each a wide short device and a narrow long one with their bulk on their junction. Its gate comes from a diode-connected copy of the narrow device, fed by matched 6 uA source and sink currents. The transconductor's source currents I_B are 3 uA.
-- The output branch of each NMOS mirror is two equal one-finger stacks, each with its own cascode and a foot switch. RANGE high turns off the second stack of each side (xmax, xmbx) through a chain of three inverters, which squares up a slow pin edge, so the output current and G_m halve while the pair, the pseudo-resistor and the linear range stay as they are. Every other stack, the diode stacks included, ends in an equal switch with its gate on VDD at the same current density, so that every switch drops the same (under 1 mV) and the mirror ratios match. No switch touches a shared bias line. Six long NMOS in series with their gates on VDD hold an open RANGE pin at VSS.
+- The output branch of each NMOS mirror is two equal one-finger stacks, each with its own cascode and a foot switch. RANGE high turns off the second stack of each side (xmax, xmbx) through a chain of three inverters, which squares up a slow pin edge, so the output current and G_m halve while the pair, the pseudo-resistor and the linear range stay as they are. Every other stack, the diode stacks included, ends in an equal switch with its gate on VDD at the same current density, so that every switch drops the same (0.85 mV at 1.5 uA in a schematic run of one switch at tt) and the mirror ratios match. No switch touches a shared bias line. Six long NMOS in series with their gates on VDD hold an open RANGE pin at VSS.
 - When RANGE switches, side A's output changes at once, while side B reaches VINT through the PMOS mirror, whose gate node pd needs about 300 ns to move. A 54 fF cap_cmim from the complement of full (a fourth inverter) to pd pushes that charge at the edge, which took the toggle's disturbance at the TIA output from 6.0-8.8 mV to 1.9-3.0 mV over the corners on the schematic, and 2.0-3.1 mV with every block extracted in the CI run at commit 724b5d0 (notes on the RANGE toggle).
 - Every OTA mirror is cascoded, so the integrator's DC gain stays above 86 dB and the loop's residual stays under 0.31 mV at every corner and at either range (0.40 mV with IREF at 1.8 uA), in the CI run at commit 724b5d0 with every block extracted.
 - The steering pair's reference VREFS comes from a scaled replica of one half, which holds the tail node at 0.23-0.28 V at balance (same run). It reaches the reference device's gate through 500 kOhm of rppd and 4 pF of cap_cmim (80 kHz), which keeps the replica's noise off the TIA inputs. VCTL is inside the loop and is not filtered.
