@@ -106,9 +106,9 @@ Reported figures from the same run (every block extracted, IREF 2 uA and RANGE l
 
 The noise bench holds VINT with a noiseless source, so the integrator's own noise is not in it. It is small at 1 MHz but not at 100 kHz, so the 100 kHz densities it prints are lower bounds. The source-node capacitance is taken from an AC probe at 10 MHz on the extracted core. Magic's extraction has no n-well to substrate capacitance, and the wells on SA (92.7 um^2) and SB (185.4 um^2) add to it by that much junction area. The capacitance that the correction outputs add to the TIA inputs rose from 43-54 fF with the steering pair as a schematic (CI at commit 8895e18) to 64-76 fF with its extraction.
 
-The rail rejection at 100 kHz fell from 51.9 dB (worst, CI at commit f3b473e) to 46.2 dB with RANGE, because the kick capacitor ties pd to VSS while RANGE is low. A schematic run without the capacitor gives 53.1-59.4 dB over the corners (the design review's section on the RANGE design). It stays 16 dB above the specification's 30 dB. In the same run the loop bench reports wander_mv = 55.5 mV at tt, the pattern wander that the scaled data rate brings and that is never judged. The rail couples 335 nA/V into the differential correction current at 100 kHz at tt, so 50 mVpp of ripple moves the TIA's output by about 0.08 mVpp through 5 kOhm.
+The rail rejection at 100 kHz fell from 51.9 dB (worst, CI at commit f3b473e) to 46.2 dB with RANGE (CI at commit 724b5d0, extracted), because the kick capacitor ties pd to VSS while RANGE is low. A schematic run without the capacitor gives 53.1-59.4 dB over the corners (the design review's section on the RANGE design). It stays 16 dB above the specification's 30 dB. In the same run the loop bench reports wander_mv = 55.5 mV at tt, the pattern wander that the scaled data rate brings and that is never judged. The rail couples 335 nA/V into the differential correction current at 100 kHz at tt, so 50 mVpp of ripple moves the TIA's output by about 0.08 mVpp through 5 kOhm.
 
-At RANGE high the integrator's G_m at zero input is exactly half its RANGE low value at every corner (lin), f_u is 0.504-0.506 of it (ugf), and the model bench fits a ratio of 0.500. The loop corners with the 10 kOhm TIA at RANGE high equal those of the 5 kOhm TIA at RANGE low within 0.1%, so they sit at the same two ends of the band: 20.51 kHz at ss_hot, +35 uA and IREF 1.8 uA, and 78.11 kHz at ff_cold, balance and IREF 2.2 uA.
+In the same CI run, with every block extracted, the integrator's G_m at zero input at RANGE high is exactly half its RANGE low value at every corner (lin), f_u is 0.504-0.506 of it (ugf), and the model bench fits a ratio of 0.500. The loop corners with the 10 kOhm TIA at RANGE high equal those of the 5 kOhm TIA at RANGE low within 0.1%, so they sit at the same two ends of the band: 20.51 kHz at ss_hot, +35 uA and IREF 1.8 uA, and 78.11 kHz at ff_cold, balance and IREF 2.2 uA.
 
 Each block's shortest bench was also run at the crossings of the specification's ranges (slow and cold, fast and hot at 3.0 V, slow devices with bcs passives and fast devices with wcs passives), with every block extracted, at commit 724b5d0, the commit of the CI run: ugf, lin, loopstab and rangestep, each at every condition that its rows set, RANGE high and the 10 kOhm TIA among them. Every row was met there. The table is in runs/crossings.md, with an earlier round at RANGE low only for the benches that RANGE does not touch.
 
