@@ -1,6 +1,5 @@
 karlin idd: idle supply current with the steering tail
 
-.include cells/karlin.spice
 .include benches/tia.spice
 
 * SUPPLY AND REFERENCE

@@ -1,6 +1,5 @@
 karlin linerate: integrator mean current under 1.25 Gb/s PRBS7, loop settled
 
-.include cells/karlin.spice
 .include benches/tia.spice
 .include build/stimuli/prbs7_line.inc
 

@@ -1,6 +1,5 @@
 karlin loop: imbalance nulling from power-up with data and rail ripple
 
-.include cells/karlin.spice
 .include benches/tia.spice
 .include build/stimuli/prbs7.inc
 .include build/stimuli/rail.inc

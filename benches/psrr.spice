@@ -1,6 +1,5 @@
 karlin psrr: rail rejection to the buffer output and rail coupling into the correction current, loop closed
 
-.include cells/karlin.spice
 .include benches/tia.spice
 
 * SUPPLY AND REFERENCE

@@ -1,6 +1,5 @@
 karlin rangestep: TIA output disturbance when RANGE is toggled in the settled loop
 
-.include cells/karlin.spice
 .include benches/tia.spice
 
 * SUPPLY AND REFERENCE
