@@ -1,4 +1,4 @@
-karlin psrr: rail rejection to the buffer output and rail coupling into the correction current, loop closed
+karlin psrr: rail rejection to the buffer output, rail coupling into the correction current and the correction outputs' capacitance, loop closed
 
 .include benches/tia.spice
 
@@ -14,8 +14,11 @@ vrange RANGE 0 {range*vdd}
 xdut VDD 0 IREF TOUT_P TOUT_N CORP CORN RANGE karlin
 vcorp TIN_P CORP 0
 vcorn TIN_N CORN 0
+bdiff ndiff 0 v=i(vcorp)-i(vcorn)
 xtia TIN_P TIN_N TOUT_P TOUT_N tia
 iimb TIN_N TIN_P dc 0
+
+.options sparse
 
 .control
 save v(xdut.VCTL) i(vcorp) i(vcorn)
@@ -71,6 +74,36 @@ set rej1m_neg = "$&rej1m_neg"
 set coup100k_neg = "$&coup100k_neg"
 set coup1m_neg = "$&coup1m_neg"
 
+* OUTPUT CAPACITANCE AT BALANCE
+* Each correction output in turn gets 1 V of AC through its zero-volt source, with the rail quiet.
+* At 10 MHz the loop gain is about -70 dB and the TIA's 100 Ohm is under 0.1% of the output's
+* impedance, so the current is -j omega C of the output with its routing to the pin.
+alter iimb dc = 0
+alter vdd ac = 0
+alter vcorp ac = 1
+op
+ac lin 1 10meg 10meg
+let ccorp_ff = -1e15*imag(i(vcorp))/(2*pi*10e6)
+set ccorp = "$&ccorp_ff"
+alter vcorp ac = 0
+alter vcorn ac = 1
+ac lin 1 10meg 10meg
+let ccorn_ff = -1e15*imag(i(vcorn))/(2*pi*10e6)
+set ccorn = "$&ccorn_ff"
+
+* CLOSED-LOOP NOISE AT BALANCE
+* The differential correction current's noise at 1 V/A on ndiff, with the integrator and the
+* macro's wiring in the loop, which the noise bench leaves out by holding VINT. KLU has no noise
+* analysis, so the deck asks for Sparse, and the save list is cleared because it would leave .noise
+* with nothing to write. The spectrum is the plot before the totals, and ten points a decade from
+* 10 kHz put 100 kHz and 1 MHz at indices 10 and 20.
+alter vcorn ac = 0
+delete all
+noise v(ndiff) vdd dec 10 10k 10meg
+setplot previous
+let inoise100k_pa = 1e12*onoise_spectrum[10]
+let inoise1m_pa = 1e12*onoise_spectrum[20]
+
 * WORST OF THE THREE
 let psrr100k_bal_db = $rej100k_bal
 let psrr1m_bal_db = $rej1m_bal
@@ -82,6 +115,8 @@ let psrr100k_db = vecmin(rej100k)
 let psrr1m_db = vecmin(rej1m)
 let icoup100k_na = vecmax(coup100k)
 let icoup1m_na = vecmax(coup1m)
-print psrr100k_db psrr1m_db psrr100k_bal_db psrr1m_bal_db icoup100k_na icoup1m_na
+let ccorp_ff = $ccorp
+let ccorn_ff = $ccorn
+print psrr100k_db psrr1m_db psrr100k_bal_db psrr1m_bal_db icoup100k_na icoup1m_na ccorp_ff ccorn_ff inoise100k_pa inoise1m_pa
 .endc
 .end
