@@ -19,15 +19,32 @@ vinjn INN TOUT_N dc 0 ac -0.5
 xtia CORP CORN TOUT_P TOUT_N tia
 iimb CORN CORP dc 0
 
+* OPERATING POINT
+* The bench sets VINT through 1 TH, which is a short at DC and open from 1 Hz up (6 TOhm against
+* 8 GOhm of C_int). vhold is first swept to where the OTA's output current is zero, which is the
+* loop's equilibrium whatever its sign, so a loop that is wrongly made positive still gets its
+* loop gain measured at its own balance instead of latching to a rail. A positive loop also has
+* zero current where the OTA's output meets a rail, so the fine sweep is centred where the TIA
+* output is nulled, which has one crossing.
+vhold HOLD 0 dc 1
+lhold HOLD xdut.VINT 1e12
+
 * THREE STATES
 * Balance, then +35 uA and -35 uA of differential imbalance into the TIA input on CORP. The pair compresses
 * towards the ends of its range, so G_s and the loop corner are lowest there.
 .control
-save v(INP) v(INN) v(TOUT_P) v(TOUT_N)
+save v(INP) v(INN) v(TOUT_P) v(TOUT_N) i(vhold)
 set wr_singlescale
 set wr_vecnames
 
-op
+dc vhold 0.1 2.9 10m
+let vdiff = v(TOUT_P) - v(TOUT_N)
+meas dc vnull_bal when vdiff=0
+let low = vnull_bal - 0.05
+let high = vnull_bal + 0.05
+dc vhold $&low $&high 1m
+meas dc vbal when i(vhold)=0
+alter vhold dc = vbal
 ac dec 40 1 100meg
 let tloop = -(v(TOUT_P) - v(TOUT_N)) / (v(INP) - v(INN))
 let tre = real(tloop)
@@ -35,7 +52,14 @@ let tim = imag(tloop)
 wrdata loopgain_bal.txt tre tim
 
 alter iimb dc = 17.5u
-op
+dc vhold 0.1 2.9 10m
+let vdiff = v(TOUT_P) - v(TOUT_N)
+meas dc vnull_pos when vdiff=0
+let low = vnull_pos - 0.05
+let high = vnull_pos + 0.05
+dc vhold $&low $&high 1m
+meas dc vpos when i(vhold)=0
+alter vhold dc = vpos
 ac dec 40 1 100meg
 let tloop = -(v(TOUT_P) - v(TOUT_N)) / (v(INP) - v(INN))
 let tre = real(tloop)
@@ -43,7 +67,14 @@ let tim = imag(tloop)
 wrdata loopgain_pos.txt tre tim
 
 alter iimb dc = -17.5u
-op
+dc vhold 0.1 2.9 10m
+let vdiff = v(TOUT_P) - v(TOUT_N)
+meas dc vnull_neg when vdiff=0
+let low = vnull_neg - 0.05
+let high = vnull_neg + 0.05
+dc vhold $&low $&high 1m
+meas dc vneg when i(vhold)=0
+alter vhold dc = vneg
 ac dec 40 1 100meg
 let tloop = -(v(TOUT_P) - v(TOUT_N)) / (v(INP) - v(INN))
 let tre = real(tloop)

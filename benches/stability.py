@@ -10,8 +10,11 @@ MINIMUM_POINTS = 10
 def crossings(frequency, ratio):
     """Unity-gain crossings of the return ratio T as (frequency, phase margin in degrees).
 
-    The phase is unwrapped from the lowest frequency on. Each crossing is interpolated linearly
-    in log frequency and log |T| between the two points around it.
+    The phase is unwrapped from the lowest frequency on, where it is taken within (-270, 90]
+    degrees. A negative-feedback loop lags by at most 90 degrees there (an integrator), so a loop
+    made positive, whose T starts near 180 or +90 degrees, gets a margin at or below zero instead
+    of passing. Each crossing is interpolated linearly in log frequency and log |T| between the two
+    points around it.
     """
     if np.any(frequency <= 0) or np.any(np.diff(frequency) <= 0):
         raise MeasureError("frequencies must be positive and rising")
@@ -20,11 +23,10 @@ def crossings(frequency, ratio):
         raise MeasureError("|T| is zero at some frequency")
     if magnitude[0] <= 1:
         raise MeasureError(f"|T| = {magnitude[0]:.3g} at the lowest frequency, no loop gain to cross")
-    if ratio[0].real <= 0:
-        raise MeasureError("T at the lowest frequency has a negative real part (sign of the return ratio?)")
-
     level = np.log(magnitude)
     phase = np.degrees(np.unwrap(np.angle(ratio)))
+    if phase[0] > 90:
+        phase -= 360
     result = []
     for index in range(len(level) - 1):
         low, high = level[index], level[index + 1]

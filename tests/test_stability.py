@@ -134,9 +134,23 @@ def test_low_gain_at_start_fails():
         stability.worst_crossing(FREQUENCY, sampled(loop(0.8, [(pole, 100)])))
 
 
-def test_inverted_return_ratio_fails():
-    with pytest.raises(MeasureError):
-        stability.worst_crossing(FREQUENCY, -sampled(loop(1000, [(pole, 100)])))
+# POSITIVE FEEDBACK
+# A loop whose sign is inverted is measured, with a margin at or below zero, so that a row of
+# at least 60 degrees fails on a figure rather than on a missing one.
+
+def test_inverted_return_ratio_has_negative_margin():
+    fc, pm = stability.worst_crossing(FREQUENCY, -sampled(loop(1000, [(pole, 100)])))
+    assert fc == pytest.approx(100 * math.sqrt(1000 ** 2 - 1), rel=1e-3)
+    assert pm == pytest.approx(-math.degrees(math.atan(fc / 100)), abs=0.05)
+
+
+def test_inverted_integrator_loop_has_negative_margin():
+    shape = loop(1e5, [(pole, 0.5), (pole, 150e3), (pole, 400e3)])
+    (expected_fc, expected_pm), = exact_crossings(shape)
+    fc, pm = stability.worst_crossing(FREQUENCY, -sampled(shape))
+    assert fc == pytest.approx(expected_fc, rel=1e-3)
+    assert pm == pytest.approx(expected_pm - 180, abs=0.1)
+    assert pm < 0
 
 
 # POST SCRIPT
