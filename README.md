@@ -282,6 +282,12 @@ The core holds the input filter (R_F of rppd and C_F of cap_cmim, about 400 kHz)
 
 The benches are plain ngspice decks in benches/, with a shared TIA model (benches/tia.spice: 5 kOhm differential, 100 Ohm and 0.4 pF inputs at vtin, 50 Ohm outputs at vtcm). Benches that need the buffer or the steering pair biased take IBUF and ISTEER from the core with VINT held by a source, because the extracted core has no bias subcircuit of its own. `make tables DEV=pmos L=20u` writes gm/ID, gm/gds and Cgg/gm tables of one device into build/tables/. Design failures met on the way are in notes/, and the review findings with their status are in doc/design_review.rst.
 
+## Symbol
+
+cells/karlin.sym is the xschem symbol of the top level, for a receiver schematic that places karlin beside the kit's symbols. The clone's root is appended to XSCHEM_LIBRARY_PATH in the receiver's xschemrc, and the symbol is placed as cells/karlin.sym. Its pins follow the ports of the karlin subcircuit through their sim_pinnumber, which xschem sorts the call by, so an instance netlists as `x1 VDD VSS IREF INP INN CORP CORN RANGE karlin`. The symbol is marked spice_primitive and writes only that call. The receiver's deck includes the subcircuit files, which are listed under the karlin cell of signoff/top.toml.
+
+VDD and VSS are inout pins, CORP and CORN are outputs, and every other pin is an input. A new port gets a pin with the next sim_pinnumber, and the test schematic tests/cases/karlin_symbol.sch gets a pin of its own wired to a net named net_ and the port in lower case. tests/test_symbol.py netlists that schematic with xschem and fails when the call's order differs from the .subckt line of cells/karlin.spice.
+
 ## Use
 
 The main job runs every bench at one corner, moved to a supply and temperature if asked:
@@ -310,4 +316,4 @@ The tests draw every block, run pytest on the measurement, model and record scri
 
 A bare process name in CORNER takes the configured corner of that process nearest in temperature (ss with TEMP=0 is ss_cold). The layout targets are the designer's tools, and CI's judgement of every drawn block is signoff's.
 
-The project needs ngspice 45, OpenVAF, KLayout, Magic and Netgen, Python 3 with numpy, pytest, gdstk, matplotlib and the klayout module, the IHP SG13G2 kit under PDK_ROOT, and `signoff`, the sign-off command. The last line of a `signoff run` is its verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is on the pending list. .ci/run installs the Python packages, clones the project afresh and runs `make test` with an empty HOME. It leaves the run's folders in build/ci/signoff for make records.
+The project needs ngspice 45, OpenVAF, KLayout, Magic, Netgen and xschem 3.4, Python 3 with numpy, pytest, gdstk, matplotlib and the klayout module, the IHP SG13G2 kit under PDK_ROOT, and `signoff`, the sign-off command. The last line of a `signoff run` is its verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is on the pending list. .ci/run installs the Python packages, clones the project afresh and runs `make test` with an empty HOME. It leaves the run's folders in build/ci/signoff for make records.
