@@ -35,7 +35,7 @@ PEX_core := ugf lin psrr
 PEX_buf := bufstab psrr
 PEX_steer := corr noise
 
-.PHONY: all tables stimuli sim test layout drc lvs pex model long linerate records runtimes datasheet clean
+.PHONY: all tables stimuli sim test layout drc lvs pex model long linerate wireload records runtimes datasheet clean
 
 all: stimuli
 
@@ -118,6 +118,10 @@ long: layout
 # The line-rate run is on transistors, with the core's extraction.
 linerate: stimuli layout
 	$(PYTHON) tools/record_linerate.py --corner $(CORNER_NAME) $(AT)
+
+# The datasheet compares the macro's extraction with the blocks joined by estimated wire loads.
+wireload:
+	$(PYTHON) tools/record_wireload.py
 
 # DATASHEET
 # make records copies a finished run's records into runs/ci, which is committed. .ci/run leaves
