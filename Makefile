@@ -31,11 +31,16 @@ GDS := $(BLOCKS:%=build/layout/%.gds)
 CELLS_core := cells/core.spice cells/ota.spice cells/pres.spice cells/bias.spice
 CELLS_buf := cells/buf.spice
 CELLS_steer := cells/steer.spice
+CELLS_karlin := cells/karlin.spice $(CELLS_core) $(CELLS_buf) $(CELLS_steer)
 PEX_core := ugf lin psrr
 PEX_buf := bufstab psrr
 PEX_steer := corr noise
+PEX_karlin := psrr
+# The macro is extracted and simulated with its own configuration, each block with its own.
+PEX_CONFIG = $(if $(filter karlin,$(1)),signoff/top.toml,signoff/$(1).toml)
+SIM_CONFIG = $(if $(filter karlin,$(1)),signoff/top.toml,$(CONFIG))
 
-.PHONY: all tables stimuli sim test layout drc lvs pex model long linerate records runtimes datasheet clean
+.PHONY: all tables stimuli sim test layout drc antenna lvs pex model long linerate records runtimes datasheet clean
 
 all: stimuli
 
@@ -52,7 +57,7 @@ sim: stimuli layout
 		signoff sim $(CONFIG) $$bench --corner $(CORNER_NAME) $(AT) --out build/sim/$(CORNER_NAME)/$$bench; \
 	done
 
-test: stimuli layout
+test: stimuli layout antenna
 	$(PYTHON) -m pytest -q tests
 	@set -e; for block in $(BLOCKS); do $(PYTHON) tools/kitrules.py build/layout/$$block.gds --top $$block; done
 	@echo "Open items (signoff/pending):"; cat signoff/pending
@@ -65,6 +70,9 @@ layout: $(GDS)
 build/layout/%.gds: layout/%.py layout/kit.py
 	$(PYTHON) layout/$*.py
 
+# The macro places the blocks' GDS and writes its LEF beside its own.
+build/layout/karlin.gds: $(filter-out build/layout/karlin.gds,$(GDS))
+
 drc:
 	@status=0; for block in $(DRAWN); do \
 		gds=build/layout/$$block.gds; run=build/drc/$$block; \
@@ -73,7 +81,19 @@ drc:
 		$(PYTHON) $(KIT_TECH)/drc/run_drc.py --path=$$gds --topcell=$$block --run_dir=$$run \
 			--mp=1 --density_thr=1 --no_density > $$run/run.log 2>&1 || status=1; \
 		$(PYTHON) tools/drc_summary.py $$gds $$run || status=1; \
-	done; [ $$status -eq 0 ] || echo "make drc: failed, see build/drc/*/run.log" >&2; exit $$status
+	done; \
+	$(MAKE) --no-print-directory antenna BLOCK="$(BLOCK)" || status=1; \
+	[ $$status -eq 0 ] || echo "make drc: failed, see build/drc/*/run.log and build/antenna/*/run.log" >&2; exit $$status
+
+# The kit's antenna deck, which signoff does not run. Any violation fails.
+antenna: layout
+	@status=0; for block in $(DRAWN); do \
+		gds=build/layout/$$block.gds; run=build/antenna/$$block; \
+		rm -rf $$run && mkdir -p $$run; \
+		$(PYTHON) $(KIT_TECH)/drc/run_drc.py --path=$$gds --topcell=$$block --run_dir=$$run \
+			--mp=1 --antenna_only > $$run/run.log 2>&1 || status=1; \
+		echo "Antenna check:"; $(PYTHON) tools/drc_summary.py $$gds $$run || status=1; \
+	done; [ $$status -eq 0 ] || echo "make antenna: failed, see build/antenna/*/run.log" >&2; exit $$status
 
 # The kit's reader takes its devices as M, C and R elements, not as the subcircuit calls that ngspice needs.
 lvs:
@@ -82,6 +102,7 @@ lvs:
 		test -f $$gds || { echo "make lvs: $$gds is missing, run make layout" >&2; status=1; continue; }; \
 		rm -rf $$run && mkdir -p $$run; \
 		case $$block in core) cells="$(CELLS_core)";; buf) cells="$(CELLS_buf)";; steer) cells="$(CELLS_steer)";; \
+			karlin) cells="$(CELLS_karlin)";; \
 			*) echo "make lvs: no schematic files for $$block" >&2; status=1; continue;; esac; \
 		cat $$cells | sed -E -e 's/^x(\S+ .*\bsg13_hv_[np]mos\b)/M\1/I' -e 's/^x(\S+ .*\bcap_cmim\b)/C\1/I' \
 			-e 's/^x(\S+ .*\brppd\b)/R\1/I' > $$run/$$block.spice; \
@@ -93,13 +114,12 @@ lvs:
 
 # The extraction is what signoff simulates; the benches below pick it up through each block's layout key.
 pex: layout
-	@set -e; for block in $(DRAWN); do \
-		signoff extract signoff/$$block.toml $$block; \
-		case $$block in core) benches="$(PEX_core)";; buf) benches="$(PEX_buf)";; steer) benches="$(PEX_steer)";; esac; \
-		for bench in $$benches; do \
-			signoff sim $(CONFIG) $$bench --corner $(CORNER_NAME) $(AT) --out build/pex/$(CORNER_NAME)/$$bench; \
-		done; \
-	done
+	@set -e; $(foreach block,$(DRAWN), \
+		signoff extract $(call PEX_CONFIG,$(block)) $(block); \
+		for bench in $(PEX_$(block)); do \
+			signoff sim $(call SIM_CONFIG,$(block)) $$bench --corner $(CORNER_NAME) $(AT) \
+				--out build/pex/$(CORNER_NAME)/$(block)/$$bench; \
+		done;)
 
 # MODEL AND LONG RUNS
 # make model fits at one corner and leaves the parameters and the compiled model in build/model.

@@ -25,10 +25,11 @@ ROOT = Path(__file__).resolve().parent.parent
 # LAYERS
 LAYERS = {"activ": (1, 0), "poly": (5, 0), "cont": (6, 0), "psd": (14, 0), "nwell": (31, 0), "tgo": (44, 0),
           "m1": (8, 0), "v1": (19, 0), "m2": (10, 0), "v2": (29, 0), "m3": (30, 0), "v3": (49, 0),
-          "m4": (50, 0), "v4": (66, 0), "m5": (67, 0), "tv1": (125, 0), "tm1": (126, 0)}
+          "m4": (50, 0), "v4": (66, 0), "m5": (67, 0), "tv1": (125, 0), "tm1": (126, 0),
+          "tv2": (133, 0), "tm2": (134, 0)}
 METALS = ["m1", "m2", "m3", "m4", "m5", "tm1"]
 CUTS = {"m1": "v1", "m2": "v2", "m3": "v3", "m4": "v4", "m5": "tv1"}
-SPACE = {"m1": 0.18, "m2": 0.21, "m3": 0.21, "m4": 0.21, "m5": 0.21, "tm1": 1.64}
+SPACE = {"m1": 0.18, "m2": 0.21, "m3": 0.21, "m4": 0.21, "m5": 0.21, "tm1": 1.64, "tm2": 2.0}
 WIRE = 0.3  # below the 0.39 um width where the wider spacing of M2.e and alike starts
 GAP = 0.7  # between active areas in a row; 0.6 leaves pSD 0.24 um apart (pSD.b)
 
