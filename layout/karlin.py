@@ -16,7 +16,7 @@ LEF = ROOT / "build/layout/karlin.lef"
 # it, mirrored so that its outputs face the core, with its lower edge level with the core's. The buffer
 # sits above the steering pair, its input spines facing the core. A 5 um channel between the core
 # and the right column carries RANGE up to the top edge and CORP and CORN down to the bottom one.
-# All coordinates below are the macro's; the helpers take a point in a block's own frame.
+# Coordinates are the macro's, and the helpers core, buf and steer take a point in a block's own frame.
 CORE = (121.8, 93.0)
 CHANNEL = 280.45  # the core's right edge
 STEER_X = 285.5  # left edge of the mirrored steering pair and of the buffer
@@ -79,8 +79,8 @@ def main():
     drawing.place(load("steer"), STEER, rotation=math.pi, x_reflection=True)
 
     # DATA INPUTS
-    # From the filter resistors' heads left in Metal2 and down in Metal3. INP starts 2 um higher, so INN
-    # runs 2 um further left; both are 9.53 um long and cross each other once.
+    # From the filter resistors' heads left in Metal2 and down in Metal3. INN's head is 2 um lower, so it
+    # runs 2 um further left, which makes both 9.53 um long. They cross each other once.
     for net, y, x in (("INP", -86.35, 234.8), ("INN", -88.35, 232.8)):
         hx, hy = core(115.88, y)
         via(net, hx, hy, "m1", "m2")
@@ -101,7 +101,7 @@ def main():
 
     # VINT
     # Off the core's VINT track in Metal4, under the Metal5 bottom plate of the INN filter capacitor, up
-    # the channel and onto the buffer's INP riser. It stays below the RANGE wire and clear of VDD.
+    # the channel and onto the buffer's INP riser. It stays below the RANGE wire.
     start = core(113.2, -12.0)
     jog = 282.5
     end = buf(4.54, 13.66)

@@ -196,15 +196,38 @@ Each fault is a patch that signoff applies to a copy of the project, whose first
 
 ## Layout
 
-Every block is drawn by a short script of its own in layout/, which places the kit's PCells one at a time through the klayout module and wires them with gdstk. layout/kit.py holds what the three scripts share: the kit's loading, the layer table, the drawing primitives and tie rows, the transistor helper and a spacing check between nets. The top level is not drawn yet, so the nets between the blocks (VCTL, CORP, CORN, IBUF and ISTEER) carry the estimated wire loads of cells/karlin.spice in every bench.
+Every block is drawn by a short script of its own in layout/, which places the kit's PCells one at a time through the klayout module and wires them with gdstk. layout/kit.py holds what the scripts share: the kit's loading, the layer table, the drawing primitives and tie rows, the transistor helper and a spacing check between nets. layout/karlin.py places the three blocks' GDS as the macro and wires them.
 
 | Block | Script | Size | Area | Devices | DRC | LVS | Wiring extracted |
 |---|---|---|---|---|---|---|---|
 | Core | layout/core.py | 280.5 x 146.5 um | 41,092 um^2 | 105 | 0 violations | 105 devices and 9 ports match | 1238 fF |
 | Buffer | layout/buf.py | 86.0 x 60.4 um | 5,194 um^2 | 35 | 0 violations | 35 devices and 6 ports match | 236.5 fF |
 | Steering pair | layout/steer.py | 149.6 x 74.7 um | 11,171 um^2 | 38 | 0 violations | 38 devices and 6 ports match | 538.9 fF |
+| Macro | layout/karlin.py | 435.1 x 146.7 um | 63,836 um^2 | 178 | 0 violations | 178 devices and 8 ports match | 2133 fF |
 
-The devices are those that LVS matched, with every multi-finger device counted once. DRC, LVS and the extraction's wiring capacitance are from the checks of each block's own configuration in the CI run at commit 724b5d0.
+The devices are those that LVS matched, with every multi-finger device counted once. DRC, LVS and the extraction's wiring capacitance of the blocks are from the checks of each block's own configuration in the CI run at commit 724b5d0, and the macro's from `signoff run signoff/top.toml` on the branch that drew it.
+
+### Macro
+
+![macro layout](doc/karlin_layout.png)
+
+The core fills the left. The steering pair stands right of it, mirrored so that its outputs face the core, and the buffer sits above the steering pair with its input spines facing the core. A 5 um channel between the core and the right column carries RANGE to the top edge and CORP and CORN to the bottom edge.
+
+| Pin | Edge | Layer |
+|---|---|---|
+| INP, INN, CORP, CORN | bottom, within 52 um of each other | Metal3 |
+| VSS | bottom, 4.9 um wide | TopMetal2 |
+| IREF | top | Metal5 |
+| RANGE | top, with a free Metal3 track to its right for one more input | Metal3 |
+| VDD | top, the 12.2 um strap | TopMetal2 |
+
+- INP and INN leave the filter resistors' heads in Metal2 and drop to the edge in Metal3. INN runs 2 um further left because its head is 2 um lower, so both are 9.53 um long, and they cross once. CORP and CORN follow the same pattern at the steering pair's edge, 12.8 um each.
+- VINT leaves the core's VINT track in Metal4 under the Metal5 bottom plate of the INN filter capacitor, rises in the channel and lands on the buffer's INP riser. It stays 3.4 um below the RANGE wire and runs beside no VDD wire, though it crosses five of the core's Metal3 risers at right angles, among them one of VDD and the RANGE inverters' output full.
+- VCTL rises in Metal4 from the steering pair's CTL line to the buffer's OUT spine and goes on across the buffer to its INM riser.
+- IBUF and ISTEER leave the core's sinks below its vcp line and run in TopMetal2. ISTEER passes between the two filter capacitors, which it sees alike, and under the VSS strap in TopMetal1.
+- VDD is a TopMetal2 strap over the top rungs of the core and the buffer, with a branch down past the buffer to the steering pair's n-well rail. VSS is a TopMetal2 strap down the steering pair's inner edge to the bottom edge, with branches to the buffer's bottom rung and to the core's ring above its filter capacitors.
+
+The psrr row of signoff/top.toml runs on this extraction: 46.5 dB at 100 kHz at tt, against 52.6 dB with the estimated wire loads that the schematic carried before, and at least 30 dB required.
 
 ### Core
 
@@ -302,10 +325,11 @@ The tests draw every block, run pytest on the measurement, model and record scri
 | make records RUNS=build/ci/signoff | copies a finished CI run's tables, small curves and run times into runs/ci/ |
 | make runtimes | prints each deck's time per corner from runs/ci/runtimes.csv |
 | make datasheet | writes doc/datasheet.md and its plots from runs/ci/ and runs/long* |
-| make layout | draws build/layout/core.gds, buf.gds and steer.gds and their pictures doc/*_layout.png |
-| make drc BLOCK=buf | runs the kit's KLayout DRC deck on one block, one thread; every block without BLOCK |
+| make layout | draws build/layout/core.gds, buf.gds and steer.gds, then the macro karlin.gds with its abstract karlin.lef, and their pictures doc/*_layout.png |
+| make drc BLOCK=buf | runs the kit's KLayout DRC deck on one block, one thread, and then make antenna; every block and the macro without BLOCK |
+| make antenna BLOCK=karlin | runs the kit's antenna deck on one block and fails on any violation; every block and the macro without BLOCK. make test runs it |
 | make lvs BLOCK=buf | runs the kit's KLayout LVS deck on one block against its schematic files; every block without BLOCK |
-| make pex BLOCK=core CORNER=tt | extracts a block with Magic (`signoff extract`) and runs the benches of signoff/karlin.toml that lean on it at that corner (core: ugf, lin, psrr; buf: bufstab, psrr; steer: corr, noise); every block without BLOCK |
+| make pex BLOCK=core CORNER=tt | extracts a block with Magic (`signoff extract`) and runs the benches of signoff/karlin.toml that lean on it at that corner (core: ugf, lin, psrr; buf: bufstab, psrr; steer: corr, noise), or for karlin the psrr bench of signoff/top.toml; every block without BLOCK |
 | make tables DEV=pmos L=20u | writes gm/ID, gm/gds and Cgg/gm tables of one device into build/tables/ |
 
 A bare process name in CORNER takes the configured corner of that process nearest in temperature (ss with TEMP=0 is ss_cold). The layout targets are the designer's tools, and CI's judgement of every drawn block is signoff's.
