@@ -1,7 +1,7 @@
 Design review findings
 ======================
 
-Failing cases were worked through the plan before any circuit existed, and a second reading of the plan and the specification added one more case (DR1 to DR8). The first cut was then read as netlists and benches and its benches were run again at single corners, which gave R1 to R5. Each row names the fix and the bench that covers it. Figures in the failing cases come from schematic runs of the plan's first cut. Figures in the fixes and the status of DR1 to R5 come from the CI run at commit 8895e18, in which the core is extracted and the buffer and steering pair are schematics. A review of the landed IP and of the plan's work beyond the specification gave R6 to R8 and A1 to A5. The figures of R6, R7 and A1 come from the runs that their rows name, with all three blocks extracted. Their failing cases come from the review's own runs and estimates. R8, A3 and A5 are closed by the second corner range (RANGE), whose figures come from the CI run at commit 724b5d0 with every block extracted. A2 and A4 wait for the drawn macro, which signoff/pending lists. A review of the drawn buffer and steering pair and of the plan for SLEEP gave R9 to R11 and B1 to B4. R10, B1 (its RANGE part) and B2 concern RANGE and are closed with it. R9, R11 and B4 wait for the drawn macro, and B3 and the rest of B1 for SLEEP. The RANGE design itself was then reviewed, which gave C1 to C5.
+Failing cases were worked through the plan before any circuit existed, and a second reading of the plan and the specification added one more case (DR1 to DR8). The first cut was then read as netlists and benches and its benches were run again at single corners, which gave R1 to R5. Each row names the fix and the bench that covers it. Figures in the failing cases come from schematic runs of the plan's first cut. Figures in the fixes and the status of DR1 to R5 come from the CI run at commit 8895e18, in which the core is extracted and the buffer and steering pair are schematics. A review of the landed IP and of the plan's work beyond the specification gave R6 to R8 and A1 to A5. The figures of R6, R7 and A1 come from the runs that their rows name, with all three blocks extracted. Their failing cases come from the review's own runs and estimates. R8, A3 and A5 are closed by the second corner range (RANGE), whose figures come from the CI run at commit 724b5d0 with every block extracted. A2 and A4 are closed by the drawn macro. A review of the drawn buffer and steering pair and of the plan for SLEEP gave R9 to R11 and B1 to B4. R10, B1 (its RANGE part) and B2 concern RANGE and are closed with it. R9, R11 and B4 are closed by the drawn macro, whose figures come from the CI run at commit 2bd9fb8 with the macro extracted, and B3 and the rest of B1 wait for SLEEP. The RANGE design itself was then reviewed, which gave C1 to C5.
 
 .. list-table::
    :header-rows: 1
@@ -118,9 +118,9 @@ Failing cases were worked through the plan before any circuit existed, and a sec
    * - A2
      - A configuration of the drawn macro (signoff/top.toml) with no locked limits file of its own would pass the lock check with limits of its own, so the macro's limits would be unlocked.
      - Blocks the top-level step
-     - The locked top limits file is in signoff/ beside the others. signoff/top.toml is written with the drawn macro, which is not drawn yet.
-     - The top configuration, once the macro is drawn. Until then the item top of signoff/pending.
-     - Open
+     - signoff/top.toml includes the locked top limits file, an equal copy of the lock's, and lists karlin alone with every block's schematic, the macro's GDS and its LEF abstract. It judges DRC, LVS of the whole IP (178 devices and 8 ports), the extraction, the abstract and psrr on the macro's extraction, 46.1-47.1 dB at 100 kHz over the corners.
+     - The top configuration, SIGNOFF PASS in the CI run at commit 2bd9fb8.
+     - Met with the macro extracted
    * - A3
      - A RANGE switch on the shared cascode bias vcn. While RANGE passes between about 0.7 V and the inverter's trip point, a transmission gate and a pull-down both conduct, and vcn (about 0.35 pF, recharged by the cascode branch) is held near VSS for about 0.25 us, so every NMOS cascode drops out.
      - Degrades margin at a mode change
@@ -130,9 +130,9 @@ Failing cases were worked through the plan before any circuit existed, and a sec
    * - A4
      - Once the macro is drawn, cells/karlin.spice drops its wire loads for the macro's LVS, but signoff/karlin.toml would still simulate the top as a schematic over the block extractions, so loop, idd and psrr would run with no load between the blocks.
      - Gap
-     - The macro is to be listed in signoff/karlin.toml with its own layout beside core, buf and steer, and the decks stop including cells/karlin.spice. Until then the wire loads stay in cells/karlin.spice.
-     - The top-level run, once the macro is drawn. Until then the item top of signoff/pending.
-     - Open
+     - karlin is listed in signoff/karlin.toml with the macro's layout beside core, buf and steer, cells/karlin.spice has lost its wire loads, and no deck includes it. Every bench that instantiates karlin (psrr, idd, loop, loopstab, rangestep) ran on the macro's flat extraction, and every bench of one block on that block's own.
+     - The netlists column of the results in the CI run at commit 2bd9fb8, which names the extracted macro for each of those rows.
+     - Met with the macro extracted
    * - A5
      - A 10 kOhm TIA with the bench's +-80 uA of data swings +-800 mV, and after the input filter a 7-bit run at 12.5 Mb/s reaches about +-620 mV at the integrator, past the 475 mV where G_m is 10% down at ff_cold. At the -35 uA step at ss_cold one input nears 1.96 V and its source node the supply.
      - Degrades margin
@@ -160,15 +160,15 @@ Failing cases were worked through the plan before any circuit existed, and a sec
    * - R9
      - Nothing checks antenna rules. signoff's DRC runs none, and make drc calls the kit's deck without them, while RANGE and later SLEEP are pins at the macro's edge that drive gates.
      - Gap at integration
-     - make drc is to run the kit's antenna deck on every drawn block and the macro, and make test to fail on a violation, with a pending row for signoff. Not built yet.
-     - make drc in make test, once the macro is drawn. Until then the item top of signoff/pending.
-     - Open
+     - make antenna runs the kit's antenna deck (its --antenna_only option) on core, buf, steer and the macro, and fails on any violation. make drc and make test run it. tests/test_antenna.py draws a gate under a 150 um Metal1 plate, which it must fail, and under a 1 um plate, which it must pass. signoff/pending keeps the item antenna with a reason that starts with 'tool:', because signoff's drawn checks run no antenna rules.
+     - make antenna in make test: 0 violations on all four in the CI run at commit 2bd9fb8.
+     - Met by our own check. Open for signoff (tool)
    * - R11
      - loopstab opens the loop between the buffer output and the steering gate. Above the buffer's unity-gain frequency its output impedance rises while the gate's falls, so the loop-gain plot shows the injection, not the loop, above a few MHz. The phase margin at the crossing is unaffected.
      - Misleading figure
-     - loopstab is to open the loop at karlin's inputs once the macro is drawn. Not built yet.
-     - loop_pm and the loop-corner rows on the macro's extraction. Until then the item top of signoff/pending.
-     - Open
+     - loopstab instantiates karlin and opens the loop at its inputs, half the test signal in each leg between the TIA outputs and INP and INN. The TIA's 50 Ohm outputs drive the input filter's 189 kOhm, so the ratio is the loop gain at every frequency. On the macro's extraction it stays under -34 dB from 1 MHz up and ends at -65 dB at 100 MHz at every corner, instead of climbing. VINT is set through 1 TH at the loop's own balance, which leaves the figures unchanged (54.695 kHz and 77.12 deg at tt on the schematic, both ways) and lets a loop made positive be measured (notes on the loop bench with the outputs swapped). The loop corners moved by at most 0.04 kHz against the run with estimated wire loads.
+     - loop_pm and the loop-corner rows on the macro's extraction, the datasheet's loop-gain plot, and the planted fault corp_corn_swap, which loop_pm catches at -100.7 deg.
+     - Met with the macro extracted
    * - B3
      - In power-down the supply current would count IREF, which the receiver keeps feeding, against a 1 uA row.
      - Misses its own row (SLEEP)
@@ -178,9 +178,9 @@ Failing cases were worked through the plan before any circuit existed, and a sec
    * - B4
      - ccorp_ff and ccorn_ff (64-76 fF) come from the corr bench, which instantiates the steering pair alone, so neither the estimated wire loads nor the routing to the macro's pins is in them.
      - Misleading figure
-     - The figure is to come from a deck that instantiates karlin once the macro is drawn. Not built yet.
-     - The macro's run. Until then the item top of signoff/pending.
-     - Open
+     - psrr, which instantiates karlin with the loop closed, reads each output's capacitance at 10 MHz through its zero-volt source. On the macro's extraction CORP adds 65.2-68.9 fF and CORN 70.7-77.4 fF over the corners, 1-2 fF more than the steering pair alone, because each output runs 12.8 um to its pin. The estimated 40 fF a net had put them at 104-108 and 110-116 fF (make wireload).
+     - The datasheet's figure, from psrr in the CI run at commit 2bd9fb8 on the extracted macro.
+     - Met with the macro extracted
 
 Lesser remarks on the landed IP
 -------------------------------
