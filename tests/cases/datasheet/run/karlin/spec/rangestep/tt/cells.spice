@@ -1,10 +1,4 @@
 * The cells of bench rangestep
-* core, extracted by Magic
-.subckt core VDD VSS IREF INP INN VINT IBUF ISTEER RANGE
-.ends
-* buf, extracted by Magic
-.subckt buf VDD VSS INP INM OUT IBIAS
-.ends
-* steer, extracted by Magic
-.subckt steer VDD VSS CTL OUTP OUTN IBIAS
+* karlin, extracted by Magic
+.subckt karlin VDD VSS IREF INP INN CORP CORN RANGE
 .ends
