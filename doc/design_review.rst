@@ -154,9 +154,9 @@ Failing cases were worked through the plan before any circuit existed, and a sec
    * - B2
      - The plan forecast CI at 13-15 minutes after the buffer, the steering pair and the macro were drawn, and CI took 17 minutes with the first two alone. RANGE adds about 15 loop-length runs, each at least 33,500 points because the loop deck's 10 ns print step also caps its time step.
      - Breaks the 30-minute aim
-     - The per-deck times are counted from the CI run (runs/ci/runtimes.csv, `make runtimes`, in the README). The loop deck's largest step is now 40 ns, half a bit, which cut its points by 26% and moved its figures by microvolts at tt (notes on the loop bench's maximum step). RANGE adds one loop run per corner (the 10 kOhm TIA), and its other rows and its fault run on short decks. CI took 23 min 41 s from a fresh clone on 8 cores at commit 724b5d0, of which the loop deck's 20 runs are three quarters of the 2 h 21 min of bench CPU time.
+     - The per-deck times are counted from the CI run (runs/ci/runtimes.csv, `make runtimes`, in the README). The loop deck's largest step is now 40 ns, half a bit, which cut its points by 26% and moved its figures by microvolts at tt (notes on the loop bench's maximum step). RANGE adds one loop run per corner (the 10 kOhm TIA), and its other rows and its fault run on short decks. CI took 23 min 41 s from a fresh clone on 8 cores at commit 724b5d0, of which the loop deck's 20 runs are three quarters of the 2 h 21 min of bench CPU time. The loop deck was timed on the macro's flat extraction at tt before it moved there (4 min 9 s for its four runs, 234 s a run against 290 s on the three block extractions). With the macro, CI took 21 min 37 s at commit 2bd9fb8 and the bench CPU time fell to 2 h 2 min.
      - The CI wall time in the README, under 30 minutes.
-     - Met for RANGE. The macro and SLEEP add to it
+     - Met for RANGE and the macro. SLEEP adds to it
    * - R9
      - Nothing checks antenna rules. signoff's DRC runs none, and make drc calls the kit's deck without them, while RANGE and later SLEEP are pins at the macro's edge that drive gates.
      - Gap at integration

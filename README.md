@@ -14,6 +14,25 @@ karlin is the DC-restore integrator for the optical receiver of a 3.3 V network-
  IREF 2 uA --> bias --> every block's bias current
 ```
 
+## Macro
+
+![karlin macro](doc/karlin_layout.png)
+
+karlin is one macro of 435.1 x 146.7 um (63,836 um^2), drawn by layout/karlin.py from the drawn core, buffer and steering pair. The four pins that face the TIA sit together on the bottom edge, and the supplies are TopMetal2 straps. build/layout/karlin.lef is its abstract, with each pin on its own metal and obstructions over the rest.
+
+| Pin | Metal | Side | Direction |
+|---|---|---|---|
+| VDD | TopMetal2 | top | inout |
+| VSS | TopMetal2 | bottom | inout |
+| IREF | Metal5 | top | input |
+| INP | Metal3 | bottom | input |
+| INN | Metal3 | bottom | input |
+| CORP | Metal3 | bottom | output |
+| CORN | Metal3 | bottom | output |
+| RANGE | Metal3 | top | input |
+
+signoff/top.toml judges the macro alone: DRC (0 errors), LVS of the whole IP (178 devices and 8 ports match), its extraction (2,133 fF of wiring, 120 fF more than the three blocks on their own), its LEF and the rail rejection on its extraction. It ended in SIGNOFF PASS in the CI run at commit 2bd9fb8. The pin table is taken from the LEF of that run's layout (runs/ci/pins.csv).
+
 ## Ports
 
 | Port | Kind | Range | Use |
@@ -29,114 +48,135 @@ The tail and every bias current follow IREF, so the rows at the ends of its rang
 
 ## Results
 
-The figures below are from spec/table.md of `signoff run signoff/karlin.toml` in the CI run at commit 724b5d0 (2026-12-24, five corners, 40 mismatch samples for each offset row), which ended in SIGNOFF PASS. The core, the buffer and the steering pair are drawn, so every bench simulates their extractions (Magic, capacitance only). The top level is not drawn yet, so the nets between the blocks carry the estimated wire loads of cells/karlin.spice. The last column names the netlists each row ran on. Rows with iref in their place ran with IREF at 1.8 uA and 2.2 uA, rows with range=1 at RANGE high, rows with rt=10k with a 10 kOhm TIA (and the loop's data at +-40 uA), and every other row at 2 uA, RANGE low and the 5 kOhm bench TIA.
+The figures below are from spec/table.md of `signoff run signoff/karlin.toml` and `signoff run signoff/top.toml` in the CI run at commit 2bd9fb8 (2026-12-24, five corners, 40 mismatch samples for each offset row), which ended in SIGNOFF PASS for both. Every bench that instantiates karlin (psrr, idd, loop, loopstab, rangestep) simulates the macro's flat extraction (Magic, capacitance only), with every wire between the blocks and to the pins. Every bench of one block (ugf, lin, offset, corr, noise, bufstab) simulates that block's own extraction. The last column names the view each row ran on, from runs/ci/values.csv. Rows with iref in their place ran with IREF at 1.8 uA and 2.2 uA, rows with range=1 at RANGE high, rows with rt=10k with a 10 kOhm TIA (and the loop's data at +-40 uA), and every other row at 2 uA, RANGE low and the 5 kOhm bench TIA.
 
-| Row | Limit | Worst | Unit | Where | Least | Greatest | Status | Netlists |
-|---|---|---|---|---|---|---|---|---|
-| Integrator unity-gain frequency with its 20 pF cap_cmim | at least 20, at most 80 | 72.445 | kHz | ff_cold | 46.432 | 72.445 | met | extracted core and buffer |
-| Differential input where incremental Gm is 10% below its zero-input value, smaller side | at least 400 | 509.86 | mV | ff_cold | 509.86 | 629.98 | met | extracted core |
-| HD3 of the integrator current at 400 mVpp differential, from the DC transfer | at most -40 | -60.305 | dBc | ff_cold | -63.307 | -60.305 | met | extracted core |
-| Input offset sigma, untrimmed, mismatch at typical | at most 6 | 1.7694 | mV | tt, sigma of 40 samples | 1.7694 | 1.7694 | met | extracted core |
-| Positive differential correction current over the buffer's output range, 3.0 V supply | at least 35 | 46.684 | uA | ff_hot vdd=3.0 | 46.684 | 46.954 | met | extracted core, buffer and steering pair |
-| Negative differential correction current (magnitude) over the buffer's output range, 3.0 V supply | at least 35 | 49.288 | uA | ss_hot vdd=3.0 | 49.288 | 50.789 | met | extracted core, buffer and steering pair |
-| Rejection from the supply rail to the buffer output at 100 kHz, loop closed | at least 30 | 46.193 | dB | ff_cold | 46.193 | 47.197 | met | extracted core, buffer and steering pair |
-| Supply current including the steering tail, idle, from a transient | at most 180 | 125.83 | uA | tt | 125.83 | 125.83 | met | extracted core, buffer and steering pair |
-| Mean TIA output after settling with +35 uA and -35 uA imbalance and data, typical | at most 10 | 0.030776 | mV | tt | 0.030776 | 0.030776 | met | extracted core, buffer and steering pair |
-| Mean TIA output after settling with +35 uA and -35 uA imbalance and data, every corner | at most 10 | 0.29545 | mV | ff_hot | 0.021174 | 0.29545 | met | extracted core, buffer and steering pair |
-| Supply ramp start to the loop held within 10 mV of balance, +35 uA imbalance and data running | at most 200 | 50.8 | us | ss_cold | 30.48 | 50.8 | met | extracted core, buffer and steering pair |
-| Buffer phase margin as a unity-gain follower with its steering-pair load | at least 45 | 78.827 | deg | ff_cold | 78.827 | 81.737 | met | extracted core, buffer and steering pair |
-| DC-restore loop phase margin through the TIA model | at least 60 | 74.746 | deg | ff_cold | 74.746 | 79.339 | met | extracted core, buffer and steering pair |
-| Model against transistors on integrator unity-gain frequency, magnitude of the error | at most 10 | 0.65779 | % | ff_cold | 0.44426 | 0.65779 | met | model fitted from the extracted core, buffer and steering pair |
-| Rail rejection at 1 MHz | at least 30 | 53.406 | dB | ff_cold | 53.406 | 57.338 | met (stretch) | extracted core, buffer and steering pair |
-| HD3 of the integrator current at 800 mVpp differential, on the model | at most -40 | -47.341 | dBc | ff_cold | -50.674 | -47.341 | met (stretch) | model fitted from the extracted core, buffer and steering pair |
-| DC-restore loop corner at balance, with the bench TIA (5 kOhm) | at least 20, at most 80 | 72.846 | kHz | ff_cold | 37.372 | 72.846 | met | extracted core, buffer and steering pair |
-| DC-restore loop corner at +35 uA of imbalance, with the bench TIA (5 kOhm) | at least 20, at most 80 | 27.505 | kHz | ss_hot | 27.505 | 54.705 | met | extracted core, buffer and steering pair |
-| DC-restore loop corner at -35 uA of imbalance, with the bench TIA (5 kOhm) | at least 20, at most 80 | 29.47 | kHz | ss_hot | 29.47 | 58.518 | met | extracted core, buffer and steering pair |
-| Positive differential correction current at 3.0 V, at each end of the reference current's +-10% | at least 35 | 41.793 | uA | ff_hot iref=1.8u vdd=3.0 | 41.793 | 51.695 | met | extracted core, buffer and steering pair |
-| Negative differential correction current (magnitude) at 3.0 V, at each end of the reference current's +-10% | at least 35 | 44.575 | uA | ss_hot iref=1.8u vdd=3.0 | 44.575 | 55.562 | met | extracted core, buffer and steering pair |
-| Supply ramp start to the loop held within 10 mV of balance, at each end of the reference current's +-10% | at most 200 | 71.12 | us | ss_cold iref=1.8u | 20.32 | 71.12 | met | extracted core, buffer and steering pair |
-| DC-restore loop corner at balance, at each end of the reference current's +-10% | at least 20, at most 80 | 78.115 | kHz | ff_cold iref=2.2u | 34.373 | 78.115 | met | extracted core, buffer and steering pair |
-| DC-restore loop corner at +35 uA of imbalance, at each end of the reference current's +-10% | at least 20, at most 80 | 20.523 | kHz | ss_hot iref=1.8u | 20.523 | 64.419 | met | extracted core, buffer and steering pair |
-| DC-restore loop corner at -35 uA of imbalance, at each end of the reference current's +-10% | at least 20, at most 80 | 23.265 | kHz | ss_hot iref=1.8u | 23.265 | 67.459 | met | extracted core, buffer and steering pair |
-| Integrator unity-gain frequency at RANGE high | at least 10, at most 40 | 36.625 | kHz | ff_cold range=1 | 23.417 | 36.625 | met | extracted core and buffer |
-| Differential input where incremental Gm is 10% below its zero-input value, smaller side, at RANGE high | at least 400 | 509.86 | mV | ff_cold range=1 | 509.86 | 630.02 | met | extracted core |
-| HD3 of the integrator current at 400 mVpp differential, from the DC transfer, at RANGE high | at most -40 | -60.305 | dBc | ff_cold range=1 | -63.307 | -60.305 | met | extracted core |
-| Input offset sigma, untrimmed, mismatch at typical, at RANGE high | at most 6 | 2.2776 | mV | tt range=1, sigma of 40 samples | 2.2776 | 2.2776 | met | extracted core |
-| DC-restore loop corner at balance, at RANGE high with a 10 kOhm TIA | at least 20, at most 80 | 72.844 | kHz | ff_cold range=1 rt=10k | 37.358 | 72.844 | met | extracted core, buffer and steering pair |
-| DC-restore loop corner at +35 uA of imbalance, at RANGE high with a 10 kOhm TIA | at least 20, at most 80 | 27.491 | kHz | ss_hot range=1 rt=10k | 27.491 | 54.674 | met | extracted core, buffer and steering pair |
-| DC-restore loop corner at -35 uA of imbalance, at RANGE high with a 10 kOhm TIA | at least 20, at most 80 | 29.47 | kHz | ss_hot range=1 rt=10k | 29.47 | 58.522 | met | extracted core, buffer and steering pair |
-| DC-restore loop phase margin at RANGE high with a 10 kOhm TIA | at least 60 | 74.871 | deg | ff_cold range=1 rt=10k | 74.871 | 79.389 | met | extracted core, buffer and steering pair |
-| Mean TIA output after settling with +35 uA and -35 uA imbalance and data, at RANGE high with a 10 kOhm TIA | at most 10 | 0.30515 | mV | ff_hot range=1 rt=10k | 0.022109 | 0.30515 | met | extracted core, buffer and steering pair |
-| Supply ramp start to the loop held within 10 mV of balance, at RANGE high with a 10 kOhm TIA | at most 200 | 60.96 | us | ss_hot range=1 rt=10k | 30.48 | 60.96 | met | extracted core, buffer and steering pair |
-| DC-restore loop corner at balance, at RANGE high with a 10 kOhm TIA, at each end of the reference current's +-10% | at least 20, at most 80 | 78.112 | kHz | ff_cold iref=2.2u range=1 rt=10k | 34.36 | 78.112 | met | extracted core, buffer and steering pair |
-| DC-restore loop corner at +35 uA of imbalance, at RANGE high with a 10 kOhm TIA, at each end of the reference current's +-10% | at least 20, at most 80 | 20.508 | kHz | ss_hot iref=1.8u range=1 rt=10k | 20.508 | 64.387 | met | extracted core, buffer and steering pair |
-| DC-restore loop corner at -35 uA of imbalance, at RANGE high with a 10 kOhm TIA, at each end of the reference current's +-10% | at least 20, at most 80 | 23.266 | kHz | ss_hot iref=1.8u range=1 rt=10k | 23.266 | 67.461 | met | extracted core, buffer and steering pair |
-| Integrator unity-gain frequency with the RANGE pin left open | at least 20, at most 80 | 72.445 | kHz | ff_cold range_open=1 | 46.432 | 72.445 | met | extracted core and buffer |
-| Largest move of the 100 ns mean of the TIA output when RANGE is toggled in the settled loop at +35 uA, 10 ns and 1 us edges and 50 us ramps | at most 10 | 3.0588 | mV | ff_hot | 2.0023 | 3.0588 | met | extracted core, buffer and steering pair |
-| Largest move of the 100 ns mean of the TIA output when RANGE is toggled in the settled loop at +35 uA, with a 10 kOhm TIA | at most 10 | 6.0821 | mV | ff_hot rt=10k | 3.9897 | 6.0821 | met | extracted core, buffer and steering pair |
-| Model against transistors on integrator unity-gain frequency at RANGE high, magnitude of the error | at most 10 | 0.3138 | % | ff_hot | 0.23157 | 0.3138 | met | model fitted from the extracted core, buffer and steering pair |
-| Reference side's current at VINT = 0, 3.0 V supply | at least 43 | 46.684 | uA | ff_hot vdd=3.0 | 46.684 | 46.954 | met | extracted core, buffer and steering pair |
-| Capacitance on the transconductor's source node SA, from the extracted core | at most 500 | 250.02 | fF | ff_hot | 192.16 | 250.02 | met | extracted core and buffer |
-| Capacitance on the transconductor's source node SB, from the extracted core | at most 500 | 250.75 | fF | ff_hot | 192.46 | 250.75 | met | extracted core and buffer |
-| Differential noise current of the correction outputs at 1 MHz at balance, into AC-grounded TIA inputs | at most 10 | 8.5328 | pA/rtHz | ff_hot | 6.5636 | 8.5328 | met | extracted core, buffer and steering pair |
-| Integrator unity-gain frequency of the fitted model, from the transistors' DC transfer and the netlist's capacitors | at least 20, at most 80 | 72.845 | kHz | ff_cold | 46.57 | 72.845 | met | model fitted from the extracted core, buffer and steering pair |
+| Configuration | Row | Limit | Worst | Unit | Where | Least | Greatest | Status | View |
+|---|---|---|---|---|---|---|---|---|---|
+| karlin | Integrator unity-gain frequency with its 20 pF cap_cmim | at least 20, at most 80 | 72.445 | kHz | ff_cold | 46.432 | 72.445 | met | extracted core and buffer |
+| karlin | Differential input where incremental Gm is 10% below its zero-input value, smaller side | at least 400 | 509.86 | mV | ff_cold | 509.86 | 629.98 | met | extracted core |
+| karlin | HD3 of the integrator current at 400 mVpp differential, from the DC transfer | at most -40 | -60.305 | dBc | ff_cold | -63.307 | -60.305 | met | extracted core |
+| karlin | Input offset sigma, untrimmed, mismatch at typical | at most 6 | 1.7694 | mV | tt, sigma of 40 samples | 1.7694 | 1.7694 | met | extracted core |
+| karlin | Positive differential correction current over the buffer's output range, 3.0 V supply | at least 35 | 46.684 | uA | ff_hot vdd=3.0 | 46.684 | 46.954 | met | extracted core, buffer and steering pair |
+| karlin | Negative differential correction current (magnitude) over the buffer's output range, 3.0 V supply | at least 35 | 49.288 | uA | ss_hot vdd=3.0 | 49.288 | 50.789 | met | extracted core, buffer and steering pair |
+| karlin | Rejection from the supply rail to the buffer output at 100 kHz, loop closed | at least 30 | 46.114 | dB | ff_cold | 46.114 | 47.12 | met | extracted macro |
+| karlin | Supply current including the steering tail, idle, from a transient | at most 180 | 125.83 | uA | tt | 125.83 | 125.83 | met | extracted macro |
+| karlin | Mean TIA output after settling with +35 uA and -35 uA imbalance and data, typical | at most 10 | 0.030452 | mV | tt | 0.030452 | 0.030452 | met | extracted macro |
+| karlin | Mean TIA output after settling with +35 uA and -35 uA imbalance and data, every corner | at most 10 | 0.29529 | mV | ff_hot | 0.021513 | 0.29529 | met | extracted macro |
+| karlin | Supply ramp start to the loop held within 10 mV of balance, +35 uA imbalance and data running | at most 200 | 50.8 | us | ss_cold | 30.48 | 50.8 | met | extracted macro |
+| karlin | Buffer phase margin as a unity-gain follower with its steering-pair load | at least 45 | 78.827 | deg | ff_cold | 78.827 | 81.737 | met | extracted core, buffer and steering pair |
+| karlin | DC-restore loop phase margin through the TIA model | at least 60 | 74.745 | deg | ff_cold | 74.745 | 79.337 | met | extracted macro |
+| karlin | Model against transistors on integrator unity-gain frequency, magnitude of the error | at most 10 | 0.65779 | % | ff_cold | 0.44426 | 0.65779 | met | model fitted from the extracted core, buffer and steering pair |
+| karlin | Rail rejection at 1 MHz | at least 30 | 53.268 | dB | ff_cold | 53.268 | 56.941 | met (stretch) | extracted macro |
+| karlin | HD3 of the integrator current at 800 mVpp differential, on the model | at most -40 | -47.341 | dBc | ff_cold | -50.674 | -47.341 | met (stretch) | model fitted from the extracted core, buffer and steering pair |
+| karlin | DC-restore loop corner at balance, with the bench TIA (5 kOhm) | at least 20, at most 80 | 72.805 | kHz | ff_cold | 37.355 | 72.805 | met | extracted macro |
+| karlin | DC-restore loop corner at +35 uA of imbalance, with the bench TIA (5 kOhm) | at least 20, at most 80 | 27.493 | kHz | ss_hot | 27.493 | 54.675 | met | extracted macro |
+| karlin | DC-restore loop corner at -35 uA of imbalance, with the bench TIA (5 kOhm) | at least 20, at most 80 | 29.457 | kHz | ss_hot | 29.457 | 58.486 | met | extracted macro |
+| karlin | Positive differential correction current at 3.0 V, at each end of the reference current's +-10% | at least 35 | 41.793 | uA | ff_hot iref=1.8u vdd=3.0 | 41.793 | 51.695 | met | extracted core, buffer and steering pair |
+| karlin | Negative differential correction current (magnitude) at 3.0 V, at each end of the reference current's +-10% | at least 35 | 44.575 | uA | ss_hot iref=1.8u vdd=3.0 | 44.575 | 55.562 | met | extracted core, buffer and steering pair |
+| karlin | Supply ramp start to the loop held within 10 mV of balance, at each end of the reference current's +-10% | at most 200 | 71.12 | us | ss_cold iref=1.8u | 20.32 | 71.12 | met | extracted macro |
+| karlin | DC-restore loop corner at balance, at each end of the reference current's +-10% | at least 20, at most 80 | 78.071 | kHz | ff_cold iref=2.2u | 34.358 | 78.071 | met | extracted macro |
+| karlin | DC-restore loop corner at +35 uA of imbalance, at each end of the reference current's +-10% | at least 20, at most 80 | 20.514 | kHz | ss_hot iref=1.8u | 20.514 | 64.383 | met | extracted macro |
+| karlin | DC-restore loop corner at -35 uA of imbalance, at each end of the reference current's +-10% | at least 20, at most 80 | 23.256 | kHz | ss_hot iref=1.8u | 23.256 | 67.422 | met | extracted macro |
+| karlin | Integrator unity-gain frequency at RANGE high | at least 10, at most 40 | 36.625 | kHz | ff_cold range=1 | 23.417 | 36.625 | met | extracted core and buffer |
+| karlin | Differential input where incremental Gm is 10% below its zero-input value, smaller side, at RANGE high | at least 400 | 509.86 | mV | ff_cold range=1 | 509.86 | 630.02 | met | extracted core |
+| karlin | HD3 of the integrator current at 400 mVpp differential, from the DC transfer, at RANGE high | at most -40 | -60.305 | dBc | ff_cold range=1 | -63.307 | -60.305 | met | extracted core |
+| karlin | Input offset sigma, untrimmed, mismatch at typical, at RANGE high | at most 6 | 2.2776 | mV | tt range=1, sigma of 40 samples | 2.2776 | 2.2776 | met | extracted core |
+| karlin | DC-restore loop corner at balance, at RANGE high with a 10 kOhm TIA | at least 20, at most 80 | 72.802 | kHz | ff_cold range=1 rt=10k | 37.341 | 72.802 | met | extracted macro |
+| karlin | DC-restore loop corner at +35 uA of imbalance, at RANGE high with a 10 kOhm TIA | at least 20, at most 80 | 27.479 | kHz | ss_hot range=1 rt=10k | 27.479 | 54.643 | met | extracted macro |
+| karlin | DC-restore loop corner at -35 uA of imbalance, at RANGE high with a 10 kOhm TIA | at least 20, at most 80 | 29.457 | kHz | ss_hot range=1 rt=10k | 29.457 | 58.49 | met | extracted macro |
+| karlin | DC-restore loop phase margin at RANGE high with a 10 kOhm TIA | at least 60 | 74.871 | deg | ff_cold range=1 rt=10k | 74.871 | 79.388 | met | extracted macro |
+| karlin | Mean TIA output after settling with +35 uA and -35 uA imbalance and data, at RANGE high with a 10 kOhm TIA | at most 10 | 0.30258 | mV | ff_hot range=1 rt=10k | 0.022094 | 0.30258 | met | extracted macro |
+| karlin | Supply ramp start to the loop held within 10 mV of balance, at RANGE high with a 10 kOhm TIA | at most 200 | 60.96 | us | ss_hot range=1 rt=10k | 30.48 | 60.96 | met | extracted macro |
+| karlin | DC-restore loop corner at balance, at RANGE high with a 10 kOhm TIA, at each end of the reference current's +-10% | at least 20, at most 80 | 78.068 | kHz | ff_cold iref=2.2u range=1 rt=10k | 34.345 | 78.068 | met | extracted macro |
+| karlin | DC-restore loop corner at +35 uA of imbalance, at RANGE high with a 10 kOhm TIA, at each end of the reference current's +-10% | at least 20, at most 80 | 20.499 | kHz | ss_hot iref=1.8u range=1 rt=10k | 20.499 | 64.35 | met | extracted macro |
+| karlin | DC-restore loop corner at -35 uA of imbalance, at RANGE high with a 10 kOhm TIA, at each end of the reference current's +-10% | at least 20, at most 80 | 23.256 | kHz | ss_hot iref=1.8u range=1 rt=10k | 23.256 | 67.424 | met | extracted macro |
+| karlin | Integrator unity-gain frequency with the RANGE pin left open | at least 20, at most 80 | 72.445 | kHz | ff_cold range_open=1 | 46.432 | 72.445 | met | extracted core and buffer |
+| karlin | Largest move of the 100 ns mean of the TIA output when RANGE is toggled in the settled loop at +35 uA, 10 ns and 1 us edges and 50 us ramps | at most 10 | 3.0493 | mV | ff_hot | 1.996 | 3.0493 | met | extracted macro |
+| karlin | Largest move of the 100 ns mean of the TIA output when RANGE is toggled in the settled loop at +35 uA, with a 10 kOhm TIA | at most 10 | 6.0673 | mV | ff_hot rt=10k | 3.9793 | 6.0673 | met | extracted macro |
+| karlin | Model against transistors on integrator unity-gain frequency at RANGE high, magnitude of the error | at most 10 | 0.3138 | % | ff_hot | 0.23157 | 0.3138 | met | model fitted from the extracted core, buffer and steering pair |
+| karlin | Reference side's current at VINT = 0, 3.0 V supply | at least 43 | 46.684 | uA | ff_hot vdd=3.0 | 46.684 | 46.954 | met | extracted core, buffer and steering pair |
+| karlin | Capacitance on the transconductor's source node SA, from the extracted core | at most 500 | 250.02 | fF | ff_hot | 192.16 | 250.02 | met | extracted core and buffer |
+| karlin | Capacitance on the transconductor's source node SB, from the extracted core | at most 500 | 250.75 | fF | ff_hot | 192.46 | 250.75 | met | extracted core and buffer |
+| karlin | Differential noise current of the correction outputs at 1 MHz at balance, into AC-grounded TIA inputs | at most 10 | 8.5328 | pA/rtHz | ff_hot | 6.5636 | 8.5328 | met | extracted core, buffer and steering pair |
+| karlin | Integrator unity-gain frequency of the fitted model, from the transistors' DC transfer and the netlist's capacitors | at least 20, at most 80 | 72.845 | kHz | ff_cold | 46.57 | 72.845 | met | model fitted from the extracted core, buffer and steering pair |
+| top | Rejection from the supply rail to the buffer output at 100 kHz, loop closed, on the extracted macro | at least 30 | 46.114 | dB | ff_cold | 46.114 | 47.12 | met | extracted macro |
 
-Reported figures from the same run (every block extracted, IREF 2 uA and RANGE low unless named):
+Reported figures from the same run (IREF 2 uA and RANGE low unless named):
 
-| Figure | Over the five corners | Bench |
+| Figure | Over the five corners | Bench and view |
 |---|---|---|
-| Integrator DC gain (a0_db) | 86.8-91.4 dB, and 86.9-91.5 dB at RANGE high | ugf |
-| Input filter corner (filter_khz) | 329-490 kHz | ugf |
-| Reference side's current at VINT = 0, 3.0 V | 46.7-47.0 uA, and 41.8-51.7 uA over IREF 1.8-2.2 uA | corr |
-| Smallest steering or tail V_DS at +-35 uA, 3.0 V | 0.165 V (tail, ff_hot), and 0.141 V at IREF 1.8 uA | corr |
-| Steering G_s at balance | 161-202 uS, and 156-207 uS over IREF 1.8-2.2 uA | corr |
-| Tail node at balance | 0.23-0.28 V | corr |
-| Capacitance added to the TIA input at balance, CORP and CORN (ccorp_ff, ccorn_ff) | 64.0-67.8 fF and 69.8-76.2 fF | corr |
-| Correction noise current at 1 MHz, +35 uA (in1m_pos_pa) | 7.8-9.6 pA/rtHz | noise |
-| Correction noise current at 100 MHz, balance (in100m_bal_pa) | 2.9-3.4 pA/rtHz | noise |
-| Correction noise current from 100 kHz to 1 GHz, balance (irms_bal_na) | 89-102 nA rms | noise |
-| Rail rejection at 100 kHz at balance (psrr100k_bal_db) | 47.4-47.9 dB | psrr |
-| Rail's coupling into the differential correction current at 100 kHz and 1 MHz (icoup100k_na, icoup1m_na) | 313-342 nA/V and 1.19-1.37 uA/V | psrr |
-| Loop phase margin at balance, +35 uA and -35 uA (worst of the three is loop_pm) | 74.7-79.3, 78.5-82.2 and 77.7-81.6 deg | loopstab |
-| The same over IREF 1.8-2.2 uA | 74.1-79.9, 76.8-84.1 and 76.2-83.2 deg | loopstab |
-| The same at RANGE high with a 10 kOhm TIA | 74.9-79.4, 78.6-82.2 and 77.8-81.6 deg | loopstab |
-| Loop residual and start-up over IREF 1.8-2.2 uA | at most 0.40 mV (ff_hot, 1.8 uA) and 20.3-71.1 us | loop |
-| Loop residual and start-up at RANGE high with a 10 kOhm TIA | at most 0.31 mV (ff_hot) and 30.5-61.0 us | loop |
-| TIA output move when RANGE is toggled, per edge, 5 kOhm and 10 kOhm | 1.9-3.1 mV and 3.7-6.1 mV | rangestep |
+| Integrator DC gain (a0_db) | 86.8-91.4 dB, and 86.8-91.5 dB at RANGE high | ugf, extracted core and buffer |
+| Input filter corner (filter_khz) | 329-490 kHz | ugf, extracted core and buffer |
+| Reference side's current at VINT = 0, 3.0 V | 46.7-47.0 uA, and 41.8-51.7 uA over IREF 1.8-2.2 uA | corr, extracted blocks |
+| Smallest steering or tail V_DS at +-35 uA, 3.0 V | 0.165 V (tail, ff_hot), and 0.141 V at IREF 1.8 uA | corr, extracted blocks |
+| Steering G_s at balance | 161-202 uS, and 156-207 uS over IREF 1.8-2.2 uA | corr, extracted blocks |
+| Tail node at balance | 0.23-0.28 V | corr, extracted blocks |
+| Capacitance added to the TIA input at balance, CORP and CORN (ccorp_ff, ccorn_ff) | 65.2-68.9 fF and 70.7-77.4 fF | psrr, extracted macro |
+| The same for the steering pair alone | 64.0-67.8 fF and 69.8-76.2 fF | corr, extracted blocks |
+| Correction noise current at 1 MHz, balance, integrator in the loop (inoise1m_pa) | 6.8-8.8 pA/rtHz | psrr, extracted macro |
+| Correction noise current at 1 MHz, +35 uA, VINT held (in1m_pos_pa) | 7.8-9.6 pA/rtHz | noise, extracted blocks |
+| Correction noise current at 100 MHz, balance (in100m_bal_pa) | 2.9-3.4 pA/rtHz | noise, extracted blocks |
+| Correction noise current from 100 kHz to 1 GHz, balance (irms_bal_na) | 89-102 nA rms | noise, extracted blocks |
+| Rail rejection at 100 kHz at balance (psrr100k_bal_db) | 47.3-47.8 dB | psrr, extracted macro |
+| Rail's coupling into the differential correction current at 100 kHz and 1 MHz (icoup100k_na, icoup1m_na) | 319-352 nA/V and 1.16-1.33 uA/V | psrr, extracted macro |
+| Loop phase margin at balance, +35 uA and -35 uA (worst of the three is loop_pm) | 74.7-79.3, 78.5-82.2 and 77.7-81.6 deg | loopstab, extracted macro |
+| The same over IREF 1.8-2.2 uA | 74.1-79.9, 76.8-84.0 and 76.2-83.2 deg | loopstab, extracted macro |
+| The same at RANGE high with a 10 kOhm TIA | 74.9-79.4, 78.6-82.2 and 77.8-81.6 deg | loopstab, extracted macro |
+| Loop residual and start-up over IREF 1.8-2.2 uA | at most 0.39 mV (1.8 uA) and 20.3-71.1 us | loop, extracted macro |
+| Loop residual and start-up at RANGE high with a 10 kOhm TIA | at most 0.30 mV (ff_hot) and 30.5-61.0 us | loop, extracted macro |
+| TIA output move when RANGE is toggled, per edge, 5 kOhm and 10 kOhm | 1.9-3.0 mV and 3.7-6.1 mV | rangestep, extracted macro |
 
-The noise bench holds VINT with a noiseless source, so the integrator's own noise is not in it. It is small at 1 MHz but not at 100 kHz, so the 100 kHz densities it prints are lower bounds. The source-node capacitance is taken from an AC probe at 10 MHz on the extracted core. Magic's extraction has no n-well to substrate capacitance, and the wells on SA (92.7 um^2) and SB (185.4 um^2) add to it by that much junction area. The capacitance that the correction outputs add to the TIA inputs rose from 43-54 fF with the steering pair as a schematic (CI at commit 8895e18) to 64-76 fF with its extraction.
+"Extracted blocks" is the core, the buffer and the steering pair, each its own extraction, joined in the deck. The noise bench holds VINT with a noiseless source, so the integrator's own noise is not in it. It is small at 1 MHz but not at 100 kHz, so the 100 kHz densities it prints are lower bounds, and psrr reads the noise with the integrator in the loop (29-38 pA/rtHz at 100 kHz). The source-node capacitance is taken from an AC probe at 10 MHz on the extracted core. Magic's extraction has no n-well to substrate capacitance, and the wells on SA (92.7 um^2) and SB (185.4 um^2) add to it by that much junction area.
 
-The rail rejection at 100 kHz fell from 51.9 dB (worst, CI at commit f3b473e) to 46.2 dB with RANGE (CI at commit 724b5d0, extracted), because the kick capacitor ties pd to VSS while RANGE is low. A schematic run without the capacitor gives 53.1-59.4 dB over the corners (the design review's section on the RANGE design). It stays 16 dB above the specification's 30 dB. In the same run the loop bench reports wander_mv = 55.5 mV at tt, the pattern wander that the scaled data rate brings and that is never judged. The rail couples 335 nA/V into the differential correction current at 100 kHz at tt, so 50 mVpp of ripple moves the TIA's output by about 0.08 mVpp through 5 kOhm.
+### What the wiring changed
 
-In the same CI run, with every block extracted, the integrator's G_m at zero input at RANGE high is exactly half its RANGE low value at every corner (lin), f_u is 0.504-0.506 of it (ugf), and the model bench fits a ratio of 0.500. The loop corners with the 10 kOhm TIA at RANGE high equal those of the 5 kOhm TIA at RANGE low within 0.1%, so they sit at the same two ends of the band: 20.51 kHz at ss_hot, +35 uA and IREF 1.8 uA, and 78.11 kHz at ff_cold, balance and IREF 2.2 uA.
+Before the macro was drawn, cells/karlin.spice joined the blocks' extractions with estimated wire loads (50 fF on VCTL, 40 fF on CORP and CORN, 20 fF on IBUF and ISTEER). `make wireload` ran psrr and loopstab on that netlist at commit 4dfbfc8 (runs/wireload/figures.csv), and the macro's extraction moved the figures as follows, worst over the corners:
 
-Each block's shortest bench was also run at the crossings of the specification's ranges (slow and cold, fast and hot at 3.0 V, slow devices with bcs passives and fast devices with wcs passives), with every block extracted, at commit 724b5d0, the commit of the CI run: ugf, lin, loopstab and rangestep, each at every condition that its rows set, RANGE high and the 10 kOhm TIA among them. Every row was met there. The table is in runs/crossings.md, with an earlier round at RANGE low only for the benches that RANGE does not touch.
+| Figure | Estimated wire loads | Extracted macro | Change |
+|---|---|---|---|
+| Rail rejection at 100 kHz | 46.19-47.20 dB | 46.11-47.12 dB | -0.08 dB |
+| Loop corner at balance, +35 uA and -35 uA | 27.50-72.84 kHz | 27.49-72.81 kHz | at most -0.04 kHz |
+| Loop phase margin | 74.75-79.34 deg | 74.75-79.34 deg | under 0.01 deg |
+| Capacitance at CORP and CORN | 104.0-116.3 fF | 65.2-77.4 fF | -38.9 fF |
+| Correction noise at 1 MHz, integrator in the loop | 6.76-8.81 pA/rtHz | 6.76-8.80 pA/rtHz | under 0.002 pA/rtHz |
+
+CORP and CORN run 12.8 um each from the steering pair to their pins, so the routing adds about 1 fF to what the pair alone gives, where 40 fF had been assumed. The datasheet gives the table per corner.
+
+The rail rejection at 100 kHz fell from 51.9 dB (worst, CI at commit f3b473e) to 46.2 dB with RANGE (CI at commit 724b5d0), because the kick capacitor ties pd to VSS while RANGE is low. A schematic run without the capacitor gives 53.1-59.4 dB over the corners (the design review's section on the RANGE design). On the macro it is 46.1 dB, 16 dB above the specification's 30 dB. In the same run the loop bench reports wander_mv = 55.4 mV at tt, the pattern wander that the scaled data rate brings and that is never judged. The rail couples 344 nA/V into the differential correction current at 100 kHz at tt, so 50 mVpp of ripple moves the TIA's output by about 0.09 mVpp through 5 kOhm.
+
+In the CI run at commit 2bd9fb8 the integrator's G_m at zero input at RANGE high is exactly half its RANGE low value at every corner (lin), f_u is 0.504-0.506 of it (ugf), and the model bench fits a ratio of 0.500. The loop corners with the 10 kOhm TIA at RANGE high equal those of the 5 kOhm TIA at RANGE low within 0.1%, so they sit at the same two ends of the band, on the macro 20.50 kHz at ss_hot, +35 uA and IREF 1.8 uA, and 78.07 kHz at ff_cold, balance and IREF 2.2 uA.
+
+Each block's shortest bench was also run at the crossings of the specification's ranges (slow and cold, fast and hot at 3.0 V, slow devices with bcs passives and fast devices with wcs passives), with every block extracted and the estimated wire loads, at commit 724b5d0: ugf, lin, loopstab and rangestep, each at every condition that its rows set, RANGE high and the 10 kOhm TIA among them. Every row was met there. The table is in runs/crossings.md. They were not run again on the macro.
 
 ### CI time
 
-The CI run (.ci/run in a fresh clone with an empty HOME, at commit 724b5d0, 2026-12-24) took 23 min 41 s of wall time on 8 cores, with nothing else running. It ended with SIGNOFF PASS for signoff/karlin.toml, core.toml, buf.toml and steer.toml, the four planted faults caught, and 271 pytest cases passed. runs/ci holds its tables and the small curves of the datasheet, taken by `make records RUNS=build/ci/signoff`. signoff/pending lists what is not built yet, and every CI run prints it: only the drawn macro. The datasheet, doc/datasheet.md with its plots, is generated by `make datasheet` from runs/ci and the long records, and says which run each figure comes from.
+The CI run (.ci/run in a fresh clone with an empty HOME, at commit 2bd9fb8, 2026-12-24) took 21 min 37 s of wall time on 8 cores, with nothing else running. It ended with SIGNOFF PASS for signoff/karlin.toml, top.toml, core.toml, buf.toml and steer.toml, the five planted faults caught, make antenna clean on all four drawn cells, and 277 pytest cases passed. runs/ci holds its tables and the small curves of the datasheet, taken by `make records RUNS=build/ci/signoff` (with `--commit 2bd9fb8`, because later commits change only records, documents and the datasheet generator). signoff/pending lists what is open, and every CI run prints it: only antenna, which signoff can't check (make antenna stands in). The datasheet, doc/datasheet.md with its plots, is generated by `make datasheet` from runs/ci, runs/wireload and the long records, and says which run each figure comes from.
 
 Seconds of each deck per corner in that run, summed over its runs (`make runtimes`, from runs/ci/runtimes.csv; a run's time runs from signoff's launch of it to the last write of its logs, one core each):
 
 | Bench | tt | ss_cold | ss_hot | ff_cold | ff_hot | Runs | Total (s) |
 |---|---|---|---|---|---|---|---|
-| bufstab | 10 | 12 | 12 | 12 | 19 | 5 | 66 |
-| corr | 26 | 37 | 32 | 30 | 22 | 15 | 147 |
-| idd | 8.1 |  |  |  |  | 1 | 8.1 |
-| lin | 12 | 12 | 13 | 8.9 | 10 | 10 | 56 |
-| loop | 1,160 | 1,689 | 1,132 | 1,184 | 1,137 | 20 | 6,302 |
-| loopstab | 69 | 111 | 66 | 76 | 59 | 30 | 381 |
-| model | 61 | 70 | 63 | 62 | 56 | 5 | 312 |
-| noise | 11 | 12 | 10 | 8.2 | 11 | 5 | 53 |
-| offset | 437 |  |  |  |  | 80 | 437 |
-| psrr | 11 | 14 | 9.8 | 9.9 | 13 | 5 | 58 |
-| rangestep | 74 | 128 | 79 | 95 | 86 | 10 | 462 |
-| ugf | 14 | 20 | 17 | 15 | 30 | 15 | 95 |
-| lin (core) | 5.8 | 7.2 | 5.8 | 8.9 | 7.6 | 5 | 35 |
-| bufstab (buf) | 1.8 | 1.7 | 1.9 | 1.9 | 1.6 | 5 | 8.9 |
-| corr (steer) | 1.4 | 2.0 | 1.0 | 1.4 | 1.3 | 5 | 7.1 |
-| Every bench | 1,904 | 2,118 | 1,442 | 1,513 | 1,453 | 216 | 8,430 |
-The karlin configuration's spec check took 19.4 min of the run and its two faults 2.4 min. The loop deck is three quarters of the CPU time. Its 20 runs (three reference currents and RANGE high with the 10 kOhm TIA at every corner) cost 271-437 s each, after the deck's largest time step went from 10 ns to half a bit (40 ns), which cut its points by 26% and moved its figures by microvolts (notes on the loop bench's maximum step). The new RANGE rows run on the short decks: the toggle bench (35-74 s a run on the extractions), loopstab, ugf, lin and offset. The RANGE fault reruns only ugf at RANGE high.
+| bufstab | 8.7 | 11 | 9.0 | 9.1 | 8.0 | 5 | 46 |
+| corr | 19 | 28 | 19 | 20 | 18 | 15 | 104 |
+| idd | 6.3 |  |  |  |  | 1 | 6.3 |
+| lin | 7.4 | 8.2 | 7.2 | 7.3 | 7.1 | 10 | 37 |
+| loop | 944 | 1,487 | 936 | 1,025 | 955 | 20 | 5,347 |
+| loopstab | 98 | 159 | 90 | 95 | 76 | 30 | 518 |
+| model | 47 | 54 | 48 | 47 | 49 | 5 | 245 |
+| noise | 6.8 | 8.1 | 7.0 | 7.0 | 6.0 | 5 | 35 |
+| offset | 319 |  |  |  |  | 80 | 319 |
+| psrr | 14 | 17 | 14 | 15 | 11 | 5 | 71 |
+| rangestep | 72 | 105 | 69 | 71 | 71 | 10 | 388 |
+| ugf | 12 | 13 | 14 | 12 | 16 | 15 | 68 |
+| psrr (top) | 19 | 20 | 17 | 16 | 13 | 5 | 84 |
+| lin (core) | 4.2 | 4.6 | 3.9 | 4.0 | 3.9 | 5 | 21 |
+| bufstab (buf) | 1.2 | 1.1 | 1.0 | 1.0 | 1.2 | 5 | 5.5 |
+| corr (steer) | 1.3 | 1.1 | 1.2 | 1.6 | 2.0 | 5 | 7.1 |
+| Every bench | 1,580 | 1,916 | 1,236 | 1,332 | 1,238 | 221 | 7,301 |
+
+221 runs, 7,301 s of CPU time (2 h 2 min), from the signoff runs of signoff/karlin.toml, signoff/top.toml, signoff/core.toml, signoff/buf.toml and signoff/steer.toml at commit 2bd9fb8.
+
+The karlin configuration's spec check took 17.0 min of the run and its three faults 2.6 min. The loop deck is 73% of the CPU time. Its 20 runs cost 224-384 s each on the macro's flat extraction, less than the 271-437 s they took on the three block extractions at commit 724b5d0. The macro added the psrr runs of signoff/top.toml (84 s over five corners), its DRC, LVS and LEF checks (under 15 s), the fault corp_corn_swap, which reruns loopstab at every corner, and make antenna (about 4 s a cell). The bench CPU time fell from 8,430 s to 7,301 s.
 
 ## Model
 
@@ -185,12 +225,13 @@ What the records show about the linear range: compression adds baseline error on
 
 ## Planted faults
 
-Each fault is a patch that signoff applies to a copy of the project, whose first lines say that it is a deliberate test bug. The three circuit faults change the schematic and layout/core.py alike, so LVS still matches and the catch is a figure. In the CI run at commit 724b5d0 all four were caught:
+Each fault is a patch that signoff applies to a copy of the project, whose first lines say that it is a deliberate test bug. The four circuit faults change the schematic and the layout alike, so LVS still matches and the catch is a figure. In the CI run at commit 2bd9fb8 all five were caught:
 
 | Fault | Slip | Caught by |
 |---|---|---|
 | pres_bias_wide (signoff/karlin.toml) | the pseudo-resistor's bias diode drawn at the wide element device's size, 20/1 instead of 5/9 | model_fu: the fitted model's f_u falls to 7.6-11.3 kHz |
 | range_inverter_bypass (signoff/karlin.toml) | the second output stacks' foot switches driven from the RANGE pin instead of through the inverter chain, so the mode is inverted | ugf_range: f_u at RANGE high is 46.4-72.4 kHz against at most 40 kHz |
+| corp_corn_swap (signoff/karlin.toml) | CORP and CORN swapped where the steering pair meets the pins, in cells/karlin.spice and layout/karlin.py, which makes the loop positive while both correction polarities still reach 35 uA | loop_pm: -100.7 to -105.3 deg against at least 60 deg. corr, on the steering pair alone, can't see it |
 | bulk_on_own_source (signoff/core.toml) | each input PMOS with its bulk on its own source, which removes the bulk degeneration | lin: 288-368 mV against at least 400 mV |
 | bwell_on_sb (signoff/core.toml) | the B input device's well tied to its own source node in the layout only | LVS of the core |
 
@@ -205,21 +246,11 @@ Every block is drawn by a short script of its own in layout/, which places the k
 | Steering pair | layout/steer.py | 149.6 x 74.7 um | 11,171 um^2 | 38 | 0 violations | 38 devices and 6 ports match | 538.9 fF |
 | Macro | layout/karlin.py | 435.1 x 146.7 um | 63,836 um^2 | 178 | 0 violations | 178 devices and 8 ports match | 2133 fF |
 
-The devices are those that LVS matched, with every multi-finger device counted once. DRC, LVS and the extraction's wiring capacitance of the blocks are from the checks of each block's own configuration in the CI run at commit 724b5d0, and the macro's from `signoff run signoff/top.toml` on the branch that drew it.
+The devices are those that LVS matched, with every multi-finger device counted once. DRC, LVS and the extraction's wiring capacitance are from the checks of each cell's own configuration (signoff/core.toml, buf.toml, steer.toml and top.toml) in the CI run at commit 2bd9fb8.
 
 ### Macro
 
-![macro layout](doc/karlin_layout.png)
-
-The core fills the left. The steering pair stands right of it, mirrored so that its outputs face the core, and the buffer sits above the steering pair with its input spines facing the core. A 5 um channel between the core and the right column carries RANGE to the top edge and CORP and CORN to the bottom edge.
-
-| Pin | Edge | Layer |
-|---|---|---|
-| INP, INN, CORP, CORN | bottom, within 52 um of each other | Metal3 |
-| VSS | bottom, 4.9 um wide | TopMetal2 |
-| IREF | top | Metal5 |
-| RANGE | top, with a free Metal3 track to its right for one more input | Metal3 |
-| VDD | top, the 12.2 um strap | TopMetal2 |
+The core fills the left. The steering pair stands right of it, mirrored so that its outputs face the core, and the buffer sits above the steering pair with its input spines facing the core. A 5 um channel between the core and the right column carries RANGE to the top edge and CORP and CORN to the bottom edge. INP, INN, CORP and CORN lie within 52 um of each other on the bottom edge, VSS is 4.9 um wide there, VDD is the 12.2 um strap on top, and a free Metal3 track right of RANGE is left for one more input. The blocks' own labels are dropped from the copies placed in the macro, because the buffer's INP is the macro's VINT.
 
 - INP and INN leave the filter resistors' heads in Metal2 and drop to the edge in Metal3. INN runs 2 um further left because its head is 2 um lower, so both are 9.53 um long, and they cross once. CORP and CORN follow the same pattern at the steering pair's edge, 12.8 um each.
 - VINT leaves the core's VINT track in Metal4 under the Metal5 bottom plate of the INN filter capacitor, rises in the channel and lands on the buffer's INP riser. It stays 3.4 um below the RANGE wire and runs beside no VDD wire, though it crosses five of the core's Metal3 risers at right angles, among them one of VDD and the RANGE inverters' output full.
@@ -227,7 +258,7 @@ The core fills the left. The steering pair stands right of it, mirrored so that 
 - IBUF and ISTEER leave the core's sinks below its vcp line and run in TopMetal2. ISTEER passes between the two filter capacitors, which it sees alike, and under the VSS strap in TopMetal1.
 - VDD is a TopMetal2 strap over the top rungs of the core and the buffer, with a branch down past the buffer to the steering pair's n-well rail. VSS is a TopMetal2 strap down the steering pair's inner edge to the bottom edge, with branches to the buffer's bottom rung and to the core's ring above its filter capacitors.
 
-The psrr row of signoff/top.toml runs on this extraction: 46.5 dB at 100 kHz at tt, against 52.6 dB with the estimated wire loads that the schematic carried before, and at least 30 dB required.
+The psrr row of signoff/top.toml runs on this extraction: 46.1-47.1 dB at 100 kHz over the corners in the CI run at commit 2bd9fb8, 0.08 dB under the run with estimated wire loads, against at least 30 dB required. make antenna found no violation on the macro or on any block in the same run.
 
 ### Core
 
@@ -262,7 +293,7 @@ The core holds the input filter, ota, pres, bias and Cint.
 - The PMOS references (xmp_rep, xmp_in, xmp_tail) sit in one row between dummies, not in common centroid: xmp_tail is one 11.4 um pitch from xmp_in.
 - The VREFS filter (eight rppd units, 500 kOhm, and 4 pF of cap_cmim) runs along the top edge.
 
-Each block has a configuration of its own, which lists it alone with its schematic and GDS and judges DRC, LVS, extraction and one row on its extraction. signoff/core.toml runs the lin row and two of the planted faults, signoff/buf.toml runs buf_pm with the buffer as a follower (IBIAS from a 2 uA bench reference, the steering pair's gate as load, inputs at 0.6, 1.0 and 1.4 V), and signoff/steer.toml runs corr_pos with the control swept over the buffer's output swing through the buffer's output resistance into the bench TIA's inputs. In the CI run at commit 724b5d0 each ended in SIGNOFF PASS:
+Each block has a configuration of its own, which lists it alone with its schematic and GDS and judges DRC, LVS, extraction and one row on its extraction. signoff/core.toml runs the lin row and two of the planted faults, signoff/buf.toml runs buf_pm with the buffer as a follower (IBIAS from a 2 uA bench reference, the steering pair's gate as load, inputs at 0.6, 1.0 and 1.4 V), and signoff/steer.toml runs corr_pos with the control swept over the buffer's output swing through the buffer's output resistance into the bench TIA's inputs. In the CI run at commit 2bd9fb8 each ended in SIGNOFF PASS:
 
 | Configuration | Row on the extraction | Worst | Where |
 |---|---|---|---|
@@ -278,9 +309,9 @@ From a fresh clone at commit f3b473e, the designer's targets printed:
 | make lvs | for each of buf.gds, core.gds and steer.gds: Status PASS, "Comparison mode: PASS (netlists match)", Errors 0 (the kit's KLayout deck) |
 | make pex CORNER=tt | wrote build/extracted/buf.spice, core.spice and steer.spice. Buffer: bufstab pm 80.2 deg at VINT of 0.83, 1.03 and 1.24 V, psrr 54.2 dB at 100 kHz. Core: ugf 59.8 kHz with csa_ff 199.4 and csb_ff 202.6, lin 549.0 mV and hd3 -61.5 dBc, psrr 54.2 and 55.7 dB at 100 kHz and 1 MHz. Steering pair: corr +46.9 and -50.1 uA at 3.0 V (42.2 and 45.4 uA at IREF 1.8 uA, 51.6 and 54.9 uA at 2.2 uA), noise 7.32 pA/rtHz at 1 MHz |
 
-After the core was redrawn for RANGE, make drc BLOCK=core and make lvs BLOCK=core were run again on it (at the core layout of commit 724b5d0): 0 violations, and Status PASS with the netlists matching. make pex was not run again. make drc and make lvs need make layout first, and say so when a GDS is missing. make pex draws what it needs.
+After the core was redrawn for RANGE, make drc BLOCK=core and make lvs BLOCK=core were run again on it (at the core layout of commit 724b5d0): 0 violations, and Status PASS with the netlists matching. make drc BLOCK=karlin and make lvs BLOCK=karlin on the macro of commit 2bd9fb8 gave 0 violations (the antenna deck too) and Status PASS with the netlists matching. make pex was not run again. make drc and make lvs need make layout first, and say so when a GDS is missing. make pex draws what it needs.
 
-tools/kitrules.py measures two of the kit's rules on the GDS in a script of our own: LU.b (every part of an N+ area outside a well within 20 um of a substrate tie) and the wide-line spacing on Metal1 to Metal5 and TopMetal2. In the CI run at commit 724b5d0 the largest distance to a tie is 10.78 um on the core, 11.60 um on the buffer and 10.60 um on the steering pair, and no wide line of any block has a neighbour within twice its rule. The kit's deck checks LU.b only as "no tie within 20 um of the whole area", so a long N+ strip with a tie at one end passes there and fails here.
+tools/kitrules.py measures two of the kit's rules on the GDS in a script of our own: LU.b (every part of an N+ area outside a well within 20 um of a substrate tie) and the wide-line spacing on Metal1 to Metal5 and TopMetal2. In the CI run at commit 2bd9fb8 the largest distance to a tie is 10.78 um on the core, 11.60 um on the buffer and on the macro (the buffer's own worst point) and 10.60 um on the steering pair, and no wide line of a block has a neighbour within twice its rule. On the macro the closest is 9.36 um between TopMetal2 straps, against the 5.00 um that TM2.bR asks. The kit's deck checks LU.b only as "no tie within 20 um of the whole area", so a long N+ strip with a tie at one end passes there and fails here.
 
 ## Blocks
 
@@ -294,12 +325,12 @@ tools/kitrules.py measures two of the kit's rules on the GDS in a script of our 
 | Core | cells/core.spice | VDD VSS IREF INP INN VINT IBUF ISTEER RANGE |
 | Top level | cells/karlin.spice | VDD VSS IREF INP INN CORP CORN RANGE |
 
-The core holds the input filter (R_F of rppd and C_F of cap_cmim, about 400 kHz), the transconductor, the pseudo-resistor, the bias block and Cint as four 5 pF cap_cmim units. The top level joins the core, the buffer (as a follower) and the steering pair, with estimated wire loads on the nets between them. The core's own schematic carries no wire loads, because its extraction brings them.
+The core holds the input filter (R_F of rppd and C_F of cap_cmim, about 400 kHz), the transconductor, the pseudo-resistor, the bias block and Cint as four 5 pF cap_cmim units. The top level joins the core, the buffer (as a follower) and the steering pair. No schematic carries wire loads, because the extractions of the blocks and of the macro bring them and LVS compares the schematics.
 
 - Each input PMOS sits in its own n-well with its bulk on the other device's source. The pseudo-resistor between the two sources is two composite blocks in opposite series, each a wide short device and a narrow long one with their bulk on their junction. Its gate comes from a diode-connected copy of the narrow device, fed by matched 6 uA source and sink currents. The transconductor's source currents I_B are 3 uA.
 - The output branch of each NMOS mirror is two equal one-finger stacks, each with its own cascode and a foot switch. RANGE high turns off the second stack of each side (xmax, xmbx) through a chain of three inverters, which squares up a slow pin edge, so the output current and G_m halve while the pair, the pseudo-resistor and the linear range stay as they are. Every other stack, the diode stacks included, ends in an equal switch with its gate on VDD at the same current density, so that every switch drops the same (0.85 mV at 1.5 uA in a schematic run of one switch at tt) and the mirror ratios match. No switch touches a shared bias line. Six long NMOS in series with their gates on VDD hold an open RANGE pin at VSS.
-- When RANGE switches, side A's output changes at once, while side B reaches VINT through the PMOS mirror, whose gate node pd needs about 300 ns to move. A 54 fF cap_cmim from the complement of full (a fourth inverter) to pd pushes that charge at the edge, which took the toggle's disturbance at the TIA output from 6.0-8.8 mV to 1.9-3.0 mV over the corners on the schematic, and 2.0-3.1 mV with every block extracted in the CI run at commit 724b5d0 (notes on the RANGE toggle).
-- Every OTA mirror is cascoded, so the integrator's DC gain stays above 86 dB and the loop's residual stays under 0.31 mV at every corner and at either range (0.40 mV with IREF at 1.8 uA), in the CI run at commit 724b5d0 with every block extracted.
+- When RANGE switches, side A's output changes at once, while side B reaches VINT through the PMOS mirror, whose gate node pd needs about 300 ns to move. A 54 fF cap_cmim from the complement of full (a fourth inverter) to pd pushes that charge at the edge, which took the toggle's disturbance at the TIA output from 6.0-8.8 mV to 1.9-3.0 mV over the corners on the schematic, and 2.0-3.0 mV on the macro's extraction in the CI run at commit 2bd9fb8 (notes on the RANGE toggle).
+- Every OTA mirror is cascoded, so the integrator's DC gain stays above 86 dB and the loop's residual stays under 0.31 mV at every corner and at either range (0.40 mV with IREF at 1.8 uA), in the CI run at commit 2bd9fb8 on the macro's extraction.
 - The steering pair's reference VREFS comes from a scaled replica of one half, which holds the tail node at 0.23-0.28 V at balance (same run). It reaches the reference device's gate through 500 kOhm of rppd and 4 pF of cap_cmim (80 kHz), which keeps the replica's noise off the TIA inputs. VCTL is inside the loop and is not filtered.
 - The buffer has complementary input pairs, a folded cascode summing stage, floating class-AB control and one Miller capacitor on the NMOS output gate. The PMOS output gate has its capacitor to VDD, which keeps the rail ripple out of the summing node.
 
@@ -317,14 +348,14 @@ The main job runs every bench at one corner, moved to a supply and temperature i
 
     make sim CORNER=ss VDD=3.0 TEMP=0
 
-The tests draw every block, run pytest on the measurement, model and record scripts, measure the kit rules on every block, print the open items, then run `signoff run` on every configuration in signoff/:
+The tests draw every block and the macro, run the kit's antenna deck on them, run pytest on the measurement, model and record scripts, measure the kit rules on every drawn cell, print the open items, then run `signoff run` on every configuration in signoff/:
 
     make test
 
 | Target | Does |
 |---|---|
 | make sim CORNER=... | runs every bench of signoff/karlin.toml at one corner into build/sim/ |
-| make test | the CI job: layout, pytest, kit rules, open items, `signoff run` on signoff/karlin.toml, core.toml, buf.toml and steer.toml |
+| make test | the CI job: layout, make antenna, pytest, kit rules, open items, `signoff run` on signoff/karlin.toml, top.toml, core.toml, buf.toml and steer.toml |
 | make model CORNER=ss VDD=3.0 TEMP=0 | runs the model bench at that corner and leaves params.json, karlin.model and karlin.osdi in build/model/ |
 | make long CORNER=tt | fits the model at every corner and at the one given, runs the long patterns and the linearity sweeps at both settings of RANGE on it, and records them in runs/long.md and runs/long/*.csv |
 | make linerate CORNER=tt | runs 2 us of 1.25 Gb/s PRBS7 through the settled loop on transistors and records it in runs/long.md |
@@ -334,7 +365,7 @@ The tests draw every block, run pytest on the measurement, model and record scri
 | make layout | draws build/layout/core.gds, buf.gds and steer.gds, then the macro karlin.gds with its abstract karlin.lef, and their pictures doc/*_layout.png |
 | make drc BLOCK=buf | runs the kit's KLayout DRC deck on one block, one thread, and then make antenna; every block and the macro without BLOCK |
 | make antenna BLOCK=karlin | runs the kit's antenna deck on one block and fails on any violation; every block and the macro without BLOCK. make test runs it |
-| make lvs BLOCK=buf | runs the kit's KLayout LVS deck on one block against its schematic files; every block without BLOCK |
+| make lvs BLOCK=buf | runs the kit's KLayout LVS deck on one block against its schematic files; every block and the macro without BLOCK |
 | make pex BLOCK=core CORNER=tt | extracts a block with Magic (`signoff extract`) and runs the benches of signoff/karlin.toml that lean on it at that corner (core: ugf, lin, psrr; buf: bufstab, psrr; steer: corr, noise), or for karlin the psrr bench of signoff/top.toml; every block without BLOCK |
 | make tables DEV=pmos L=20u | writes gm/ID, gm/gds and Cgg/gm tables of one device into build/tables/ |
 
