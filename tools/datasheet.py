@@ -394,12 +394,16 @@ def figure_value(figures, name, folder):
     if name not in figures:
         raise DatasheetError(f"{relative(folder)}: no figure {name} in run.log, command.log or post.log")
     text, log = figures[name]
+    return finite_number(text, f"{relative(log)}: {name}")
+
+
+def finite_number(text, label):
     try:
         value = float(text)
     except ValueError:
-        raise DatasheetError(f"{relative(log)}: {name} = {text!r} is not a number") from None
+        raise DatasheetError(f"{label}: {text!r} is not a number") from None
     if not math.isfinite(value):
-        raise DatasheetError(f"{relative(log)}: {name} is not finite")
+        raise DatasheetError(f"{label}: {text!r} is not finite")
     return value
 
 
@@ -577,16 +581,6 @@ LEF_PIN = re.compile(r"^\s*PIN\s+(\S+)\s*$(.*?)^\s*END\s+\1\s*$", re.M | re.S)
 LEF_STATEMENT = re.compile(r"^\s*(DIRECTION|USE|LAYER|RECT)\s+([^;]*);", re.M)
 
 
-def lef_number(text, label):
-    try:
-        value = float(text)
-    except ValueError:
-        raise DatasheetError(f"{label}: {text!r} is not a number") from None
-    if not math.isfinite(value):
-        raise DatasheetError(f"{label}: {text!r} is not finite")
-    return value
-
-
 def pin_side(rectangles, box, label):
     """The edge of the macro that a pin lies on. A pin at a corner takes the edge that it runs along furthest."""
     left, bottom, right, top = box
@@ -616,12 +610,12 @@ def lef_pins(path, digest=None):
     size = LEF_SIZE.search(body)
     if not size:
         raise DatasheetError(f"{label}: MACRO {MACRO} has no SIZE")
-    width, height = (lef_number(value, f"{label}: SIZE") for value in size.groups())
+    width, height = (finite_number(value, f"{label}: SIZE") for value in size.groups())
     if width <= 0 or height <= 0:
         raise DatasheetError(f"{label}: SIZE {width:g} BY {height:g} is empty")
     origin = LEF_ORIGIN.search(body)
     # A LEF without ORIGIN places the macro's lower left corner at 0 0.
-    x, y = (-lef_number(value, f"{label}: ORIGIN") for value in origin.groups()) if origin else (0.0, 0.0)
+    x, y = (-finite_number(value, f"{label}: ORIGIN") for value in origin.groups()) if origin else (0.0, 0.0)
     box = (x, y, x + width, y + height)
 
     rows = []
@@ -634,7 +628,7 @@ def lef_pins(path, digest=None):
                 layer = value.split()[0]
                 found["LAYER"].append(layer)
             elif keyword == "RECT":
-                corners = [lef_number(number, f"{pin}: RECT") for number in value.split()]
+                corners = [finite_number(number, f"{pin}: RECT") for number in value.split()]
                 if layer is None or len(corners) != 4:
                     raise DatasheetError(f"{pin}: RECT {value.strip()!r} is not four numbers on a layer")
                 found["RECT"].append(corners)
