@@ -5,7 +5,7 @@ from pathlib import Path
 import gdstk
 
 sys.path.insert(0, str(Path(__file__).resolve().parent))
-from kit import ROOT, Drawing, db, snap  # noqa: E402
+from kit import LAYERS, ROOT, Drawing, db, snap  # noqa: E402
 
 drawing = Drawing("karlin", ROOT / "build/layout/karlin.gds", ROOT / "doc/karlin_layout.png")
 box, wire, via, label = drawing.box, drawing.wire, drawing.via, drawing.label
@@ -198,8 +198,6 @@ def main():
 # ABSTRACT
 LEF_LAYERS = {"m1": "Metal1", "m2": "Metal2", "m3": "Metal3", "m4": "Metal4", "m5": "Metal5",
               "tm1": "TopMetal1", "tm2": "TopMetal2"}
-GDS_LAYERS = {"m1": (8, 0), "m2": (10, 0), "m3": (30, 0), "m4": (50, 0), "m5": (67, 0), "tm1": (126, 0),
-              "tm2": (134, 0)}
 
 
 def write_lef():
@@ -221,7 +219,7 @@ def write_lef():
                   "    END", f"  END {net}"]
     lines.append("  OBS")
     for layer, name in LEF_LAYERS.items():
-        index = layout.find_layer(*GDS_LAYERS[layer])
+        index = layout.find_layer(*LAYERS[layer])
         if index is None:
             continue
         metal = db.Region(top.begin_shapes_rec(index))

@@ -43,7 +43,7 @@ REPORTED = {
     "idd": ["idd_ua"],
     "loop": ["resid_mv", "start_us", "wander_mv"],
     "bufstab": ["pm_deg"],
-    "loopstab": ["fc0_khz", "fcp_khz", "fcn_khz", "pm0_deg", "pmp_deg", "pmn_deg"],
+    "loopstab": ["fc0_khz", "fcp_khz", "fcn_khz", "pm0_deg", "pmp_deg", "pmn_deg", "pm_deg"],
     "noise": ["in100k_bal_pa", "in1m_bal_pa", "in100m_bal_pa", "irms_bal_na",
               "in100k_pos_pa", "in1m_pos_pa", "in100m_pos_pa", "irms_pos_na"],
     "rangestep": ["range_step_mv", "rise_fast_mv", "fall_fast_mv", "rise_slow_mv", "fall_slow_mv", "rise_ramp_mv",
@@ -1244,14 +1244,11 @@ class Writer:
                   f"{self.commit_words(self.wireload_commit)}) with the macro's extraction ({records.run_name()}). "
                   "The difference is the macro's figure less the estimate, and the phase margin is the smallest of "
                   "the three states.", ""]
-        states = [records.figure("loopstab", f"pm{key}_deg") for key in "0pn"]
-        margin = {corner: min(state[corner] for state in states) for corner in corners
-                  if all(corner in state for state in states)}
         compared = [("Rejection at 100 kHz", "psrr", "psrr100k_db", records.figure("psrr", "psrr100k_db"), "dB"),
                     ("Loop corner, balance", "loopstab", "fc0_khz", records.figure("loopstab", "fc0_khz"), "kHz"),
                     ("Loop corner, +35 uA", "loopstab", "fcp_khz", records.figure("loopstab", "fcp_khz"), "kHz"),
                     ("Loop corner, -35 uA", "loopstab", "fcn_khz", records.figure("loopstab", "fcn_khz"), "kHz"),
-                    ("Phase margin", "loopstab", "pm_deg", margin, "deg"),
+                    ("Phase margin", "loopstab", "pm_deg", records.figure("loopstab", "pm_deg"), "deg"),
                     ("Capacitance at CORP", "psrr", "ccorp_ff", records.figure("psrr", "ccorp_ff"), "fF"),
                     ("Capacitance at CORN", "psrr", "ccorn_ff", records.figure("psrr", "ccorn_ff"), "fF"),
                     ("Noise current at 1 MHz", "psrr", "inoise1m_pa", records.figure("psrr", "inoise1m_pa"),
