@@ -28,7 +28,7 @@ BLOCKS := $(sort $(basename $(notdir $(filter-out layout/kit.py,$(wildcard layou
 BLOCK ?=
 DRAWN := $(or $(BLOCK),$(BLOCKS))
 GDS := $(BLOCKS:%=build/layout/%.gds)
-CELLS_core := cells/core.spice cells/ota.spice cells/pres.spice cells/bias.spice
+CELLS_core := cells/core.spice cells/ota.spice cells/pres.spice cells/bias.spice cells/powerdown.spice
 CELLS_buf := cells/buf.spice
 CELLS_steer := cells/steer.spice
 CELLS_karlin := cells/karlin.spice $(CELLS_core) $(CELLS_buf) $(CELLS_steer)

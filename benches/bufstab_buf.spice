@@ -11,7 +11,7 @@ ibias IBIAS 0 {iref}
 * The test source sits in series between OUT and the INM gate. The gate draws no current, so
 * -v(OUT)/v(INM) is the return ratio, and the DC loop stays closed.
 vinp INP 0 1.0
-xdut VDD 0 INP INM OUT IBIAS buf
+xdut VDD 0 INP INM OUT IBIAS 0 VDD buf
 vloop OUT INM dc 0 ac 1
 
 * LOAD

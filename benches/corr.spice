@@ -10,10 +10,10 @@ iref VDD IREF {iref}
 vrange RANGE 0 {range*vdd}
 
 * CORE, BUFFER AND STEERING PAIR
-xcore VDD 0 IREF INP INN VINT IBUF ISTEER RANGE core
+xcore VDD 0 IREF INP INN VINT IBUF ISTEER RANGE 0 VCTL HOLD HOLDB OFF OFFB core
 vint VINT 0 0
-xbuf VDD 0 VINT VCTL VCTL IBUF buf
-xsteer VDD 0 VCTL CORP CORN ISTEER steer
+xbuf VDD 0 VINT VCTL VCTL IBUF OFF OFFB buf
+xsteer VDD 0 VCTL CORP CORN ISTEER HOLD HOLDB OFF OFFB steer
 
 * TIA
 * Each zero-volt source reads the current that one steering output sinks from its TIA input.

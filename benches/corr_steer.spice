@@ -14,7 +14,7 @@ iibias IBIAS 0 {iref}
 vctl VSRC 0 0
 rbuf VSRC CTL 0.38
 
-xsteer VDD 0 CTL OUTP OUTN IBIAS steer
+xsteer VDD 0 CTL OUTP OUTN IBIAS 0 VDD 0 VDD steer
 
 * TIA
 * Each zero-volt source reads the current that one steering output sinks from its TIA input.

@@ -11,7 +11,7 @@ iref VDD IREF {iref}
 brange RANGE 0 v={range}*v(VDD)
 
 * LOOP
-xdut VDD VSS IREF TOUT_P TOUT_N TIN_P TIN_N RANGE karlin
+xdut VDD VSS IREF TOUT_P TOUT_N TIN_P TIN_N RANGE 0 karlin
 xtia TIN_P TIN_N TOUT_P TOUT_N tia
 
 .control

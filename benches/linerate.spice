@@ -11,7 +11,7 @@ iref VDD IREF {iref}
 vrange RANGE 0 {range*vdd}
 
 * LOOP
-xdut VDD 0 IREF TOUT_P TOUT_N TIN_P TIN_N RANGE karlin
+xdut VDD 0 IREF TOUT_P TOUT_N TIN_P TIN_N RANGE 0 karlin
 xtia TIN_P TIN_N TOUT_P TOUT_N tia
 iimb TIN_N TIN_P 17.5u
 

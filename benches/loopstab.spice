@@ -13,7 +13,7 @@ vrange RANGE 0 {range*vdd}
 * The loop is opened at karlin's inputs, half the test signal in each leg. The TIA's 50 Ohm
 * outputs drive the input filter's 189 kOhm, so the voltage ratio is the loop gain at every
 * frequency, and the macro's wiring is inside the loop.
-xdut VDD 0 IREF INP INN CORP CORN RANGE karlin
+xdut VDD 0 IREF INP INN CORP CORN RANGE 0 karlin
 vinjp INP TOUT_P dc 0 ac 0.5
 vinjn INN TOUT_N dc 0 ac -0.5
 xtia CORP CORN TOUT_P TOUT_N tia

@@ -11,7 +11,7 @@ vrange RANGE 0 {range*vdd}
 
 * LOOP
 * The zero-volt sources read the current that each correction output sinks from its TIA input.
-xdut VDD 0 IREF TOUT_P TOUT_N CORP CORN RANGE karlin
+xdut VDD 0 IREF TOUT_P TOUT_N CORP CORN RANGE 0 karlin
 vcorp TIN_P CORP 0
 vcorn TIN_N CORN 0
 bdiff ndiff 0 v=i(vcorp)-i(vcorn)

@@ -9,7 +9,7 @@ iref VDD IREF {iref}
 
 * LOOP
 * The transient starts from the closed loop's operating point at +35 uA, with no data.
-xdut VDD 0 IREF TOUT_P TOUT_N TIN_P TIN_N RANGE karlin
+xdut VDD 0 IREF TOUT_P TOUT_N TIN_P TIN_N RANGE 0 karlin
 xtia TIN_P TIN_N TOUT_P TOUT_N tia
 iimb TIN_N TIN_P dc 17.5u
 

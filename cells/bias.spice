@@ -1,4 +1,4 @@
-.subckt bias VDD VSS IREF PB NB IBUF ISTEER
+.subckt bias VDD VSS IREF PB NB IBUF ISTEER OFF OFFB
 
 * REFERENCE DIODE
 xmn_ref_1 IREF IREF nr1 VSS sg13_hv_nmos w=5u l=10u ng=1     ; 2 uA near 0.2 V overdrive, upper half of a 20 um stack
@@ -24,4 +24,11 @@ xmn_buf_1 IBUF IREF nb1 VSS sg13_hv_nmos w=5u l=10u ng=1     ; 2 uA
 xmn_buf_2 nb1 IREF VSS VSS sg13_hv_nmos w=5u l=10u ng=1
 xmn_str_1 ISTEER IREF ns1 VSS sg13_hv_nmos w=5u l=10u ng=1   ; 2 uA
 xmn_str_2 ns1 IREF VSS VSS sg13_hv_nmos w=5u l=10u ng=1
+
+* POWER-DOWN
+* The reference keeps flowing into IREF, so its diode is bypassed rather than opened. Every mirror
+* gate then sits at VSS and PB at VDD.
+xmn_off_ref IREF OFF VSS VSS sg13_hv_nmos w=2u l=0.5u ng=1     ; 2.2 uA at under 10 mV
+xmp_off_pb PB OFFB VDD VDD sg13_hv_pmos w=2u l=0.5u ng=1       ; on 6.5 pF of gate, so PB is released within nanoseconds
+xmn_off_nb NB OFF VSS VSS sg13_hv_nmos w=1u l=0.5u ng=1
 .ends bias

@@ -1,4 +1,4 @@
-.subckt buf VDD VSS INP INM OUT IBIAS
+.subckt buf VDD VSS INP INM OUT IBIAS OFF OFFB
 
 * REFERENCES
 xmp_ref IBIAS IBIAS VDD VDD sg13_hv_pmos w=4u l=4u ng=1                      ; 2 uA from the bias cell, long for mirror accuracy
@@ -54,4 +54,18 @@ xmn_out OUT gate_n VSS VSS sg13_hv_nmos w=6u l=0.5u ng=6                     ; 6
 * NMOS pair's signal there.
 xc_miller OUT gate_n cap_cmim w=30.5u l=30.5u                                ; 1.4 pF, 6.5 MHz unity gain
 xc_supply gate_p VDD cap_cmim w=25.8u l=25.8u                                ; 1.0 pF, as the Miller capacitor seen from the NMOS pair
+
+* POWER-DOWN
+* Both output gates go to their rails and the output to VSS, which also turns the steering pair's
+* control side off. The class-AB gates go to their rails too, because xmn_class and xmp_class would
+* otherwise conduct from gate_p to gate_n for milliseconds as their gates drift.
+xmp_off_ref IBIAS OFFB VDD VDD sg13_hv_pmos w=1u l=0.5u ng=1
+xmp_off_pcas pcascode OFFB VDD VDD sg13_hv_pmos w=1u l=0.5u ng=1
+xmp_off_pclass pclass OFFB VDD VDD sg13_hv_pmos w=1u l=0.5u ng=1
+xmp_off_mirror mirror OFFB VDD VDD sg13_hv_pmos w=1u l=0.5u ng=1
+xmn_off_nref nbias OFF VSS VSS sg13_hv_nmos w=1u l=0.5u ng=1
+xmn_off_nclass nclass OFF VSS VSS sg13_hv_nmos w=1u l=0.5u ng=1
+xmp_off_gate gate_p OFFB VDD VDD sg13_hv_pmos w=1u l=0.5u ng=1
+xmn_off_gate gate_n OFF VSS VSS sg13_hv_nmos w=1u l=0.5u ng=1
+xmn_off_out OUT OFF VSS VSS sg13_hv_nmos w=1u l=0.5u ng=1
 .ends buf

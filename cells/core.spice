@@ -1,4 +1,4 @@
-.subckt core VDD VSS IREF INP INN VINT IBUF ISTEER RANGE
+.subckt core VDD VSS IREF INP INN VINT IBUF ISTEER RANGE SLEEP VCTL HOLD HOLDB OFF OFFB
 
 * INPUT FILTER
 * rppd keeps the corner at 420 kHz within +-10% over the corners; rhigh would spread it 2.5:1.
@@ -10,9 +10,9 @@ xcfp inpf VSS cap_cmim w=36.5u l=36.5u         ; 2 pF, 1/(2 pi 189 kOhm 2 pF) = 
 xcfn innf VSS cap_cmim w=36.5u l=36.5u
 
 * INTEGRATOR
-xota VDD VSS inpf innf VINT sa sb PB full half ota
+xota VDD VSS inpf innf oout sa sb PB full half OFF OFFB ota
 xpres sa sb VDD VSS PB NB pres
-xbias VDD VSS IREF PB NB IBUF ISTEER bias
+xbias VDD VSS IREF PB NB IBUF ISTEER OFF OFFB bias
 
 * RANGE INPUT
 * A floating pin is pulled to VSS, which keeps the default range. The pull-down's gate is on VDD
@@ -33,6 +33,16 @@ xmri_p full ranged VDD VDD sg13_hv_pmos w=2u l=0.5u ng=1  ; drives the two switc
 xmri_n full ranged VSS VSS sg13_hv_nmos w=1u l=0.5u ng=1
 xmrh_p half full VDD VDD sg13_hv_pmos w=2u l=0.5u ng=1    ; complement for the kick capacitor
 xmrh_n half full VSS VSS sg13_hv_nmos w=1u l=0.5u ng=1
+
+* POWER-DOWN
+xpowerdown VDD VSS SLEEP HOLD HOLDB OFF OFFB powerdown
+
+* HOLD
+* The OTA's output reaches C_int through a minimal switch. While the hold is open the output is
+* parked on VCTL, a copy of VINT, so that no charge moves into C_int when it closes again.
+xmhold oout HOLDB VINT VSS sg13_hv_nmos w=1u l=1u ng=1         ; minimal, about 1 fC of channel
+xmhold_d VINT HOLD VINT VSS sg13_hv_nmos w=0.5u l=1u ng=1      ; half-size dummy takes back that charge
+xmpark oout HOLD VCTL VSS sg13_hv_nmos w=1u l=1u ng=1
 
 * INTEGRATION CAPACITOR
 * Four units because the cap_cmim PCell stops at 8 pF.

@@ -1,4 +1,4 @@
-.subckt ota VDD VSS INP INN OUT SA SB PB FULL HALF
+.subckt ota VDD VSS INP INN OUT SA SB PB FULL HALF OFF OFFB
 
 * INPUT PAIR
 * Each device sits in its own n-well with its bulk on the other device's source.
@@ -78,4 +78,11 @@ xmpo_c OUT vcp ppo VDD sg13_hv_pmos w=20u l=1u ng=2
 * its old current while side A has already switched, which puts some 200 fC on Cint. The
 * complement of FULL pushes the same charge into pd at the edge.
 xckick pd HALF cap_cmim w=6u l=6u                    ; 54 fF, sized on the toggle bench at the five corners
+
+* POWER-DOWN
+* PB off leaves the cascode gates floating, so they are taken to the rails. The PMOS mirror's gate
+* goes to VDD too, since its diode would otherwise charge 1.4 pF from VDD for milliseconds.
+xmn_off_vcn vcn OFF VSS VSS sg13_hv_nmos w=1u l=0.5u ng=1
+xmp_off_vcp vcp OFFB VDD VDD sg13_hv_pmos w=1u l=0.5u ng=1
+xmp_off_pd pd OFFB VDD VDD sg13_hv_pmos w=1u l=0.5u ng=1
 .ends ota

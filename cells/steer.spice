@@ -1,4 +1,4 @@
-.subckt steer VDD VSS CTL OUTP OUTN IBIAS
+.subckt steer VDD VSS CTL OUTP OUTN IBIAS HOLD HOLDB OFF OFFB
 
 * PMOS REFERENCE
 xmp_in IBIAS IBIAS VDD VDD sg13_hv_pmos w=5u l=10u ng=1       ; 2 uA sunk by the bias block, long for mirror accuracy
@@ -55,6 +55,16 @@ xrv_4 refgate3 refgate4 VSS rppd w=0.5u l=121.5u b=0
 xrv_5 refgate4 refgate5 VSS rppd w=0.5u l=121.5u b=0
 xrv_6 refgate5 refgate6 VSS rppd w=0.5u l=121.5u b=0
 xrv_7 refgate6 refgate7 VSS rppd w=0.5u l=121.5u b=0
-xrv_8 refgate7 refgate VSS rppd w=0.5u l=121.5u b=0
+xrv_8 refgate7 refgate8 VSS rppd w=0.5u l=121.5u b=0
 xcv refgate VSS cap_cmim w=51.6u l=51.6u                      ; 4 pF, 80 kHz with 500 kOhm, so 12x down at 1 MHz
+
+* REFERENCE HOLD
+* The reference gate keeps its voltage through power-down, because recharging it through the filter
+* would take five 2 us time constants. The half-size dummy takes back the switch's channel charge.
+xmn_hold refgate8 HOLDB refgate VSS sg13_hv_nmos w=1u l=1u ng=1
+xmn_hold_d refgate HOLD refgate VSS sg13_hv_nmos w=0.5u l=1u ng=1
+
+* POWER-DOWN
+xmp_off_ref IBIAS OFFB VDD VDD sg13_hv_pmos w=1u l=0.5u ng=1
+xmn_off_tail ntref OFF VSS VSS sg13_hv_nmos w=1u l=0.5u ng=1   ; tail gate, on 2 pF
 .ends steer
