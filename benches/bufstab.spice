@@ -9,21 +9,21 @@ iref VDD IREF {iref}
 .param range=0
 vrange RANGE 0 {range*vdd}
 vcm INCM 0 {vtcm}
-xcore VDD 0 IREF INCM INCM VINT IBUF ISTEER RANGE 0 OUT HOLD HOLDB OFF OFFB core
+xcore VDD 0 IREF INCM INCM VINT IBUF ISTEER RANGE 0 OUT mode_hold mode_holdb mode_off mode_offb core
 vhold VINT 0 1.0
 
 * FOLLOWER
 * The test source sits in series between OUT and the INM gate. The gate draws no current, so
 * -v(OUT)/v(INM) is the return ratio, and the DC loop stays closed.
 vinp INP 0 1.0
-xdut VDD 0 INP INM OUT IBUF OFF OFFB buf
+xdut VDD 0 INP INM OUT IBUF mode_off mode_offb buf
 vloop OUT INM dc 0 ac 1
 
 * STEERING PAIR LOAD
 * The pair's outputs sit at the TIA inputs, so the gate sees its real bias and Miller load, and
 * the difference of their currents tells which input level holds which correction. Each
 * source's current flows from the TIA side into the pair, so a sunk current reads negative.
-xsteer VDD 0 OUT CORP CORN ISTEER HOLD HOLDB OFF OFFB steer
+xsteer VDD 0 OUT CORP CORN ISTEER mode_hold mode_holdb mode_off mode_offb steer
 vcorp CORP 0 {vtin}
 vcorn CORN 0 {vtin}
 

@@ -10,10 +10,10 @@ iref VDD IREF {iref}
 vrange RANGE 0 {range*vdd}
 
 * CORE, BUFFER AND STEERING PAIR
-xcore VDD 0 IREF INP INN VINT IBUF ISTEER RANGE 0 VCTL HOLD HOLDB OFF OFFB core
+xcore VDD 0 IREF INP INN VINT IBUF ISTEER RANGE 0 VCTL mode_hold mode_holdb mode_off mode_offb core
 vint VINT 0 0
-xbuf VDD 0 VINT VCTL VCTL IBUF OFF OFFB buf
-xsteer VDD 0 VCTL CORP CORN ISTEER HOLD HOLDB OFF OFFB steer
+xbuf VDD 0 VINT VCTL VCTL IBUF mode_off mode_offb buf
+xsteer VDD 0 VCTL CORP CORN ISTEER mode_hold mode_holdb mode_off mode_offb steer
 
 * TIA
 * Each zero-volt source reads the current that one steering output sinks from its TIA input.

@@ -13,12 +13,12 @@ vrange RANGE 0 {range*vdd}
 * bench TIA at tt it adds about 1.5 pA/rtHz at 1 MHz, far above the loop corner, but about
 * 23 pA/rtHz at 100 kHz, so the in100k figures are lower bounds.
 vcm INCM 0 {vtcm}
-xcore VDD 0 IREF INCM INCM VINT IBUF ISTEER RANGE 0 VCTL HOLD HOLDB OFF OFFB core
+xcore VDD 0 IREF INCM INCM VINT IBUF ISTEER RANGE 0 VCTL mode_hold mode_holdb mode_off mode_offb core
 vhold VINT 0 dc 1.0 ac 1
 
 * FOLLOWER AND STEERING PAIR
-xbuf VDD 0 VINT VCTL VCTL IBUF OFF OFFB buf
-xsteer VDD 0 VCTL CORP CORN ISTEER HOLD HOLDB OFF OFFB steer
+xbuf VDD 0 VINT VCTL VCTL IBUF mode_off mode_offb buf
+xsteer VDD 0 VCTL CORP CORN ISTEER mode_hold mode_holdb mode_off mode_offb steer
 cwctl VCTL 0 50f
 
 * TIA INPUTS

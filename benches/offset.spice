@@ -19,7 +19,7 @@ rsn sn INN 50
 
 * DEVICE UNDER TEST
 * VINT is held where the loop keeps it.
-xdut VDD 0 IREF INP INN VINT IBUF ISTEER RANGE 0 VINT HOLD HOLDB OFF OFFB core
+xdut VDD 0 IREF INP INN VINT IBUF ISTEER RANGE 0 VINT mode_hold mode_holdb mode_off mode_offb core
 vhold VINT 0 1.0
 
 .control

@@ -25,8 +25,8 @@ rsp sp INP 50
 rsn sn INN 50
 
 * DEVICE UNDER TEST
-xdut VDD 0 IREF INP INN VINT IBUF ISTEER RANGE 0 vload HOLD HOLDB OFF OFFB core
-xload VDD 0 VINT vload vload IBUF OFF OFFB buf
+xdut VDD 0 IREF INP INN VINT IBUF ISTEER RANGE 0 vload mode_hold mode_holdb mode_off mode_offb core
+xload VDD 0 VINT vload vload IBUF mode_off mode_offb buf
 
 * SOURCE-NODE PROBES
 * Off in the main run. Each in turn drives its source node alone, and the node's capacitance is

@@ -33,9 +33,9 @@ vrange RANGE 0 0
 vcm cm 0 {vtcm}
 rsp cm INP 50
 rsn cm INN 50
-xcore VDD 0 IREF INP INN VINT IBUF ISTEER RANGE 0 VCTL HOLD HOLDB OFF OFFB core
-xbuf VDD 0 VINT VCTL VCTL IBUF OFF OFFB buf
-xsteer VDD 0 VCTL CORP CORN ISTEER HOLD HOLDB OFF OFFB steer
+xcore VDD 0 IREF INP INN VINT IBUF ISTEER RANGE 0 VCTL mode_hold mode_holdb mode_off mode_offb core
+xbuf VDD 0 VINT VCTL VCTL IBUF mode_off mode_offb buf
+xsteer VDD 0 VCTL CORP CORN ISTEER mode_hold mode_holdb mode_off mode_offb steer
 vcorp CORP 0 {vtin}
 vcorn CORN 0 {vtin}
 """
@@ -109,13 +109,13 @@ vrange RANGE 0 0
 vcm cm 0 {vtcm}
 rsp cm INP 50
 rsn cm INN 50
-xcore VDD 0 IREF INP INN VINT IBUF ISTEER RANGE 0 BOUT HOLD HOLDB OFF OFFB core
+xcore VDD 0 IREF INP INN VINT IBUF ISTEER RANGE 0 BOUT mode_hold mode_holdb mode_off mode_offb core
 vhold VINT 0 {vout0}
 vbin BIN 0 dc {vout0} ac 1
-xbuf VDD 0 BIN BINM BOUT IBUF OFF OFFB buf
+xbuf VDD 0 BIN BINM BOUT IBUF mode_off mode_offb buf
 lfb BOUT BINM 1e9
 cfb BINM 0 1
-xsteer VDD 0 BOUT CORP CORN ISTEER HOLD HOLDB OFF OFFB steer
+xsteer VDD 0 BOUT CORP CORN ISTEER mode_hold mode_holdb mode_off mode_offb steer
 vcorp CORP 0 {vtin}
 vcorn CORN 0 {vtin}
 iout 0 BOUT dc 0 ac 0
