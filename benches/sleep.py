@@ -52,7 +52,9 @@ def wake_time(time, vout, start):
     if time[last] > stop - QUIET_US * 1e-6:
         raise MeasureError(f"the TIA output is still outside the band at {time[last] * 1e6:.1f} us, "
                            f"within {QUIET_US:g} us of the run's end")
-    return time[last] - start, settled
+    excess = np.abs(vout[last:last + 2] - settled) - BAND
+    leave = time[last] + excess[0] / (excess[0] - excess[1]) * (time[last + 1] - time[last])
+    return max(leave - start, 0.0), settled
 
 
 def figures(time, columns):
@@ -97,10 +99,26 @@ def figures(time, columns):
     }
 
 
+def start_figures(time, sleep, vout):
+    """Time from the release of SLEEP after a cold start to the TIA output held within the band."""
+    if np.any(np.diff(time) < 0):
+        raise MeasureError("time runs backwards")
+    release = crossing(time, sleep, 0.5 * np.max(sleep), False)
+    start, settled = wake_time(time, vout, release)
+    return {"start_us": 1e6 * start, "settled_mv": 1e3 * settled}
+
+
 def measure(path):
     time, columns = read_wrdata(path, COLUMNS, 100)
     return figures(time, columns)
 
 
+def measure_start(path):
+    time, columns = read_wrdata(path, ["vout", "sleep"], 100)
+    return start_figures(time, columns["sleep"], columns["vout"])
+
+
 if __name__ == "__main__":
+    if sys.argv[1:] == ["start"]:
+        sys.exit(main("sleep.py", measure_start, "sleepstart.txt"))
     sys.exit(main("sleep.py", measure, "sleep.txt"))

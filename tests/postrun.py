@@ -20,12 +20,12 @@ def write_wrdata(path, scale_name, scale, columns):
     Path(path).write_text("\n".join(lines) + "\n")
 
 
-def run_post(script, folder, signoff_dir=True):
+def run_post(script, folder, signoff_dir=True, arguments=()):
     environment = dict(os.environ)
     environment.pop("SIGNOFF_DIR", None)
     if signoff_dir:
         environment["SIGNOFF_DIR"] = str(folder)
-    return subprocess.run([sys.executable, f"benches/{script}"], cwd=ROOT, env=environment,
+    return subprocess.run([sys.executable, f"benches/{script}", *arguments], cwd=ROOT, env=environment,
                           capture_output=True, text=True)
 
 
