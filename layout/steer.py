@@ -21,6 +21,10 @@ DEVICES = {
     "xmn_ref": ("nmos", 96, 0.5, 12, "OUTP", "refgate", "srcp", "VSS"),
     "xmn_ctl": ("nmos", 96, 0.5, 12, "OUTN", "CTL", "srcn", "VSS"),
     "xmn_rep": ("nmos", 8, 0.5, 1, "vrefs", "vrefs", "rep0", "VSS"),
+    "xmn_hold": ("nmos", 1, 1, 1, "refgate8", "HOLDB", "refgate", "VSS"),
+    "xmn_hold_d": ("nmos", 0.5, 1, 1, "refgate", "HOLD", "refgate", "VSS"),
+    "xmp_off_ref": ("pmos", 1, 0.5, 1, "IBIAS", "OFFB", "VDD", "VDD"),
+    "xmn_off_tail": ("nmos", 1, 0.5, 1, "ntref", "OFF", "VSS", "VSS"),
 }
 
 #          name: (w, l, first node, second node)
@@ -32,7 +36,7 @@ RESISTORS = {
     **{f"xrr_{n}": (1, 11.3, f"rep{n - 1}", "reptail" if n == 12 else f"rep{n}") for n in range(1, 13)},
     **{f"xrf_{n}": (1, 125, "reptail" if n == 1 else f"floor{n - 1}", "VSS" if n == 4 else f"floor{n}")
        for n in range(1, 5)},
-    **{f"xrv_{n}": (0.5, 121.5, "vrefs" if n == 1 else f"refgate{n - 1}", "refgate" if n == 8 else f"refgate{n}")
+    **{f"xrv_{n}": (0.5, 121.5, "vrefs" if n == 1 else f"refgate{n - 1}", f"refgate{n}")
        for n in range(1, 9)},
 }
 CAP = 51.6  # xcv, refgate over VSS
@@ -306,7 +310,7 @@ def main():
     # FLOORPLAN
     # The pair sits at the bottom under the tail array and the PMOS row. The R_S halves and the replica's
     # units stand in one stack right of them, with the floor above the stack and the VREFS filter along
-    # the top edge. The filter's capacitor fills the left side.
+    # the top edge. The filter's capacitor fills the left side, with the hold switch on its top edge.
     cap_top = 44.0
     x0 = CAP + 6.1
     pair_y = 0.0
@@ -325,9 +329,11 @@ def main():
     pmos_y = tail["top_rail"] + 3.15
     n_rail = pmos_y + 5.6
     pmos = pmos_row(tail["centre"], pmos_y, n_rail + 0.3)
-    tap("n", "VDD", pmos["left"], n_rail, pmos["right"], n_rail + 0.6)
+    off_ref = Mos("xmp_off_ref", pmos["right"] + GAP, pmos_y, "VDD", "IBIAS", flip=True)
+    off_ref.drop((0,), n_rail + 0.3, "VDD")
+    tap("n", "VDD", pmos["left"], n_rail, off_ref.right, n_rail + 0.6)
     well_top = n_rail + 1.3
-    box("nwell", pmos["left"] - 0.7, pmos_y - 1.6, pmos["right"] + 0.7, well_top)
+    box("nwell", pmos["left"] - 0.7, pmos_y - 1.6, off_ref.right + 0.7, well_top)
     box("tgo", x0 - 2.0, pair_y - 2.0, right_ring + 0.4, well_top + 0.3)
 
     # RESISTORS
@@ -394,14 +400,11 @@ def main():
     wire("m3", "ntref", (ntref_x, drain_y), (ntref_x, tail["channel"]["L1"]))
     via("ntref", ntref_x, tail["channel"]["L1"], "m2", "m3")
 
-    # REFERENCE GATE: filter end, capacitor top plate and the pair's refgate lane
+    # REFERENCE GATE: capacitor top plate and the pair's refgate lane
     cap_y = cap_top - CAP
     drawing.place(pcell("cmim", w=CAP, l=CAP), (0.0, cap_y))
     drawn["m5"]["VSS"].append((-0.6, cap_y - 0.6, CAP + 0.6, cap_top + 0.6))
     drawn["tm1"]["refgate"].append((0.5, cap_y + 0.5, CAP - 0.5, cap_top - 0.5))
-    gx, gy, _ = filters[-1]["left"]
-    via("refgate", gx, gy, "m1", "tm1")
-    box("tm1", gx - 0.82, cap_top - 2.0, gx + 0.82, gy, "refgate")
     strap_y, gate_xs = steering["gates"]["refgate"]
     plate_x = CAP + 2.9
     via("refgate", plate_x, strap_y, "m2", "tm1")
@@ -412,6 +415,65 @@ def main():
     strap = (tail["bottom_rail"] + tail["top_rail"]) / 2
     box("m5", CAP, strap - 2.0, x0 - 0.9, strap + 2.0, "VSS")
     via("VSS", x0 - 0.9, strap, "m1", "m5")
+
+    # REFERENCE HOLD
+    # The switch and its dummy stand on the capacitor's top edge, the dummy between the switch and the
+    # plate's riser, so that refgate is a few microns of Metal1 and one via stack. The filter end comes
+    # down to them in Metal3 and the hold lines arrive over the filter in Metal2.
+    hold_y = cap_top + 2.5
+    switch = Mos("xmn_hold", 10.0, hold_y, "refgate8", "refgate")
+    dummy = Mos("xmn_hold_d", switch.right + GAP, hold_y, "refgate", "refgate")
+    plate_y = hold_y - 0.75
+    for sx in (switch.strips[1], *dummy.strips):
+        box("m1", sx - 0.08, plate_y, sx + 0.08, hold_y, "refgate")
+    box("m1", switch.strips[1] - 0.08, plate_y - 0.14, dummy.strips[1] + 0.08, plate_y + 0.14, "refgate")
+    riser_x = dummy.x + 0.34
+    via("refgate", riser_x, plate_y, "m1", "tm1")
+    box("tm1", riser_x - 0.82, cap_top - 2.0, riser_x + 0.82, plate_y, "refgate")
+
+    gx, gy, _ = filters[-1]["left"]
+    via("refgate8", gx, gy, "m1", "m3")
+    via("refgate8", switch.strips[0], hold_y + 0.5, "m1", "m3")
+    wire("m3", "refgate8", (gx, gy), (switch.strips[0], gy), (switch.strips[0], hold_y + 0.5))
+
+    # hold substrate tie, onto the capacitor's bottom plate
+    tie_x = switch.x - 1.8
+    tap("p", "VSS", tie_x, hold_y - 0.5, tie_x + 0.6, hold_y + 1.5)
+    box("m1", tie_x + 0.16, plate_y - 0.25, tie_x + 0.44, hold_y - 0.4, "VSS")
+    via("VSS", tie_x + 0.3, plate_y - 0.25, "m1", "m5")
+    box("m5", tie_x - 0.01, cap_top, tie_x + 0.61, plate_y - 0.25, "VSS")
+    box("tgo", tie_x - 0.7, plate_y - 0.9, dummy.right + 1.5, hold_y + 3.0)
+
+    # POWER-DOWN
+    # The IBIAS pull-up closes the PMOS row in its well, the tail gate pull-down stands right of the well
+    # above the tail array's top tie.
+    off_tail = Mos("xmn_off_tail", off_ref.right + 3.1, pmos_y + 1.79, "VSS", "ntref")
+    off_tail.drop((0,), tail["top_rail"] + 0.3, "VSS")
+    ibias_x = pmos["xmp_tail"].strips[1] - 1.0
+    via("IBIAS", off_ref.strips[1], pmos_y + 0.5, "m1", "m2")
+    wire("m2", "IBIAS", (off_ref.strips[1], pmos_y + 0.5), (ibias_x, pmos_y + 0.5), (ibias_x, off_ref.strap))
+    via("IBIAS", ibias_x, off_ref.strap, "m1", "m2")
+    via("ntref", off_tail.strips[1], drain_y, "m1", "m2")
+    wire("m2", "ntref", (ntref_x, drain_y), (off_tail.strips[1], drain_y))
+
+    # SLEEP CONTROLS TO THE RIGHT EDGE
+    # The floor's VSS return holds the edge in Metal2 up to y = 52.6, so every control enters above it.
+    # OFF and OFFB come down to their gates in Metal3 over that return.
+    controls = {"OFF": 54.0, "OFFB": 56.0, "HOLD": 58.0, "HOLDB": 60.0}
+    for net, device, x in (("OFF", off_tail, edge - 2.84), ("OFFB", off_ref, edge - 2.04)):
+        gate_x = device.x + device.aw / 2
+        via(net, gate_x, device.strap, "m1", "m2")
+        wire("m2", net, (gate_x, device.strap), (x, device.strap))
+        via(net, x, device.strap, "m2", "m3")
+        wire("m3", net, (x, device.strap), (x, controls[net]))
+        via(net, x, controls[net], "m2", "m3")
+        wire("m2", net, (x, controls[net]), (edge, controls[net]))
+    for net, device in (("HOLD", dummy), ("HOLDB", switch)):
+        gate_x = device.x + device.aw / 2
+        via(net, gate_x, device.strap, "m1", "m2")
+        wire("m2", net, (gate_x, device.strap), (gate_x, controls[net]), (edge, controls[net]))
+    for net, y in controls.items():
+        label(net, edge - 0.3, y, "m2")
 
     # PORTS
     label("VSS", x0, shared_rail + 0.3, "m1")
