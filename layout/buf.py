@@ -3,7 +3,7 @@ from collections import defaultdict
 from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parent))
-from kit import GAP, ROOT, Drawing, Mos, span  # noqa: E402
+from kit import GAP, ROOT, Drawing, Mos, snap, span  # noqa: E402
 
 # DEVICES
 # Sizes and nets as in cells/buf.spice, w and l in um.
@@ -42,6 +42,15 @@ DEVICES = {
     "xmn_class": ("nmos", 1, 1, 1, "gate_p", "nclass", "gate_n", "VSS"),
     "xmp_out": ("pmos", 24, 0.5, 6, "OUT", "gate_p", "VDD", "VDD"),
     "xmn_out": ("nmos", 6, 0.5, 6, "OUT", "gate_n", "VSS", "VSS"),
+    "xmp_off_ref": ("pmos", 1, 0.5, 1, "IBIAS", "OFFB", "VDD", "VDD"),
+    "xmp_off_pcas": ("pmos", 1, 0.5, 1, "pcascode", "OFFB", "VDD", "VDD"),
+    "xmp_off_pclass": ("pmos", 1, 0.5, 1, "pclass", "OFFB", "VDD", "VDD"),
+    "xmp_off_mirror": ("pmos", 1, 0.5, 1, "mirror", "OFFB", "VDD", "VDD"),
+    "xmn_off_nref": ("nmos", 1, 0.5, 1, "nbias", "OFF", "VSS", "VSS"),
+    "xmn_off_nclass": ("nmos", 1, 0.5, 1, "nclass", "OFF", "VSS", "VSS"),
+    "xmp_off_gate": ("pmos", 1, 0.5, 1, "gate_p", "OFFB", "VDD", "VDD"),
+    "xmn_off_gate": ("nmos", 1, 0.5, 1, "gate_n", "OFF", "VSS", "VSS"),
+    "xmn_off_out": ("nmos", 1, 0.5, 1, "OUT", "OFF", "VSS", "VSS"),
 }
 
 # As in cells/buf.spice; a MIM's top plate comes first.
@@ -110,6 +119,22 @@ PITCH = 0.7  # Metal2 tracks and spines
 REACH = 0.6  # risers closer than this from the two sides of a channel must not overlap
 CLEAR = 0.7  # from a row's outermost via to the first track
 PAIR_WELL_GAP = 1.6  # PMOS pair well to the next NMOS active: NW.d1 plus pSD margins
+
+
+# POWER-DOWN SWITCHES
+# The PMOS stand in one line right of P2, each reaching the track of its net in the channel named.
+# xmn_out's OUT risers fill the middle channel above N1's right end, so only mirror, the first, drops
+# into it, and gate_p's switch, the last, runs across to its spine instead. Of the NMOS, OUT and
+# nclass stand right of N1, nbias and gate_n under the long xmn_ncas of N2.
+PMOS_SWITCHES = [("xmp_off_mirror", "middle"), ("xmp_off_ref", "upper"), ("xmp_off_pcas", "upper"),
+                 ("xmp_off_pclass", "upper"), ("xmp_off_gate", None)]
+SWITCH_PITCH = 2.0
+
+
+def switch(drawing, name, x, y, flip=False):
+    """A power-down switch with its source on the right strip, its drain on the left."""
+    device = DEVICES[name]
+    return Mos(drawing, device, x, y, device[4], device[6], flip=flip)
 
 
 class Channels:
@@ -396,6 +421,88 @@ def build(drawing, counts):
         ys = list(tracks[net].values()) + [y]
         drawing.wire("m3", net, (channels.spines[net], min(ys)), (channels.spines[net], max(ys)))
 
+    # POWER-DOWN SWITCHES
+    edge = channels.spines[LEFT_SPINES[-1]] - 0.19
+    x = row_positions(start, ROWS["P2"])[1] + GAP
+    for name, channel in PMOS_SWITCHES:
+        _, _, _, _, drain, _, source, _ = DEVICES[name]
+        device = Mos(drawing, DEVICES[name], x, p2_bottom, source, drain)
+        device.drop((0,), n_rung + 0.3, source)
+        dx, dy = device.strips[1], device.y + 0.4
+        drawing.via(drain, dx, dy, "m1", "m2" if channel is None else "m3")
+        if channel is None:
+            drawing.wire("m2", drain, (dx, dy), (channels.spines[drain], dy))
+            drawing.via(drain, channels.spines[drain], dy, "m2", "m3")
+        else:
+            track = tracks[drain][channel]
+            drawing.wire("m3", drain, (dx, dy), (dx, track))
+            drawing.via(drain, dx, track, "m2", "m3")
+            high = spans_of[channel][drain][1]
+            if dx > high:
+                drawing.wire("m2", drain, (high, track), (dx, track))
+        gate_x = device.x + 0.34 + DEVICES[name][2] / 2
+        drawing.via("OFFB", gate_x, device.strap, "m1", "m2")
+        x += SWITCH_PITCH
+    offb_y = device.strap
+    drawing.box("m2", edge, offb_y - 0.15, gate_x, offb_y + 0.15, "OFFB")
+
+    # OFF enters above OFFB, drops between the input pairs and runs along N1 to a Metal3 line right
+    # of the NMOS switches
+    n1 = row_positions(start, ROWS["N1"])[0]
+    n2 = row_positions(start, ROWS["N2"])[0]
+    off_pin = offb_y + 2.0
+    off_y = n1_bottom + 2.2
+    off_x = x1 - 1.1
+    drop_x = snap((n1["pmos_pair"] + pair_width("pmos_pair") + n1["nmos_pair"]) / 2)
+    drawing.box("m2", edge, off_pin - 0.15, drop_x, off_pin + 0.15, "OFF")
+    drawing.via("OFF", drop_x, off_pin, "m2", "m3")
+    drawing.wire("m3", "OFF", (drop_x, off_pin), (drop_x, off_y))
+    drawing.via("OFF", drop_x, off_y, "m2", "m3")
+    drawing.wire("m2", "OFF", (drop_x, off_y), (off_x, off_y))
+
+    # Right of N1, gates down, sources on the VSS ladder's rail
+    column = x1 - 3.1
+    straps = []
+    for name, y in (("xmn_off_out", n1_bottom + 3.4), ("xmn_off_nclass", n1_bottom + 6.4)):
+        device = switch(drawing, name, column, y, flip=True)
+        drawing.box("m1", device.strips[1] - 0.08, y + 0.36, x1 - 0.3, y + 0.64, "VSS")
+        drawing.via(device.nets[0], device.strips[0], y + 0.5, "m1", "m2")
+        straps.append((device.x + 0.34, device.strap))
+    out_y = n1_bottom + 3.9
+    drawing.wire("m2", "OUT", (column + 0.15, out_y), (channels.spines["OUT"], out_y))
+    drawing.via("OUT", channels.spines["OUT"], out_y, "m2", "m3")
+
+    # nclass is taken from the drain of the xmn_nclass_ab diode
+    nclass_x = n1["xmn_nclass_ab"] + 0.15 + DEVICES["xmn_nclass_ab"][2] + 0.38
+    nclass_y, diode_y = n1_bottom + 6.9, n1_bottom + 0.6
+    drawing.wire("m2", "nclass", (column + 0.15, nclass_y), (nclass_x, nclass_y))
+    drawing.via("nclass", nclass_x, nclass_y, "m2", "m3")
+    drawing.wire("m3", "nclass", (nclass_x, nclass_y), (nclass_x, diode_y))
+    drawing.via("nclass", nclass_x, diode_y, "m1", "m3")
+
+    # Under xmn_ncas, gates up on one strap, sources on the VSS rung
+    low = n2_top - 3.8
+    first = switch(drawing, "xmn_off_nref", n2["xmn_ncas"] + 1.18, low)
+    last = switch(drawing, "xmn_off_gate", column - 0.4, low)
+    for device in (first, last):
+        device.drop((1,), 0.3, "VSS")
+        drawing.via(device.nets[0], device.strips[0], low + 0.5, "m1", "m2")
+    straps.append((first.x + 0.34, first.strap))
+    gate_n = channels.spines["gate_n"]
+    drawing.wire("m2", "gate_n", (last.strips[0], low + 0.5), (gate_n, low + 0.5), (gate_n, reach["gate_n"]))
+    drawing.via("gate_n", gate_n, reach["gate_n"], "m2", "m3")
+    nbias_x = n2["xmn_sink_r"] + item_width("xmn_sink_r") - 0.64
+    drawing.wire("m2", "nbias", (first.strips[0], low + 0.5), (first.strips[0], n2_top + 0.36),
+                 (nbias_x, n2_top + 0.36))
+    drawing.via("nbias", nbias_x, n2_top + 0.36, "m1", "m2")
+
+    for strap_x, y in straps:
+        drawing.box("m1", strap_x, y - 0.14, off_x + 0.15, y + 0.14, "OFF")
+        drawing.via("OFF", off_x, y, "m1", "m3")
+    ys = [y for _, y in straps] + [off_y]
+    drawing.wire("m3", "OFF", (off_x, min(ys)), (off_x, max(ys)))
+    drawing.via("OFF", off_x, off_y, "m2", "m3")
+
     # PORTS
     drawing.label("VDD", x0 + 0.3, top_rung + 0.3, "m1")
     drawing.label("VSS", x0 + 0.3, 0.3, "m1")
@@ -403,6 +510,8 @@ def build(drawing, counts):
     for net, channel in (("INP", "lower"), ("INM", "middle"), ("IBIAS", "upper")):
         low, _ = spans_of[channel][net]
         drawing.label(net, low, tracks[net][channel], "m2")
+    drawing.label("OFFB", edge + 0.3, offb_y, "m2")
+    drawing.label("OFF", edge + 0.3, off_pin, "m2")
 
     return {name: channels.count(name) for name in bounds}
 
