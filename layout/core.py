@@ -11,7 +11,7 @@ contacts, tap, ladder, pcell = drawing.contacts, drawing.tap, drawing.ladder, dr
 drawn = drawing.drawn
 
 # DEVICES
-# Sizes and nets as in cells/core.spice, ota.spice, pres.spice and bias.spice, w and l in um.
+# Sizes and nets as in cells/core.spice, ota.spice, pres.spice, bias.spice and powerdown.spice, w and l in um.
 #         name: (kind, w, l, ng, drain, gate, source, bulk)
 DEVICES = {
     "xm1a": ("pmos", 20, 2, 2, "da", "inpf", "sa", "sb"),
@@ -35,13 +35,13 @@ DEVICES = {
     "xmad_3": ("nmos", 11, 9, 2, "ad2", "da", "ad3", "VSS"),
     "xmad_4": ("nmos", 11, 9, 2, "ad3", "da", "adf", "VSS"),
     "xmad_s": ("nmos", 11, 1, 2, "adf", "VDD", "VSS", "VSS"),
-    "xmao_c": ("nmos", 5, 1, 1, "VINT", "vcn", "nao", "VSS"),
+    "xmao_c": ("nmos", 5, 1, 1, "oout", "vcn", "nao", "VSS"),
     "xmao_1": ("nmos", 5.5, 9, 1, "nao", "da", "ao1", "VSS"),
     "xmao_2": ("nmos", 5.5, 9, 1, "ao1", "da", "ao2", "VSS"),
     "xmao_3": ("nmos", 5.5, 9, 1, "ao2", "da", "ao3", "VSS"),
     "xmao_4": ("nmos", 5.5, 9, 1, "ao3", "da", "aof", "VSS"),
     "xmao_s": ("nmos", 5.5, 1, 1, "aof", "VDD", "VSS", "VSS"),
-    "xmax_c": ("nmos", 5, 1, 1, "VINT", "vcn", "nax", "VSS"),
+    "xmax_c": ("nmos", 5, 1, 1, "oout", "vcn", "nax", "VSS"),
     "xmax_1": ("nmos", 5.5, 9, 1, "nax", "da", "ax1", "VSS"),
     "xmax_2": ("nmos", 5.5, 9, 1, "ax1", "da", "ax2", "VSS"),
     "xmax_3": ("nmos", 5.5, 9, 1, "ax2", "da", "ax3", "VSS"),
@@ -70,7 +70,7 @@ DEVICES = {
     "xmpd_c": ("pmos", 20, 1, 2, "pd", "vcp", "ppd", "VDD"),
     "xmpo_1": ("pmos", 24, 6.5, 3, "po1", "pd", "VDD", "VDD"),
     "xmpo_2": ("pmos", 24, 6.5, 3, "ppo", "pd", "po1", "VDD"),
-    "xmpo_c": ("pmos", 20, 1, 2, "VINT", "vcp", "ppo", "VDD"),
+    "xmpo_c": ("pmos", 20, 1, 2, "oout", "vcp", "ppo", "VDD"),
     "xma": ("pmos", 20, 1, 2, "sa", "VG", "ja", "ja"),
     "xmb": ("pmos", 5, 9, 1, "ja", "VG", "mid", "ja"),
     "xmd": ("pmos", 5, 9, 1, "mid", "VG", "jb", "jb"),
@@ -108,6 +108,47 @@ DEVICES = {
     "xmri_n": ("nmos", 1, 0.5, 1, "full", "ranged", "VSS", "VSS"),
     "xmrh_p": ("pmos", 2, 0.5, 1, "half", "full", "VDD", "VDD"),
     "xmrh_n": ("nmos", 1, 0.5, 1, "half", "full", "VSS", "VSS"),
+    "xmn_off_vcn": ("nmos", 1, 0.5, 1, "vcn", "OFF", "VSS", "VSS"),
+    "xmp_off_vcp": ("pmos", 1, 0.5, 1, "vcp", "OFFB", "VDD", "VDD"),
+    "xmp_off_pd": ("pmos", 1, 0.5, 1, "pd", "OFFB", "VDD", "VDD"),
+    "xmn_off_ref": ("nmos", 2, 0.5, 1, "IREF", "OFF", "VSS", "VSS"),
+    "xmp_off_pb": ("pmos", 2, 0.5, 1, "PB", "OFFB", "VDD", "VDD"),
+    "xmn_off_nb": ("nmos", 1, 0.5, 1, "NB", "OFF", "VSS", "VSS"),
+    "xmhold": ("nmos", 1, 1, 1, "oout", "HOLDB", "VINT", "VSS"),
+    "xmhold_d": ("nmos", 0.5, 1, 1, "VINT", "HOLD", "VINT", "VSS"),
+    "xmpark": ("nmos", 1, 1, 1, "oout", "HOLD", "VCTL", "VSS"),
+    "xmpl1": ("nmos", 0.3, 10, 1, "SLEEP", "VDD", "pl1", "VSS"),
+    "xmpl2": ("nmos", 0.3, 10, 1, "pl1", "VDD", "pl2", "VSS"),
+    "xmpl3": ("nmos", 0.3, 10, 1, "pl2", "VDD", "pl3", "VSS"),
+    "xmpl4": ("nmos", 0.3, 10, 1, "pl3", "VDD", "pl4", "VSS"),
+    "xmpl5": ("nmos", 0.3, 10, 1, "pl4", "VDD", "pl5", "VSS"),
+    "xmpl6": ("nmos", 0.3, 10, 1, "pl5", "VDD", "VSS", "VSS"),
+    "xmsp1": ("pmos", 10, 2, 1, "sp1", "SLEEP", "VDD", "VDD"),
+    "xmsp2": ("pmos", 10, 2, 1, "run", "SLEEP", "sp1", "VDD"),
+    "xmsp3": ("pmos", 0.3, 1, 1, "sp1", "run", "VSS", "VDD"),
+    "xmsn1": ("nmos", 1, 2, 1, "sn1", "SLEEP", "VSS", "VSS"),
+    "xmsn2": ("nmos", 1, 2, 1, "run", "SLEEP", "sn1", "VSS"),
+    "xmsn3": ("nmos", 0.3, 1, 1, "sn1", "run", "VDD", "VSS"),
+    "xmhu": ("pmos", 4, 0.5, 1, "hdel", "run", "VDD", "VDD"),
+    **{f"xmhd{n}": ("nmos", 0.3, 10, 1, "hdel" if n == 1 else f"hd{n - 1}", "run", "VSS" if n == 12 else f"hd{n}", "VSS")
+       for n in range(1, 13)},
+    "xmtp1": ("pmos", 10, 2, 1, "tp1", "hdel", "VDD", "VDD"),
+    "xmtp2": ("pmos", 10, 2, 1, "hdb", "hdel", "tp1", "VDD"),
+    "xmtp3": ("pmos", 0.3, 1, 1, "tp1", "hdb", "VSS", "VDD"),
+    "xmtn1": ("nmos", 1, 2, 1, "tn1", "hdel", "VSS", "VSS"),
+    "xmtn2": ("nmos", 1, 2, 1, "hdb", "hdel", "tn1", "VSS"),
+    "xmtn3": ("nmos", 0.3, 1, 1, "tn1", "hdb", "VDD", "VSS"),
+    "xmhp": ("pmos", 2, 0.5, 1, "HOLD", "hdb", "VDD", "VDD"),
+    "xmhn": ("nmos", 1, 0.5, 1, "HOLD", "hdb", "VSS", "VSS"),
+    "xmhbp": ("pmos", 2, 0.5, 1, "HOLDB", "HOLD", "VDD", "VDD"),
+    "xmhbn": ("nmos", 1, 0.5, 1, "HOLDB", "HOLD", "VSS", "VSS"),
+    "xmou1": ("pmos", 0.3, 10, 1, "od1", "run", "VDD", "VDD"),
+    "xmou2": ("pmos", 0.3, 10, 1, "odel", "run", "od1", "VDD"),
+    "xmod": ("nmos", 2, 0.5, 1, "odel", "run", "VSS", "VSS"),
+    "xmobp": ("pmos", 2, 0.5, 1, "OFFB", "odel", "VDD", "VDD"),
+    "xmobn": ("nmos", 1, 0.5, 1, "OFFB", "odel", "VSS", "VSS"),
+    "xmop": ("pmos", 2, 0.5, 1, "OFF", "OFFB", "VDD", "VDD"),
+    "xmon": ("nmos", 1, 0.5, 1, "OFF", "OFFB", "VSS", "VSS"),
 }
 
 # As in cells/core.spice; a MIM's top plate comes first.
@@ -124,6 +165,8 @@ PASSIVES = {
     "xcint3": ("cmim", 57.7, 57.7, "VINT", "VSS"),
     "xcint4": ("cmim", 57.7, 57.7, "VINT", "VSS"),
     "xckick": ("cmim", 6, 6, "pd", "half"),
+    "xchd": ("cmim", 36.5, 36.5, "hdel", "VSS"),
+    "xcod": ("cmim", 11.5, 11.5, "odel", "VSS"),
 }
 
 def span(name, fingers=None):
@@ -179,7 +222,7 @@ def pmos_tracks(x0, right_min):
     xr = sa + 2.8
     vint = max(right_min, xr + max(row_width(*row) for row in PMOS_RIGHT) + 0.66,
                xl + row_width("xms1", "xms2") + 0.66, xl + row_width(*SOURCE_ROW) + 0.66)
-    track = {"PB": x0 + 1.2, "vcn": x0 + 2.0, "sa": sa, "pd": sa + 0.8, "sb": sa + 1.6}
+    track = {"PB": x0 + 1.2, "vcn": x0 + 2.0, "sa": sa, "pd": sa + 0.8, "sb": sa + 1.6, "oout": vint - 0.8}
     track |= {net: vint + 0.8 * n for n, net in enumerate(("VINT", "NB", "mid", "vcp", "VG"))}
     return xl, xr, track
 
@@ -237,13 +280,13 @@ def pmos_block(x0, y0, right_min):
     pd = stack("xmpd_1", "xmpd_2", xl, bottom + finger("xmpd_1"), "ppd", None)
     po = stack("xmpo_1", "xmpo_2", xr, bottom + finger("xmpo_1"), "ppo", None)
     pdc = Mos("xmpd_c", pd[1].right + GAP, bottom, "ppd", "pd", flip=True)
-    poc = Mos("xmpo_c", po[1].right + GAP, bottom, "ppo", "VINT", flip=True)
+    poc = Mos("xmpo_c", po[1].right + GAP, bottom, "ppo", "oout", flip=True)
     assert poc.top > po[0].strap + 0.6, "the PMOS cascodes must reach past the mirror's gate strap"
     for cascode, two in ((pdc, pd[1]), (poc, po[1])):
         cascode.lane(0, two.y + 0.65 * two.h, cascode.nets[0], cascode.x - 1.0)
-    highest |= {"VINT": poc.top - 1.0, "pd": pd[0].strap}
-    poc.lane(1, highest["VINT"], "VINT", track["VINT"])
-    via("VINT", track["VINT"], highest["VINT"], "m2", "m3")
+    highest |= {"oout": poc.top - 1.0, "pd": pd[0].strap}
+    poc.lane(1, highest["oout"], "oout", track["oout"])
+    via("oout", track["oout"], highest["oout"], "m2", "m3")
     gate_lane("pd", pd[0].strap, (pd[0].x + 2.0, pdc.strips[1], po[0].x + 2.0), track["pd"])
     gate_lane("vcp", pdc.strap, (pdc.x + 1.5, poc.x + 1.5), track["vcp"])
     rungs.append(max(pd[0].strap + 0.22, poc.top + 0.4) + 0.52)
@@ -677,10 +720,366 @@ def top_plate(net, x, y, plate_x):
     box("tm1", x, y - 0.82, plate_x, y + 0.82, net)
 
 
+# POWER-DOWN SWITCHES
+# Each switch stands on its own node: the PMOS ones at the right ends of the PMOS rows, the NMOS ones
+# in the gaps of the bias columns. OFFB joins its three gates on a Metal3 riser right of the rows,
+# OFF its three on a Metal4 line across the bias block.
+
+OFFB_X = 111.0
+OFF_Y = -73.0
+
+
+def pmos_switches(track, rungs):
+    xr = track["sa"] + 2.8
+    row_b = xr + 2 * span("xmpo_1") + span("xmpo_c") + 2 * GAP
+    row_c = xr + 2 * span("xmp_nb_1") + GAP
+    row_d = xr + span("xmcp")
+    # (device, x, bottom, node lane height, node lane start)
+    places = (("xmp_off_pd", row_b + 1.06, rungs[1] + 1.8, rungs[1] + 1.8 + finger("xmpd_1") + 0.36, None),
+              ("xmp_off_pb", row_c + 0.8, rungs[2] + 1.8, rungs[2] + 1.8 + finger("xmp_pb_1") + 0.36, None),
+              ("xmp_off_vcp", row_d + 0.72, rungs[3] + 1.8, None, None))
+    straps = []
+    for (name, x, bottom, lane, _), rung in zip(places, rungs[1:4]):
+        node = DEVICES[name][4]
+        device = Mos(name, x, bottom, "VDD", node)
+        device.drop((0,), rung + 0.3, "VDD")
+        sx, sy = device.strips[1], bottom + device.h / 2
+        via(node, sx, sy, "m1", "m3")
+        top = lane if lane is not None else device.strap + 3.0
+        wire("m3", node, (sx, sy), (sx, top))
+        via(node, sx, top, "m2", "m3")
+        if lane is not None:
+            wire("m2", node, (track["sa"] + 4.8, top), (sx, top))
+        gx = device.x + device.aw / 2
+        via("OFFB", gx, device.strap, "m1", "m2")
+        wire("m2", "OFFB", (gx, device.strap), (OFFB_X, device.strap))
+        via("OFFB", OFFB_X, device.strap, "m2", "m3")
+        straps.append(device.strap)
+    wire("m3", "OFFB", (OFFB_X, min(straps)), (OFFB_X, max(straps)))
+
+
+def nmos_switches(biasing):
+    cn, ck, nb = biasing["cn"], biasing["ck"], biasing["nb"]
+    ring = {"cn": 2.6, "ck": ck[0].x - 1.0 + 0.6 + (biasing["pb"][0].x - ck[0].x) - 1.0 - 0.6,
+            "nb": biasing["k"][0].x - 1.0}
+    gates = []
+
+    # vcn: left of the family's Metal3 riser is the ring's rail
+    device = Mos("xmn_off_vcn", cn[0].x + 3.4, cn[0].y - 3.4, "VSS", "vcn")
+    device.drop((0,), device.y - 1.0, "VSS")
+    box("m1", 2.9, device.y - 1.14, device.strips[0] + 0.08, device.y - 0.86, "VSS")
+    via("vcn", device.strips[1], device.y + 0.5, "m1", "m2")
+    wire("m2", "vcn", (device.strips[1], device.y + 0.5), (cn[0].x + 1.0, device.y + 0.5))
+    via("vcn", cn[0].x + 1.0, device.y + 0.5, "m2", "m3")
+    gates.append(device)
+
+    # IREF: the family's riser is at the next column
+    device = Mos("xmn_off_ref", ck[0].x + 5.3, ck[0].y - 4.9, "IREF", "VSS")
+    rail = biasing["pb"][0].x - 1.0
+    device.drop((1,), device.y - 1.0, "VSS")
+    box("m1", device.strips[1] - 0.08, device.y - 1.14, rail + 0.3, device.y - 0.86, "VSS")
+    iref_x = biasing["pb"][0].x + 1.0
+    via("IREF", device.strips[0], device.y + 1.0, "m1", "m2")
+    wire("m2", "IREF", (device.strips[0], device.y + 1.0), (iref_x, device.y + 1.0))
+    via("IREF", iref_x, device.y + 1.0, "m2", "m3")
+    gates.append(device)
+
+    # NB: between the two levels of its diode stack
+    device = Mos("xmn_off_nb", nb[0].x + 3.9, nb[1].top + 1.4, "NB", "VSS")
+    rail = biasing["k"][0].x - 1.0
+    device.drop((1,), device.y - 0.24, "VSS")
+    box("m1", device.strips[1] - 0.08, device.y - 0.38, rail + 0.3, device.y - 0.1, "VSS")
+    nb_x = nb[0].x + 1.0
+    via("NB", device.strips[0], device.y + 0.5, "m1", "m2")
+    wire("m2", "NB", (device.strips[0], device.y + 0.5), (nb_x, device.y + 0.5))
+    via("NB", nb_x, device.y + 0.5, "m2", "m3")
+    gates.append(device)
+
+    xs = []
+    for device in gates:
+        gx = device.x + device.aw / 2
+        via("OFF", gx, device.strap, "m1", "m4")
+        wire("m4", "OFF", (gx, device.strap), (gx, OFF_Y))
+        xs.append(gx)
+    return min(xs)
+
+
+# HOLD SWITCHES
+# The hold switch, its dummy and the park switch stand in a row between Cint and the OTA, each
+# strip pair joined in Metal1 under the row. VINT goes straight down to its Metal4 line and oout
+# comes in on Metal5.
+
+def hold_switches(x0, y0, lines):
+    park = Mos("xmpark", x0, y0, "VCTL", "oout")
+    hold = Mos("xmhold", park.right + 1.5, y0, "oout", "VINT")
+    dummy = Mos("xmhold_d", hold.right + 1.5, y0, "VINT", "VINT")
+    low = y0 - 0.45
+    for device in (park, hold, dummy):
+        for side, net in enumerate(device.nets):
+            device.drop((side,), low - 0.15, net)
+    box("m1", park.strips[1] - 0.08, low - 0.15, hold.strips[0] + 0.08, low + 0.15, "oout")
+    box("m1", hold.strips[1] - 0.08, low - 0.15, dummy.strips[1] + 0.08, low + 0.15, "VINT")
+    oout_x = (park.strips[1] + hold.strips[0]) / 2
+    via("oout", oout_x, low, "m1", "m5")
+    wire("m5", "oout", (oout_x, low), (oout_x, OOUT_Y))
+    vint_x = (hold.strips[1] + dummy.strips[0]) / 2
+    via("VINT", vint_x, low, "m1", "m4")
+    wire("m4", "VINT", (vint_x, low), (vint_x, VINT_Y))
+    via("VCTL", park.strips[0], low, "m1", "m3")
+    wire("m3", "VCTL", (park.strips[0], low), (park.strips[0], lines["VCTL"]))
+    via("VCTL", park.strips[0], lines["VCTL"], "m2", "m3")
+    for device in (park, hold, dummy):
+        gx = device.x + device.aw / 2
+        via(device.gate, gx, device.strap, "m1", "m3")
+        wire("m3", device.gate, (gx, device.strap), (gx, lines[device.gate]))
+        via(device.gate, gx, lines[device.gate], "m2", "m3")
+    return {"VCTL": park.strips[0], "HOLD": park.x + park.aw / 2, "HOLDB": hold.x + hold.aw / 2, "oout": oout_x}
+
+
+# POWER-DOWN CONDITIONER
+# Above the RANGE input, under the 2 pF delay capacitor. A substrate ring holds the pin's pull-down
+# and the twelve-device delay stack in three columns of one-finger devices, and above them one row
+# of NMOS. The PMOS row and the bias delay's two long PMOS sit in an n-well further up. Each gate
+# stage has its PMOS straight above its NMOS, so that shared nets meet on the same Metal3 riser.
+# Every net between the stages runs on its own Metal2 track in the channel between the ring and the
+# well; risers of the NMOS row come up and those of the PMOS row come down to it.
+
+TRACKS = ("OFF", "HOLDB", "HOLD", "sn1", "tn1", "VDD", "odel", "OFFB", "run", "SLEEP", "hdb", "VSS",
+          "sp1", "tp1", "hdel")  # bottom to top; an NMOS net below the PMOS net on the same riser
+STAGE_NETS = {"xmsp1": ("VDD", "sp1"), "xmsn1": ("VSS", "sn1"), "xmsp2": ("sp1", "run"), "xmsn2": ("sn1", "run"),
+              "xmsp3": ("sp1", "VSS"), "xmsn3": ("sn1", "VDD"), "xmhu": ("VDD", "hdel"), "xmod": ("VSS", "odel"),
+              "xmtp1": ("VDD", "tp1"), "xmtn1": ("VSS", "tn1"), "xmtp2": ("tp1", "hdb"), "xmtn2": ("tn1", "hdb"),
+              "xmtp3": ("tp1", "VSS"), "xmtn3": ("tn1", "VDD"), "xmhp": ("VDD", "HOLD"), "xmhn": ("VSS", "HOLD"),
+              "xmhbp": ("VDD", "HOLDB"), "xmhbn": ("VSS", "HOLDB"), "xmobp": ("VDD", "OFFB"), "xmobn": ("VSS", "OFFB"),
+              "xmop": ("VDD", "OFF"), "xmon": ("VSS", "OFF")}
+STAGES = [("xmsp1", "xmsn1"), ("xmsp2", "xmsn2"), ("xmsp3", "xmsn3"), ("xmhu", "xmod"),
+          ("xmtp1", "xmtn1"), ("xmtp2", "xmtn2"), ("xmtp3", "xmtn3"), ("xmhp", "xmhn"),
+          ("xmhbp", "xmhbn"), ("xmobp", "xmobn"), ("xmop", "xmon")]
+BUNDLE = {"HOLD": 121.0, "HOLDB": 121.8, "OFF": 122.6, "OFFB": 123.4}  # Metal4 down past the RANGE input
+
+
+def one_finger_column(names, x, bottom, pitch, top_parity=0):
+    """One-finger devices stacked from the top down, each zigzag node joined in Metal2 beside them."""
+    devices = []
+    for n, name in enumerate(names):
+        drain, _, source = DEVICES[name][4:7]
+        even, odd = (drain, source) if (n + top_parity) % 2 == 0 else (source, drain)
+        devices.append(Mos(name, x, bottom + (len(names) - 1 - n) * pitch, even, odd))
+    h = devices[0].h
+    for n, (upper, lower) in enumerate(zip(devices, devices[1:])):
+        side = (n + top_parity + 1) % 2
+        node = upper.nets[side]
+        upper.pin(side, node, upper.y + h / 2)
+        lower.pin(side, node, lower.y + h / 2)
+        wire("m2", node, (upper.strips[side], upper.y + h / 2), (upper.strips[side], lower.y + h / 2))
+    for device in devices:
+        for side, net in enumerate(device.nets):
+            device.drop((side,), device.y - 0.3, net)
+    spine = x + device_span(DEVICES[names[0]]) / 2
+    box("m1", spine - 0.14, devices[-1].strap - 0.14, spine + 0.14, devices[0].strap + 0.14, devices[0].gate)
+    return devices, spine
+
+
+def conditioner(left, right, y0):
+    risers = defaultdict(list)  # net: [(x, y)] of Metal3 risers to the channel
+    tracks = {net: y0 + 15.7 + 0.8 * n for n, net in enumerate(TRACKS)}
+
+    # NMOS RING
+    pitch = 1.4
+    width = device_span(DEVICES["xmpl1"])
+    columns = [right - 1.0 - width - n * (width + 1.4) for n in range(3)]
+    first = y0 + 1.2
+    middle = first + 5 * pitch + 1.5
+    pulls, pull_spine = one_finger_column([f"xmpl{n}" for n in range(1, 7)], columns[0], first, pitch, 1)
+    upper, upper_spine = one_finger_column([f"xmhd{n}" for n in range(1, 7)], columns[2], first, pitch)
+    lower, lower_spine = one_finger_column([f"xmhd{n}" for n in range(7, 13)], columns[1], first, pitch)
+    pulls[-1].drop((1,), y0 + 0.3, "VSS")
+    lower[-1].drop((0,), y0 + 0.3, "VSS")
+
+    # hd6 from the bottom of the first column to the top of the second
+    link = (upper[0].right + lower[0].x) / 2
+    start, end = (upper[-1].strips[0], upper[-1].y - 0.15), (lower[0].strips[0], lower[0].y - 0.15)
+    via("hd6", *start, "m1", "m3")
+    via("hd6", *end, "m1", "m3")
+    wire("m3", "hd6", start, (link, start[1]), (link, end[1]), end)
+
+    risers["SLEEP"].append((pulls[0].strips[1], pulls[0].y - 0.15))
+    hdel_top = (upper[0].strips[0], upper[0].y - 0.15)
+
+    # NMOS and PMOS rows
+    top = middle + 0.6 + 1.2 + 2.0
+    p_bottom = tracks[TRACKS[-1]] + 1.1
+    x = left + 3.7
+    p_rows, n_rows = [], []
+    for p_name, n_name in STAGES:
+        p = Mos(p_name, x, p_bottom, *STAGE_NETS[p_name], flip=True)
+        n = Mos(n_name, x, top - finger(n_name), *STAGE_NETS[n_name])
+        assert p.strips == n.strips, f"{p_name} and {n_name} must line up"
+        p_rows.append(p)
+        n_rows.append(n)
+        x = p.right + (1.2 if DEVICES[p_name][2] < 1 else GAP)
+    rung = p_bottom + 10.0 + 1.2
+    for (p_name, _), p, n in zip(STAGES, p_rows, n_rows):
+        long = DEVICES[p_name][2] >= 1
+        for device, rail, pad in ((p, rung + 0.3, p_bottom + 0.45), (n, middle + 0.3, top - 0.45)):
+            low = device.h < 0.5
+            for side, net in enumerate(device.nets):
+                if low:
+                    device.drop((side,), device.top + 0.3 if device is p else device.y - 0.3, net)
+                if net in ("VDD", "VSS") and net == ("VDD" if device is p else "VSS"):
+                    device.drop((side,), rail, net)
+                else:
+                    risers[net].append((device.strips[side], pad))
+            if long:
+                gx = device.x + device.aw / 2
+            else:
+                gx = device.right + 0.6
+                box("m1", device.right - 0.4, device.strap - 0.14, gx + 0.145, device.strap + 0.14, device.gate)
+            risers[device.gate].append((gx, device.strap))
+
+    # bias delay PMOS, in series, above the row
+    p2_bottom = rung + 0.6 + 1.2
+    two = Mos("xmou2", left + 3.7, p2_bottom, "odel", "od1", flip=True)
+    one = Mos("xmou1", two.right + GAP, p2_bottom, "od1", "VDD", flip=True)
+    for device in (one, two):
+        for side, net in enumerate(device.nets):
+            device.drop((side,), device.top + 0.3, net)
+    box("m1", two.strips[1] - 0.08, two.top + 0.1, one.strips[0] + 0.08, two.top + 0.3, "od1")
+    box("m1", two.x + 0.34, two.strap - 0.14, one.right - 0.34, two.strap + 0.14, "run")
+    top_rung = p2_bottom + 0.3 + 0.6 + 0.6
+    one.drop((1,), top_rung + 0.3, "VDD")
+    risers["odel"].append((two.strips[0], two.top + 0.15))
+    taken = [x for points in risers.values() for x, _ in points] + list(BUNDLE.values()) + [left + 2.9]
+    risers["run"].append((free_x(two.x + 1.0, two.right - 1.0, taken), two.strap))
+    risers["run"].append((free_x(lower[0].x + 1.0, lower[0].right - 1.0, taken), lower[0].strap))
+    box("m1", upper[0].x + 0.34, upper[0].strap - 0.14, lower[0].right - 0.34, upper[0].strap + 0.14, "run")
+
+    # supplies: the ring's top rung to VSS, the well's lowest rung to VDD
+    ring_top = top + 0.36 + 0.64
+    risers["VSS"].append((left + 2.9, ring_top + 0.3))
+    risers["VDD"] += [(right - 2.2, rung + 0.3), (right - 2.2, pulls[0].strap)]
+    ladder("p", "VSS", left, right, [y0, middle, ring_top])
+    ladder("n", "VDD", left, right - 0.3, [rung, top_rung])
+    box("nwell", left - 0.7, p_bottom - 1.3, right + 0.4, top_rung + 1.3)
+    box("tgo", left - 0.6, y0 - 1.3, right + 0.3, top_rung + 1.9)
+
+    # RISERS AND TRACKS
+    for net, points in risers.items():
+        y = tracks[net]
+        for x, start in points:
+            via(net, x, start, "m1", "m3")
+            wire("m3", net, (x, start), (x, y))
+            via(net, x, y, "m2", "m3")
+    return tracks, risers, hdel_top, {"rung": rung, "ring_top": ring_top, "middle": middle}
+
+
+def free_x(low, high, taken, clearance=0.6):
+    """The first x from low to high at least clearance from every x in taken."""
+    x = low
+    while x <= high:
+        if all(abs(x - other) >= clearance for other in taken):
+            return x
+        x += 0.05
+    raise SystemExit(f"no free riser between {low} and {high}")
+
+
+def powerdown(edge, track, lines, holds, off_x):
+    """The conditioner, its capacitors, and the Metal2 pins on the core's right edge."""
+    left, right, y0 = 121.3, edge - 0.3, 7.2
+    tracks, risers, hdel_top, levels = conditioner(left, right, y0)
+
+    # xchd over the conditioner, xcod over the PMOS block's right end
+    chd, cod = PASSIVES["xchd"][1], PASSIVES["xcod"][1]
+    chd_x, chd_y = edge - 0.6 - chd, 53.7 - 0.6 - chd
+    capacitor("xchd", chd_x, chd_y)
+    cod_x, cod_y = 117.1 - cod, 38.0
+    capacitor("xcod", cod_x, cod_y)
+    box("m5", cod_x + cod, 48.4, chd_x, 50.0, "VSS")
+    ring = levels["middle"] + 0.3
+    for x in (126.3, 138.6, 146.0):
+        via("VSS", x, ring, "m1", "m5")
+
+    # hdel: the capacitor's plate down to the channel and to the top of the delay stack
+    hdel_x, hdel_y = 119.6, chd_y + 2.0
+    via("hdel", hdel_x, hdel_y, "m2", "tm1")
+    box("tm1", hdel_x - 0.82, hdel_y - 0.82, chd_x + 1.0, hdel_y + 0.82, "hdel")
+    wire("m3", "hdel", (hdel_x, hdel_y), (hdel_x, tracks["hdel"]))
+    via("hdel", hdel_x, tracks["hdel"], "m2", "m3")
+    via("hdel", *hdel_top, "m1", "m2")
+    wire("m2", "hdel", (hdel_x, hdel_y), (hdel_top[0], hdel_y), hdel_top)
+
+    # odel: down from xcod's plate in Metal4 beside the PMOS block
+    odel_x, odel_y = 118.85, cod_y + cod / 2
+    via("odel", odel_x, odel_y, "m4", "tm1")
+    box("tm1", cod_x + cod - 1.0, odel_y - 0.82, odel_x + 0.82, odel_y + 0.82, "odel")
+    wire("m4", "odel", (odel_x, odel_y), (odel_x, tracks["odel"]))
+    via("odel", odel_x, tracks["odel"], "m2", "m4")
+
+    # VDD from the PMOS block's right rail, VSS from the RANGE input's ring
+    box("m1", track["VG"] + 0.6, levels["rung"] + 0.16, left + 0.3, levels["rung"] + 0.44, "VDD")
+    box("m1", right - 0.44, 5.9, right - 0.16, y0 + 0.3, "VSS")
+
+    # tracks, from their left end to their right end
+    ends = defaultdict(list)
+    for net, points in risers.items():
+        ends[net] += [x for x, _ in points]
+    ends["hdel"].append(hdel_x)
+    ends["odel"].append(odel_x)
+    ends["OFFB"].append(OFFB_X)
+    ends["SLEEP"].append(edge + 0.15)
+    for net, x in BUNDLE.items():
+        ends[net].append(x)
+    for net, y in tracks.items():
+        wire("m2", net, (min(ends[net]), y), (max(ends[net]), y))
+    via("OFFB", OFFB_X, tracks["OFFB"], "m2", "m3")
+
+    # BUNDLE
+    # HOLD, HOLDB, OFF and OFFB go down past the RANGE input in Metal4 and on in Metal3 under the filter
+    # capacitors, where each turns onto its pin. The Metal4 stops above y = -12, where the macro's VINT
+    # leaves the core in Metal4.
+    turn = -2.0
+    for net, x in BUNDLE.items():
+        via(net, x, tracks[net], "m2", "m4")
+        wire("m4", net, (x, tracks[net]), (x, turn))
+        via(net, x, turn, "m3", "m4")
+        bottom = OFF_Y if net == "OFF" else PINS[net]
+        wire("m3", net, (x, turn), (x, bottom))
+    for net in ("HOLD", "HOLDB"):
+        x = BUNDLE[net]
+        via(net, x, lines[net], "m2", "m3")
+        wire("m2", net, (holds[net], lines[net]), (x, lines[net]))
+    vctl_x = BUNDLE["OFFB"] + 0.8
+    wire("m2", "VCTL", (holds["VCTL"], lines["VCTL"]), (vctl_x, lines["VCTL"]))
+    via("VCTL", vctl_x, lines["VCTL"], "m2", "m3")
+    wire("m3", "VCTL", (vctl_x, lines["VCTL"]), (vctl_x, PINS["VCTL"]))
+    starts = dict(BUNDLE, VCTL=vctl_x)
+
+    # OFF across the bias block
+    x = BUNDLE["OFF"]
+    via("OFF", x, OFF_Y, "m2", "m3")
+    wire("m2", "OFF", (x, OFF_Y), (track["VG"] - 4.4, OFF_Y))
+    via("OFF", track["VG"] - 4.4, OFF_Y, "m2", "m4")
+    wire("m4", "OFF", (off_x, OFF_Y), (track["VG"] - 4.4, OFF_Y))
+
+    # PINS
+    for net, y in PINS.items():
+        if net == "SLEEP":
+            y = tracks["SLEEP"]
+        else:
+            via(net, starts[net], y, "m2", "m3")
+            wire("m2", net, (starts[net], y), (edge, y))
+        label(net, edge - 0.2, y, "m2")
+    return tracks
+
+
 # TOP LEVEL
 
 PAIR_Y = -18.0  # bottom of the pair
 PD_Y, VINT_Y = -21.0, -21.8  # Metal4 lines between the pair and the mirrors
+OOUT_Y = -20.0  # Metal5
+HALF_X, HALF_Y = 118.9, 8.0  # half's Metal5 turns, clear of the delay capacitor
+PINS = {"SLEEP": None, "HOLD": -11.0, "HOLDB": -13.0, "OFF": -15.0, "OFFB": -17.0, "VCTL": -19.0}
+VINT_TOP = -11.3  # the macro takes VINT off its track at y = -12
 MIRROR_TOP = -22.6
 
 
@@ -743,18 +1142,24 @@ def main():
         via(net, riser, y, "m2", "m3")
         wire("m3", net, (riser, mirror[kind]["link"]), (riser, y))
 
-    # MIRROR OUTPUTS: pd to the PMOS mirror, VINT to the PMOS cascode and to Cint
-    outputs = {"pd": ("bo", "bx"), "VINT": ("ao", "ax")}
+    # MIRROR OUTPUTS
+    # pd runs to the PMOS mirror in Metal4. The OTA's output oout joins the PMOS cascode's track in
+    # Metal5, over the VINT line, and goes on to the hold switch beside Cint.
     via("pd", track["pd"], 0, "m3", "m4")
     wire("m4", "pd", (track["pd"], 0), (track["pd"], PD_Y), (mirror["bx"]["riser"], PD_Y))
-    wire("m3", "VINT", (track["VINT"], 0), (track["VINT"], VINT_Y))
+    for kind in ("bo", "bx"):
+        one = mirror[kind]
+        wire("m3", "pd", (one["riser"], one["top"]), (one["riser"], PD_Y))
+        via("pd", one["riser"], PD_Y, "m3", "m4")
+    wire("m3", "oout", (track["oout"], 0), (track["oout"], OOUT_Y))
+    via("oout", track["oout"], OOUT_Y, "m3", "m5")
+    for kind in ("ao", "ax"):
+        one = mirror[kind]
+        wire("m3", "oout", (one["riser"], one["top"]), (one["riser"], OOUT_Y))
+        via("oout", one["riser"], OOUT_Y, "m3", "m5")
+    wire("m3", "VINT", (track["VINT"], VINT_Y), (track["VINT"], VINT_TOP))
     via("VINT", track["VINT"], VINT_Y, "m3", "m4")
     wire("m4", "VINT", (track["VINT"], VINT_Y), (-2.0, VINT_Y))
-    for net, y in (("pd", PD_Y), ("VINT", VINT_Y)):
-        for kind in outputs[net]:
-            one = mirror[kind]
-            wire("m3", net, (one["riser"], one["top"]), (one["riser"], y))
-            via(net, one["riser"], y, "m3", "m4")
     top_plate("VINT", -2.0, VINT_Y, -5.6)
 
     # BIAS LINES
@@ -850,7 +1255,15 @@ def main():
     via("pd", track["pd"], pd_y, "m3", "m4")
     top_plate("pd", track["pd"], pd_y, kick_x + kick - 1.0)
     x, y = inverters["half"]
-    wire("m5", "half", (x, y), (x, half_line), (kick_x + kick, half_line))
+    wire("m5", "half", (x, y), (x, HALF_Y), (HALF_X, HALF_Y), (HALF_X, half_line), (kick_x + kick, half_line))
+
+    # POWER-DOWN
+    pmos_switches(track, rungs)
+    off_x = nmos_switches(biasing)
+    lines = {"HOLD": -3.0, "HOLDB": -3.8, "VCTL": -4.6}
+    holds = hold_switches(5.0, -15.0, lines)
+    wire("m5", "oout", (track["oout"], OOUT_Y), (holds["oout"], OOUT_Y))
+    tracks = powerdown(edge, track, lines, holds, off_x)
 
     # PORTS
     for net, x, y, layer in (("VDD", 0.3, 20.0, "m1"), ("VSS", 2.9, mirror_y + 10.0, "m1"),
