@@ -734,22 +734,22 @@ def pmos_switches(track, rungs):
     row_b = xr + 2 * span("xmpo_1") + span("xmpo_c") + 2 * GAP
     row_c = xr + 2 * span("xmp_nb_1") + GAP
     row_d = xr + span("xmcp")
-    # (device, x, bottom, node lane height, node lane start)
-    places = (("xmp_off_pd", row_b + 1.06, rungs[1] + 1.8, rungs[1] + 1.8 + finger("xmpd_1") + 0.36, None),
-              ("xmp_off_pb", row_c + 0.8, rungs[2] + 1.8, rungs[2] + 1.8 + finger("xmp_pb_1") + 0.36, None),
-              ("xmp_off_vcp", row_d + 0.72, rungs[3] + 1.8, None, None))
+    tops = [rung + 1.8 + finger(name) for rung, name in zip(rungs[1:4], ("xmpd_1", "xmp_pb_1", "xmcb1"))]
+
+    # Each node is reached on its gate lane, at strap height: pd and PB lanes are carried on from the
+    # left column, the vcp lane already runs out to its track.
+    places = (("xmp_off_pd", row_b + 1.06, True), ("xmp_off_pb", row_c + 0.8, True), ("xmp_off_vcp", row_d + 0.72, False))
     straps = []
-    for (name, x, bottom, lane, _), rung in zip(places, rungs[1:4]):
-        node = DEVICES[name][4]
-        device = Mos(name, x, bottom, "VDD", node)
+    for (name, x, extend), rung, top in zip(places, rungs[1:4], tops):
+        node, lane = DEVICES[name][4], top + 0.36
+        device = Mos(name, x, rung + 1.8, "VDD", node)
         device.drop((0,), rung + 0.3, "VDD")
-        sx, sy = device.strips[1], bottom + device.h / 2
+        sx, sy = device.strips[1], device.y + device.h / 2
         via(node, sx, sy, "m1", "m3")
-        top = lane if lane is not None else device.strap + 3.0
-        wire("m3", node, (sx, sy), (sx, top))
-        via(node, sx, top, "m2", "m3")
-        if lane is not None:
-            wire("m2", node, (track["sa"] + 4.8, top), (sx, top))
+        wire("m3", node, (sx, sy), (sx, lane))
+        via(node, sx, lane, "m2", "m3")
+        if extend:
+            wire("m2", node, (xr, lane), (sx, lane))
         gx = device.x + device.aw / 2
         via("OFFB", gx, device.strap, "m1", "m2")
         wire("m2", "OFFB", (gx, device.strap), (OFFB_X, device.strap))
@@ -760,8 +760,6 @@ def pmos_switches(track, rungs):
 
 def nmos_switches(biasing):
     cn, ck, nb = biasing["cn"], biasing["ck"], biasing["nb"]
-    ring = {"cn": 2.6, "ck": ck[0].x - 1.0 + 0.6 + (biasing["pb"][0].x - ck[0].x) - 1.0 - 0.6,
-            "nb": biasing["k"][0].x - 1.0}
     gates = []
 
     # vcn: left of the family's Metal3 riser is the ring's rail
@@ -858,6 +856,16 @@ STAGES = [("xmsp1", "xmsn1"), ("xmsp2", "xmsn2"), ("xmsp3", "xmsn3"), ("xmhu", "
 BUNDLE = {"HOLD": 121.0, "HOLDB": 121.8, "OFF": 122.6, "OFFB": 123.4}  # Metal4 down past the RANGE input
 
 
+def free_x(low, high, taken, clearance=0.6):
+    """The first x from low to high at least clearance from every x in taken."""
+    x = low
+    while x <= high:
+        if all(abs(x - other) >= clearance for other in taken):
+            return x
+        x += 0.05
+    raise SystemExit(f"no free riser between {low} and {high}")
+
+
 def one_finger_column(names, x, bottom, pitch, top_parity=0):
     """One-finger devices stacked from the top down, each zigzag node joined in Metal2 beside them."""
     devices = []
@@ -877,7 +885,7 @@ def one_finger_column(names, x, bottom, pitch, top_parity=0):
             device.drop((side,), device.y - 0.3, net)
     spine = x + device_span(DEVICES[names[0]]) / 2
     box("m1", spine - 0.14, devices[-1].strap - 0.14, spine + 0.14, devices[0].strap + 0.14, devices[0].gate)
-    return devices, spine
+    return devices
 
 
 def conditioner(left, right, y0):
@@ -890,9 +898,9 @@ def conditioner(left, right, y0):
     columns = [right - 1.0 - width - n * (width + 1.4) for n in range(3)]
     first = y0 + 1.2
     middle = first + 5 * pitch + 1.5
-    pulls, pull_spine = one_finger_column([f"xmpl{n}" for n in range(1, 7)], columns[0], first, pitch, 1)
-    upper, upper_spine = one_finger_column([f"xmhd{n}" for n in range(1, 7)], columns[2], first, pitch)
-    lower, lower_spine = one_finger_column([f"xmhd{n}" for n in range(7, 13)], columns[1], first, pitch)
+    pulls = one_finger_column([f"xmpl{n}" for n in range(1, 7)], columns[0], first, pitch, 1)
+    upper = one_finger_column([f"xmhd{n}" for n in range(1, 7)], columns[2], first, pitch)
+    lower = one_finger_column([f"xmhd{n}" for n in range(7, 13)], columns[1], first, pitch)
     pulls[-1].drop((1,), y0 + 0.3, "VSS")
     lower[-1].drop((0,), y0 + 0.3, "VSS")
 
@@ -951,6 +959,8 @@ def conditioner(left, right, y0):
     risers["odel"].append((two.strips[0], two.top + 0.15))
     taken = [x for points in risers.values() for x, _ in points] + list(BUNDLE.values()) + [left + 2.9]
     risers["run"].append((free_x(two.x + 1.0, two.right - 1.0, taken), two.strap))
+    # The NMOS row leaves no room for a riser over the first delay column, so both columns' top straps
+    # are joined and rise over the second.
     risers["run"].append((free_x(lower[0].x + 1.0, lower[0].right - 1.0, taken), lower[0].strap))
     box("m1", upper[0].x + 0.34, upper[0].strap - 0.14, lower[0].right - 0.34, upper[0].strap + 0.14, "run")
 
@@ -970,17 +980,7 @@ def conditioner(left, right, y0):
             via(net, x, start, "m1", "m3")
             wire("m3", net, (x, start), (x, y))
             via(net, x, y, "m2", "m3")
-    return tracks, risers, hdel_top, {"rung": rung, "ring_top": ring_top, "middle": middle}
-
-
-def free_x(low, high, taken, clearance=0.6):
-    """The first x from low to high at least clearance from every x in taken."""
-    x = low
-    while x <= high:
-        if all(abs(x - other) >= clearance for other in taken):
-            return x
-        x += 0.05
-    raise SystemExit(f"no free riser between {low} and {high}")
+    return tracks, risers, hdel_top, {"rung": rung, "middle": middle}
 
 
 def powerdown(edge, track, lines, holds, off_x):
@@ -995,9 +995,9 @@ def powerdown(edge, track, lines, holds, off_x):
     cod_x, cod_y = 117.1 - cod, 38.0
     capacitor("xcod", cod_x, cod_y)
     box("m5", cod_x + cod, 48.4, chd_x, 50.0, "VSS")
-    ring = levels["middle"] + 0.3
+    # xchd's bottom plate to the ring's middle rung, clear of the risers that cross it
     for x in (126.3, 138.6, 146.0):
-        via("VSS", x, ring, "m1", "m5")
+        via("VSS", x, levels["middle"] + 0.3, "m1", "m5")
 
     # hdel: the capacitor's plate down to the channel and to the top of the delay stack
     hdel_x, hdel_y = 119.6, chd_y + 2.0
@@ -1026,7 +1026,7 @@ def powerdown(edge, track, lines, holds, off_x):
     ends["hdel"].append(hdel_x)
     ends["odel"].append(odel_x)
     ends["OFFB"].append(OFFB_X)
-    ends["SLEEP"].append(edge + 0.15)
+    ends["SLEEP"].append(edge)
     for net, x in BUNDLE.items():
         ends[net].append(x)
     for net, y in tracks.items():
@@ -1243,7 +1243,8 @@ def main():
     # xckick lies over the PMOS mirror's diode stack, just left of its cascode, and pd rises from its track
     # into the top plate. The plate stays off the cascode, whose gates are vcp. half comes over from the
     # last inverter in Metal5 along the VDD rung above the mirror row, which keeps it off every signal
-    # line but three bias tracks that it crosses.
+    # line but three bias tracks that it crosses. It rises in the channel left of the delay capacitor,
+    # whose bottom plate takes the Metal5 above the power-down conditioner.
     kick = PASSIVES["xckick"][1]
     half_line = rungs[2] + 0.3
     cascode_x = track["sa"] - 0.66 - span("xmpd_c")
