@@ -14,16 +14,24 @@ LEF = ROOT / "build/layout/karlin.lef"
 # FLOORPLAN
 # The core fills the left, its filter resistors along the bottom edge. The steering pair stands right of
 # it, mirrored so that its outputs face the core, with its lower edge level with the core's. The buffer
-# sits above the steering pair, its input spines facing the core. A 5 um channel between the core
-# and the right column carries RANGE up to the top edge and CORP and CORN down to the bottom one.
+# sits above the steering pair, its input spines facing the core. A 7.5 um channel between the core
+# and the right column carries RANGE and SLEEP up to the top edge, CORP and CORN down to the bottom one,
+# and the mode lines across from the core to the other two blocks.
 # Coordinates are the macro's, and the helpers core, buf and steer take a point in a block's own frame.
 CORE = (121.8, 93.0)
 CHANNEL = 280.45  # the core's right edge
-STEER_X = 285.5  # left edge of the mirrored steering pair and of the buffer
+STEER_X = 288.0  # left edge of the mirrored steering pair and of the buffer
 STEER = (STEER_X + 148.99, 8.4)
 BUF = (STEER_X + 7.19, 80.14)
 TOP = 146.72
 RIGHT = STEER_X + 149.59
+
+
+# Pins of the blocks' mode ports, at each block's edge facing the channel, in the block's own frame.
+CORE_PINS = {"SLEEP": 30.1, "VCTL": -19.0, "HOLD": -11.0, "HOLDB": -13.0, "OFF": -15.0, "OFFB": -17.0}
+STEER_PINS = {"OFF": 54.0, "OFFB": 56.0, "HOLD": 58.0, "HOLDB": 60.0}
+BUF_PINS = {"OFFB": 32.98, "OFF": 34.98}
+MODE_TRACKS = {"HOLD": 283.4, "HOLDB": 284.2, "OFF": 285.0, "OFFB": 285.8}
 
 
 def core(x, y):
@@ -121,6 +129,14 @@ def main():
     wire("m4", "VCTL", ctl, (ctl[0], gap), (out[0], gap), out, inm)
     via("VCTL", *inm, "m3", "m4")
 
+    # The core parks the OTA's output on VCTL, so the gap line also runs left across the channel and
+    # drops to the core's VCTL pin.
+    park = core(0, CORE_PINS["VCTL"])
+    turn = CHANNEL + 0.8
+    wire("m4", "VCTL", (ctl[0], gap), (turn, gap), (turn, park[1]))
+    via("VCTL", turn, park[1], "m2", "m4")
+    wire("m2", "VCTL", (CHANNEL, park[1]), (turn, park[1]))
+
     # BIAS CURRENTS
     # IBUF and ISTEER leave the core's sinks in Metal3 below the vcp line and rise to TopMetal2.
     # ISTEER drops to TopMetal1 in the channel to pass under the VSS strap of the right column.
@@ -140,17 +156,45 @@ def main():
     via("ISTEER", *steer_bias, "m1", "tm1")
     wire("tm1", "ISTEER", drop, (steer_bias[0], drop[1]), steer_bias, width=1.64)
 
-    # IREF AND RANGE
+    # IREF, RANGE AND SLEEP
     # IREF rises from the core's reference lane to Metal5 and runs straight up to the top edge. RANGE
-    # goes on up the channel in Metal3; the free track right of it is kept for one more input.
+    # goes on up the channel in Metal3, and SLEEP beside it.
+    # It passes the core's Metal5 oout line (y = -20 in the core) on TopMetal1.
     iref = core(30.0, -66.24)
+    under, over = core(30.0, -23.0), core(30.0, -17.0)
     via("IREF", *iref, "m3", "m5")
-    wire("m5", "IREF", iref, (iref[0], TOP - 0.5))
+    wire("m5", "IREF", iref, under)
+    via("IREF", *under, "m5", "tm1")
+    wire("tm1", "IREF", under, over, width=1.64)
+    via("IREF", *over, "m5", "tm1")
+    wire("m5", "IREF", over, (iref[0], TOP - 0.5))
     pin("IREF", "m5", iref[0] - 0.5, TOP - 1.0, iref[0] + 0.5, TOP)
     range_x = 281.0
     range_y = core(0, 4.16)[1]
     wire("m3", "RANGE", (CHANNEL - 0.3, range_y), (range_x, range_y), (range_x, TOP - 0.5))
     pin("RANGE", "m3", range_x - 0.15, TOP - 1.0, range_x + 0.15, TOP)
+    sleep_x = 281.8
+    sleep_y = core(0, CORE_PINS["SLEEP"])[1]
+    wire("m2", "SLEEP", (CHANNEL, sleep_y), (sleep_x, sleep_y))
+    via("SLEEP", sleep_x, sleep_y, "m2", "m3")
+    wire("m3", "SLEEP", (sleep_x, sleep_y), (sleep_x, TOP - 0.5))
+    pin("SLEEP", "m3", sleep_x - 0.15, TOP - 1.0, sleep_x + 0.15, TOP)
+
+    # MODE LINES
+    # From the core's edge in Metal2 to a Metal3 track each in the channel, and in Metal2 again into the
+    # steering pair and, for OFF and OFFB, up into the buffer.
+    for net, x in MODE_TRACKS.items():
+        start = (CHANNEL, core(0, CORE_PINS[net])[1])
+        ends = [(STEER_X, steer(0, STEER_PINS[net])[1])]
+        if net in BUF_PINS:
+            ends.append((STEER_X, buf(0, BUF_PINS[net])[1]))
+        wire("m2", net, start, (x, start[1]))
+        ys = [start[1]] + [y for _, y in ends]
+        wire("m3", net, (x, min(ys)), (x, max(ys)))
+        for y in ys:
+            via(net, x, y, "m2", "m3")
+        for end in ends:
+            wire("m2", net, (x, end[1]), end)
 
     # VDD
     # A TopMetal2 strap along the top edge over the core's and the buffer's top rungs, and a branch
