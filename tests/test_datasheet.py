@@ -10,7 +10,7 @@ import numpy as np
 import pytest
 
 import datasheet
-from postrun import CASES, ROOT
+from postrun import CASES, ROOT, write_wrdata
 
 FAKE = CASES / "datasheet"
 START = 1_800_000_000       # file times of the fake run, in seconds since the epoch
@@ -182,6 +182,7 @@ def test_collect_pins(fake_run, tmp_path):
                      "CORN,output,signal,Metal3,right,400,150",
                      "IREF,input,signal,Metal5,top,400,150",
                      "RANGE,input,signal,Metal3,left,400,150",
+                     "SLEEP,input,signal,Metal3,left,400,150",
                      "VDD,inout,power,TopMetal2,top,400,150",
                      "VSS,inout,ground,TopMetal2,bottom,400,150"]
     figures = datasheet.read_record(tmp_path / "ci", "figures")
@@ -612,3 +613,382 @@ def test_write_refuses_top_run_without_pins(tmp_path):
     result = write_macro(tmp_path)
     assert result.returncode != 0
     assert "pins.csv is missing beside the run of signoff/top.toml" in result.stderr
+
+
+# SLEEP
+
+SLEEP_START_US, SLEEP_SPAN_US, SLEEP_STOP_US = 5.0, 1000.0, 1120.0
+SLEEP_EDGES_US = {"10n": 0.01, "50u": 50.0}
+# The TIA output leaves -175 mV and is back at 0 between these times from SLEEP's crossing of VDD/2, in us.
+# With 50 us ramps it is back before the crossing.
+SLEEP_BACK_US = {"10n": (0.0, 2.0), "50u": (-8.0, -3.0)}
+SLEEP_PRINTED = {"idd_pd_ua": 0.0021, "icorp_pd_na": 0.3, "icorn_pd_na": 0.1, "iref_pd_ua": 1.98, "viref_pd_mv": 1.6,
+                 "isleep_pd_ua": 1.75, "cm_step_ua": 47.2, "hold_step_uv": -120, "droop_uv": 35,
+                 "settled_mv": -0.033, "before_mv": -0.031}
+SLEEP_WAKE = {"10n": {"wake_us": 2.0, "wake_edge_us": 2.005}, "50u": {"wake_us": 0, "wake_edge_us": 22.4}}
+SLEEP_CONFIG = """
+[[bench]]
+name = "sleep"
+deck = "benches/sleep.spice"
+post = "python3 benches/sleep.py"
+
+[[bench]]
+name = "sleepstart"
+deck = "benches/sleepstart.spice"
+post = "python3 benches/sleep.py start"
+
+[[bench]]
+name = "sleepopen"
+deck = "benches/sleepopen.spice"
+
+[[spec]]
+name = "sleep_idd"
+figure = "sleep.idd_pd_ua"
+max = 1
+unit = "uA"
+at = {edge = ["10n", "50u"]}
+about = "Current out of VDD in power-down"
+
+[[spec]]
+name = "sleep_wake"
+figure = "sleep.wake_us"
+max = 10
+unit = "us"
+at = {edge = ["10n", "50u"]}
+about = "SLEEP falling through VDD/2 to the TIA output held within 10 mV"
+
+[[spec]]
+name = "sleep_start"
+figure = "sleepstart.start_us"
+max = 200
+unit = "us"
+about = "Cold start to the TIA output held within 10 mV"
+
+[[spec]]
+name = "sleep_open"
+figure = "sleepopen.resid_open_mv"
+max = 10
+unit = "mV"
+about = "Mean TIA output with SLEEP left open"
+"""
+
+
+def sleep_wave(edge, vdd=3.3, stop_us=SLEEP_STOP_US):
+    """Time in s and the columns of sleep.txt. The TIA output is piecewise linear with its corners among the
+    time points, so that the wake record's answers are exact."""
+    edge_us = SLEEP_EDGES_US[edge]
+    fall = SLEEP_START_US + edge_us + SLEEP_SPAN_US
+    cross = fall + edge_us / 2
+    first, last = (cross + moment for moment in SLEEP_BACK_US[edge])
+    corners = [0, SLEEP_START_US, SLEEP_START_US + edge_us, fall, fall + edge_us, cross, first, last]
+    time = np.unique(np.concatenate([np.arange(0, stop_us, 0.5), np.arange(fall - 20, fall + 80, 0.05),
+                                     [value for value in corners if value <= stop_us], [stop_us]]))
+    time = time[time <= stop_us]
+    sleep = np.interp(time, [0, SLEEP_START_US, SLEEP_START_US + edge_us, fall, fall + edge_us, SLEEP_STOP_US],
+                      [0, 0, vdd, vdd, 0, 0])
+    vout = np.interp(time, [0, SLEEP_START_US, SLEEP_START_US + 0.1, first, last, SLEEP_STOP_US],
+                     [0, 0, -0.175, -0.175, 0, 0])
+    columns = {"vout": vout, "vint": np.full_like(time, 0.825), "sleep": sleep, "viref": np.full_like(time, 0.99),
+               "idd": np.full_like(time, 75e-6), "iref": np.full_like(time, 2e-6), "isleep": np.zeros_like(time),
+               "icorp": np.full_like(time, 41e-6), "icorn": np.full_like(time, 6e-6)}
+    return time * 1e-6, columns
+
+
+def expected_wake(edge, moment):
+    """The TIA output in mV at a moment in us from SLEEP's crossing of VDD/2."""
+    first, last = SLEEP_BACK_US[edge]
+    return float(np.interp(moment, [first, last], [-175.0, 0.0]))
+
+
+def fake_folder(folder, bench, log_lines, post_lines=None):
+    folder.mkdir(parents=True)
+    (folder / "cells.spice").write_text(f"* The cells of bench {bench}\n* karlin, extracted by Magic\n"
+                                        ".subckt karlin VDD VSS IREF INP INN CORP CORN RANGE SLEEP\n.ends\n")
+    (folder / "run.log.cmd").write_text(f"ngspice -b {bench}.spice\n")
+    (folder / "run.log").write_text("\n".join(log_lines) + "\n")
+    stamp(folder / "run.log.cmd", 0)
+    stamp(folder / "run.log", DECK_S)
+    if post_lines is not None:
+        (folder / "post.log.cmd").write_text("python3 benches/sleep.py\n")
+        (folder / "post.log").write_text("\n".join(post_lines) + "\n")
+        stamp(folder / "post.log.cmd", DECK_S)
+        stamp(folder / "post.log", DECK_S + POST_S)
+
+
+@pytest.fixture
+def sleep_run(fake_run, tmp_path):
+    """The fake run with the SLEEP benches at tt, and its configuration, which names the run karlin."""
+    config = tmp_path / "karlin.toml"
+    config.write_text((FAKE / "karlin.toml").read_text() + SLEEP_CONFIG)
+    spec = fake_run / "karlin" / "spec"
+    values, table, items = [], [], []
+    for edge in SLEEP_EDGES_US:
+        folder = spec / "sleep" / f"tt_edge_{edge}"
+        printed = {**SLEEP_PRINTED, **SLEEP_WAKE[edge]}
+        fake_folder(folder, "sleep", ["No. of Data Rows : 12000"], [f"{name} = {value}" for name, value in
+                                                                     printed.items()])
+        write_wrdata(folder / "sleep.txt", "time", *sleep_wave(edge))
+        for name, figure, unit in (("sleep_idd", "idd_pd_ua", "uA"), ("sleep_wake", "wake_us", "us")):
+            values.append(f"{name},tt edge={edge},{printed[figure]},{unit},configured")
+    fake_folder(spec / "sleepstart" / "tt", "sleepstart", ["No. of Data Rows : 3000"],
+                ["start_us = 61.5", "settled_mv = -0.02"])
+    fake_folder(spec / "sleepopen" / "tt", "sleepopen", ["resid_open_mv = 0.29", "sleep_pin_mv = 0.0012",
+                                                         "vint_end = 0.76"])
+    values += ["sleep_start,tt,61.5,us,configured", "sleep_open,tt,0.29,mV,configured"]
+    for name, about, worst, unit, limit in (
+            ("sleep_idd", "Current out of VDD in power-down", 0.0021, "uA", "at most 1"),
+            ("sleep_wake", "SLEEP falling through VDD/2 to the TIA output held within 10 mV", 2.0, "us", "at most 10"),
+            ("sleep_start", "Cold start to the TIA output held within 10 mV", 61.5, "us", "at most 200"),
+            ("sleep_open", "Mean TIA output with SLEEP left open", 0.29, "mV", "at most 10")):
+        table.append(f"| {about} | {limit} | {worst} | {unit} | tt | {worst} | {worst} | met |")
+        items.append({"name": name, "status": "pass", "text": f"{worst} {unit} ({limit})"})
+
+    with open(spec / "values.csv", "a") as stream:
+        stream.write("\n".join(values) + "\n")
+    lines = (spec / "table.md").read_text().splitlines()
+    (spec / "table.md").write_text("\n".join(lines[:-1] + table + lines[-1:]) + "\n")
+    report = fake_run / "karlin" / "report.json"
+    data = json.loads(report.read_text())
+    data["checks"]["spec"]["items"] += items
+    report.write_text(json.dumps(data))
+    return fake_run, config
+
+
+def collect_sleep(sleep_run, out):
+    run, config = sleep_run
+    return run_tool("collect", "--build", str(run), "--out", str(out), "--config", str(config))
+
+
+def test_wake_curve_known_answer():
+    grid = datasheet.wake_grid()
+    assert len(grid) == 251 and grid[0] == -5 and grid[-1] == 20 and grid[50] == 0
+    for edge in SLEEP_EDGES_US:
+        time, columns = sleep_wave(edge)
+        curve = datasheet.wake_curve(time, columns["vout"], columns["sleep"], grid)
+        assert curve == pytest.approx([expected_wake(edge, moment) for moment in grid], abs=1e-6)
+
+
+@pytest.mark.parametrize("change, word", [
+    (lambda time, columns: columns.update(sleep=np.zeros_like(time)), "0 falling crossings"),
+    (lambda time, columns: columns.update(sleep=np.where(time > 1e-3, 3.3, columns["sleep"])), "0 falling crossings"),
+    (lambda time, columns: columns.update(sleep=columns["sleep"] + np.where(np.abs(time - 1100e-6) < 1e-6, 3.3, 0)),
+     "2 falling crossings"),
+])
+def test_wake_curve_needs_one_crossing(change, word):
+    time, columns = sleep_wave("10n")
+    change(time, columns)
+    with pytest.raises(datasheet.MeasureError, match=word):
+        datasheet.wake_curve(time, columns["vout"], columns["sleep"], datasheet.wake_grid())
+
+
+def test_wake_curve_needs_the_window():
+    time, columns = sleep_wave("50u", stop_us=1095.0)
+    with pytest.raises(datasheet.MeasureError, match="not within the run"):
+        datasheet.wake_curve(time, columns["vout"], columns["sleep"], datasheet.wake_grid())
+
+
+def test_collect_sleep(sleep_run, tmp_path):
+    result = collect_sleep(sleep_run, tmp_path / "ci")
+    assert result.returncode == 0, result.stderr
+    ci = tmp_path / "ci"
+
+    first, lines = record(ci / "wake.csv")
+    assert first.startswith("# Generated by tools/datasheet.py collect from the signoff run of ")
+    rows = read_rows(ci / "wake.csv")
+    assert list(rows[0]) == ["time_us", "tt_10n", "tt_50u"] and len(rows) == 251 <= datasheet.ROW_LIMIT
+    for row in rows:
+        moment = float(row["time_us"])
+        for edge in SLEEP_EDGES_US:
+            assert float(row[f"tt_{edge}"]) == pytest.approx(expected_wake(edge, moment), abs=1e-3)
+    assert [rows[index]["time_us"] for index in (0, 50, 60, 250)] == ["-5", "0", "1", "20"]
+    assert float(rows[60]["tt_10n"]) == pytest.approx(-87.5) and float(rows[0]["tt_50u"]) == pytest.approx(-70)
+
+    # Each edge is a mode of its own: neither stands in for the other, nor for no condition.
+    figures = datasheet.read_record(ci, "figures")
+    pick = lambda bench, name, mode: datasheet.pick_figure(figures, "karlin", bench, name, mode, ci / "figures.csv")
+    assert pick("sleep", "wake_us", {"edge": "10n"}) == {"tt": 2.0}
+    assert pick("sleep", "wake_us", {"edge": "50u"}) == {"tt": 0}
+    assert pick("sleep", "wake_edge_us", {"edge": "50u"}) == {"tt": 22.4}
+    assert pick("sleep", "cm_step_ua", {"edge": "10n"}) == {"tt": 47.2}
+    assert pick("sleepstart", "start_us", {}) == {"tt": 61.5}
+    assert pick("sleepopen", "sleep_pin_mv", {}) == {"tt": 0.0012}
+    with pytest.raises(datasheet.DatasheetError, match="no sleep.wake_us with no condition"):
+        pick("sleep", "wake_us", {})
+    values = read_rows(ci / "values.csv")
+    assert {(row["row"], row["where"], row["value"]) for row in values if row["row"].startswith("sleep")} == {
+        ("sleep_idd", "tt edge=10n", "0.0021"), ("sleep_idd", "tt edge=50u", "0.0021"),
+        ("sleep_wake", "tt edge=10n", "2.0"), ("sleep_wake", "tt edge=50u", "0"),
+        ("sleep_start", "tt", "61.5"), ("sleep_open", "tt", "0.29")}
+    assert datasheet.condition_of("tt edge=50u") == "SLEEP edges of 50 us"
+
+
+@pytest.mark.parametrize("path, old, new, word", [
+    ("sleep/tt_edge_10n/post.log", "droop_uv = 35\n", "", "no figure droop_uv"),
+    ("sleep/tt_edge_50u/post.log", "cm_step_ua = 47.2", "cm_step_ua = nan", "cm_step_ua"),
+    ("sleepopen/tt/run.log", "vint_end = 0.76", "vint_end = ", "no figure vint_end"),
+    ("sleepstart/tt/post.log", "start_us = 61.5", "start_us = 60.5", "row sleep_start"),
+])
+def test_collect_sleep_fails_on_missing_figure(sleep_run, tmp_path, path, old, new, word):
+    target = sleep_run[0] / "karlin" / "spec" / path
+    text = target.read_text()
+    assert old in text
+    target.write_text(text.replace(old, new, 1))
+    result = collect_sleep(sleep_run, tmp_path / "ci")
+    assert result.returncode != 0
+    assert word in result.stderr
+    assert not (tmp_path / "ci").exists()
+
+
+@pytest.mark.parametrize("change, word", [
+    (lambda folder: (folder / "sleep.txt").unlink(), "sleep.txt is missing"),
+    (lambda folder: write_sleep(folder, sleep=lambda time, sleep: np.where(time > 1e-3, 3.3, sleep)),
+     "0 falling crossings of 1.65 V"),
+    (lambda folder: write_sleep(folder, stop_us=1090.0), "not within the run"),
+    (lambda folder: write_sleep(folder, drop="sleep"), "no column 'sleep'"),
+])
+def test_collect_sleep_fails_on_bad_wave(sleep_run, tmp_path, change, word):
+    change(sleep_run[0] / "karlin" / "spec" / "sleep" / "tt_edge_50u")
+    result = collect_sleep(sleep_run, tmp_path / "ci")
+    assert result.returncode != 0
+    assert word in result.stderr and "tt_edge_50u" in result.stderr
+    assert not (tmp_path / "ci").exists()
+
+
+def write_sleep(folder, sleep=None, stop_us=SLEEP_STOP_US, drop=None):
+    time, columns = sleep_wave("50u", stop_us=stop_us)
+    if sleep is not None:
+        columns["sleep"] = sleep(time, columns["sleep"])
+    columns.pop(drop, None)
+    write_wrdata(folder / "sleep.txt", "time", time, columns)
+
+
+def test_collect_sleep_refuses_one_edge_for_both(sleep_run, tmp_path):
+    """Without the runs at 50 us ramps the wake record is refused, not filled from the 10 ns edges."""
+    spec = sleep_run[0] / "karlin" / "spec"
+    shutil.rmtree(spec / "sleep" / "tt_edge_50u")
+    lines = (spec / "values.csv").read_text().splitlines()
+    (spec / "values.csv").write_text("\n".join(line for line in lines if "edge=50u" not in line) + "\n")
+    result = collect_sleep(sleep_run, tmp_path / "ci")
+    assert result.returncode != 0
+    assert "holds no judged run of bench sleep with edge=50u" in result.stderr
+
+
+def sleep_records(folder, wake=True):
+    """The committed records with made-up SLEEP runs at every corner, for the writer alone."""
+    shutil.copytree(ROOT / "runs/ci", folder)
+    corners = [name for name in read_rows(folder / "gm.csv")[0] if name != "vin_mv"]
+    view = next(row["view"] for row in read_rows(folder / "values.csv") if row["row"] == "loop_fc")
+    ours = lambda row: row["bench"] in datasheet.SLEEP_BENCHES
+
+    figures = []
+    for index, corner in enumerate(corners):
+        for edge in SLEEP_EDGES_US:
+            printed = {**SLEEP_PRINTED, **SLEEP_WAKE[edge], "cm_step_ua": 46 + index + (edge == "50u") * 0.5}
+            figures += [{"config": "karlin", "bench": "sleep", "where": f"{corner} edge={edge}", "figure": name,
+                         "value": value} for name, value in printed.items()]
+        figures += [{"config": "karlin", "bench": "sleepstart", "where": corner, "figure": name, "value": value}
+                    for name, value in (("start_us", 60 + index), ("settled_mv", -0.02))]
+        figures += [{"config": "karlin", "bench": "sleepopen", "where": corner, "figure": name, "value": value}
+                    for name, value in (("resid_open_mv", 0.29), ("sleep_pin_mv", 0.0012), ("vint_end", 0.76))]
+    rewrite(folder / "figures.csv", lambda rows: [row for row in rows if not ours(row)] + figures)
+
+    specs = (("sleep_idd", "sleep", "idd_pd_ua", "Current out of VDD in power-down, SLEEP high for 1 ms", "at most 1",
+              "uA", True),
+             ("sleep_wake", "sleep", "wake_us", "SLEEP falling through VDD/2 to the TIA output within 10 mV",
+              "at most 10", "us", True),
+             ("sleep_start", "sleepstart", "start_us", "Cold start with SLEEP high through the supply ramp",
+              "at most 200", "us", False))
+    rows = [{"config": "karlin", "row": name, "bench": bench, "figure": figure, "about": about, "limit": limit,
+             "unit": unit, "stretch": "false", "status": "met", "worst": "", "where": "", "least": "",
+             "greatest": "", "note": ""} for name, bench, figure, about, limit, unit, _ in specs]
+    rewrite(folder / "rows.csv", lambda old: [row for row in old if not ours(row)] + rows)
+    values = [{"config": "karlin", "row": name, "where": f"{corner} edge={edge}" if edges else corner,
+               "value": next(row["value"] for row in figures if row["bench"] == bench and row["figure"] == figure
+                             and row["where"] == (f"{corner} edge={edge}" if edges else corner)),
+               "unit": unit, "view": view}
+              for name, bench, figure, _, _, unit, edges in specs
+              for corner in corners for edge in (SLEEP_EDGES_US if edges else [None])]
+    names = {spec[0] for spec in specs}
+    rewrite(folder / "values.csv", lambda old: [row for row in old if row["row"] not in names] + values)
+
+    (folder / "wake.csv").unlink(missing_ok=True)
+    if wake:
+        grid = datasheet.wake_grid()
+        columns = {f"{corner}_{edge}": np.array([expected_wake(edge, moment) for moment in grid])
+                   for corner in corners for edge in SLEEP_EDGES_US}
+        (folder / "wake.csv").write_text(datasheet.table_text("# Generated by tools/datasheet.py collect from a test.",
+                                                              datasheet.wide_rows("time_us", grid, columns)))
+    return corners
+
+
+def write_sleep_sheet(tmp_path):
+    return run_tool("write", "--records", str(tmp_path / "ci"), "--out", str(tmp_path),
+                    "--long", str(tmp_path / "long.md"), "--long-data", str(tmp_path / "long"))
+
+
+def sleep_section(tmp_path):
+    text = (tmp_path / "datasheet.md").read_text()
+    assert text.index("### Loop corner with other TIA gains") < text.index("## SLEEP") < text.index("## Rail")
+    return text.split("## SLEEP")[1].split("\n## ")[0]
+
+
+def test_write_sleep(tmp_path):
+    corners = sleep_records(tmp_path / "ci")
+    result = write_sleep_sheet(tmp_path)
+    assert result.returncode == 0, result.stderr
+    assert "sleep bench" not in result.stderr and "wake.csv" not in result.stderr
+    section = sleep_section(tmp_path)
+    count = len(corners)
+
+    assert "Not run yet" not in section and "48 uA of common-mode sink" in section
+    assert ("| sleep_idd | Current out of VDD in power-down, SLEEP high for 1 ms, SLEEP edges of 10 ns | at most 1 | "
+            + " | ".join(["0.0021"] * count) + " | uA | met |") in section
+    assert ("| sleep_wake | SLEEP falling through VDD/2 to the TIA output within 10 mV, SLEEP edges of 50 us | "
+            "at most 10 | " + " | ".join(["0"] * count) + " | us | met |") in section
+    assert ("| sleep_start | Cold start with SLEEP high through the supply ramp | at most 200 | "
+            + " | ".join(str(60 + index) for index in range(count)) + " | us | met |") in section
+    assert ("| SLEEP leaving VDD to the TIA output within 10 mV, 50 us ramps (wake_edge_us) | "
+            + " | ".join(["22.4"] * count) + " | us |") in section
+    assert "| Droop of VINT over the 1 ms of power-down, 10 ns edges (droop_uv) | 35 |" in section
+    assert "| Current of the IREF pin in power-down, 10 ns edges (iref_pd_ua) | 1.98 |" in section
+    assert "| Voltage of the open SLEEP pin (sleepopen, sleep_pin_mv) | 0.0012 |" in section
+    assert "(sleepstart, start_us)" not in section
+    assert (f"falls by 46-{46 + count - 0.5:.3g} uA over the corners and edges (cm_step_ua)" in section
+            and "receiver's common-mode loop" in section)
+
+    assert "(datasheet_wake.png)" in section
+    png = (tmp_path / "datasheet_wake.png").read_bytes()
+    assert int.from_bytes(png[16:20], "big") == 640 and int.from_bytes(png[20:24], "big") == 400
+
+
+def test_write_sleep_without_wake_record(tmp_path):
+    sleep_records(tmp_path / "ci", wake=False)
+    result = write_sleep_sheet(tmp_path)
+    assert result.returncode == 0, result.stderr
+    assert "wake.csv is missing, marked not run yet" in result.stderr
+    assert "The wake-up curves are not run yet." in sleep_section(tmp_path)
+    assert not (tmp_path / "datasheet_wake.png").exists()
+
+
+def test_write_sleep_refuses_wake_record_without_a_corner(tmp_path):
+    corners = sleep_records(tmp_path / "ci")
+    rewrite(tmp_path / "ci" / "wake.csv",
+            lambda rows: [{key: value for key, value in row.items() if key != f"{corners[-1]}_50u"} for row in rows])
+    result = write_sleep_sheet(tmp_path)
+    assert result.returncode != 0
+    assert f"wake.csv has no column {corners[-1]}_50u" in result.stderr
+    assert not (tmp_path / "datasheet.md").exists()
+
+
+def test_write_sleep_not_run(tmp_path):
+    sleep_records(tmp_path / "ci", wake=False)
+    others = lambda row: row["bench"] not in datasheet.SLEEP_BENCHES
+    rewrite(tmp_path / "ci" / "figures.csv", lambda rows: [row for row in rows if others(row)])
+    rewrite(tmp_path / "ci" / "rows.csv", lambda rows: [row for row in rows if others(row)])
+    rewrite(tmp_path / "ci" / "values.csv", lambda rows: [row for row in rows if not row["row"].startswith("sleep")])
+    result = write_sleep_sheet(tmp_path)
+    assert result.returncode == 0, result.stderr
+    assert "the sleep bench's runs in runs/ci is missing" in result.stderr
+    section = sleep_section(tmp_path)
+    assert section.rstrip().endswith("Not run yet.") and "48 uA of common-mode sink" in section
+    assert "| SLEEP | static 3.3 V CMOS input |" in (tmp_path / "datasheet.md").read_text()

@@ -20,6 +20,7 @@ ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT / "benches"))
 
 import loop as loop_bench                           # noqa: E402
+import sleep as sleep_bench                         # noqa: E402
 from wrdata import MeasureError, read_wrdata        # noqa: E402
 
 CONFIGS = ["signoff/karlin.toml", "signoff/top.toml", "signoff/core.toml", "signoff/buf.toml", "signoff/steer.toml"]
@@ -51,6 +52,10 @@ REPORTED = {
     "model": ["ugf_err_pct", "hd3_800_dbc", "fu_model_khz", "fu_transistors_khz", "gm0_us", "vl_mv",
               "fit_error_pct", "cint_pf", "ro_gohm", "buf_a0_db", "buf_gbw_mhz", "buf_sr_vus", "buf_kdd_db",
               "buf_fdd_mhz", "gs_us", "itail_ua", "gm_ratio", "ugf_err_range_pct"],
+    "sleep": ["idd_pd_ua", "icorp_pd_na", "icorn_pd_na", "iref_pd_ua", "viref_pd_mv", "isleep_pd_ua", "cm_step_ua",
+              "hold_step_uv", "droop_uv", "wake_us", "wake_edge_us", "settled_mv", "before_mv"],
+    "sleepstart": ["start_us", "settled_mv"],
+    "sleepopen": ["resid_open_mv", "sleep_pin_mv", "vint_end"],
 }
 
 # MODES
@@ -59,6 +64,8 @@ REPORTED = {
 SUPPLY_CONDITIONS = ("vdd", "temp")
 RANGE_HIGH = {"range": "1", "rt": "10k"}    # the loop rows at RANGE high, with the 10 kOhm TIA
 RANGE_HIGH_TIA_KOHM = 10.0
+SLEEP_EDGES = {"10n": "10 ns edges", "50u": "50 us ramps"}    # the edge= conditions of the sleep rows
+SLEEP_BENCHES = ("sleep", "sleepstart", "sleepopen")
 
 # CURVES
 GM_STEP_MV = 10
@@ -67,6 +74,9 @@ LOOPGAIN_PER_DECADE = 10
 LOOPGAIN_FILES = {"bal": "loopgain_bal.txt", "pos": "loopgain_pos.txt", "neg": "loopgain_neg.txt"}
 PSRR_FILES = {"bal": "psrr_bal.txt", "pos": "psrr_pos.txt", "neg": "psrr_neg.txt"}
 STATES = {"bal": "balance", "pos": "+35 uA", "neg": "-35 uA"}
+WAKE_WINDOW_US = (-5.0, 20.0)   # around SLEEP falling through VDD/2
+WAKE_STEP_US = 0.1
+WAKE_BAND_MV = 10
 
 # MAKE LONG
 LONG_TABLES = {"hd3": ["corner", "vpp_mv", "hd3_dbc"], "gm": ["corner", "vin_mv", "gm_us"],
@@ -158,6 +168,13 @@ def ohms(value):
     return f"{match[1]} {dict(k='kOhm', meg='MOhm').get(match[2], 'Ohm')}"
 
 
+def time_words(value):
+    match = re.fullmatch(r"([\d.]+)\s*(p|n|u|m)?", value.strip().lower())
+    if not match:
+        return f"{value} s"
+    return f"{match[1]} {dict(p='ps', n='ns', u='us', m='ms').get(match[2], 's')}"
+
+
 def condition_parts(where):
     """What a values.csv place adds to its corner, as (words, mark) pairs. The mark is what a row's
     description holds when it already says the same: "tt iref=1.8u range=1 rt=10k" gives IREF = 1.8 uA,
@@ -173,6 +190,8 @@ def condition_parts(where):
             parts.append(("RANGE open", "left open"))
         elif key == "rt":
             parts.append((f"R_T = {ohms(value)}", ohms(value)))
+        elif key == "edge":
+            parts.append((f"SLEEP edges of {time_words(value)}", f"SLEEP edges of {time_words(value)}"))
         else:
             unit = {"vdd": " V", "temp": " C"}.get(key, "")
             parts.append((f"{key} = {value}{unit}", f"{value}{unit}"))
@@ -548,6 +567,37 @@ def psrr_record(run):
     return wide_rows("frequency_hz", grid, columns)
 
 
+def wake_grid():
+    first, last = WAKE_WINDOW_US
+    return np.round(np.linspace(first, last, round((last - first) / WAKE_STEP_US) + 1), 6)
+
+
+def wake_curve(time, vout, sleep, grid):
+    """The TIA output in mV on grid, in us from SLEEP's one falling crossing of half its high level (VDD/2)."""
+    if np.any(np.diff(time) < 0):
+        raise MeasureError("time runs backwards")
+    fall = sleep_bench.crossing(time, sleep, 0.5 * np.max(sleep), False)
+    moments = fall + grid * 1e-6
+    if moments[0] < time[0] or moments[-1] > time[-1]:
+        raise MeasureError(f"SLEEP falls at {fall * 1e6:.2f} us, so {grid[0]:g} to {grid[-1]:g} us around it is "
+                           f"not within the run ({time[0] * 1e6:g} to {time[-1] * 1e6:g} us)")
+    return 1e3 * np.interp(moments, time, vout)
+
+
+def wake_record(run):
+    """The wake-up at every corner and edge. Each edge is a mode of its own, so that neither stands in for the other."""
+    columns, grid = {}, wake_grid()
+    for edge in SLEEP_EDGES:
+        for where in run.places_at("sleep", {"edge": edge}):
+            path = run.folders("sleep", where)[0] / "sleep.txt"
+            time, data = read_curve(path, ["vout", "sleep"], 100)
+            try:
+                columns[f"{corner_of(where)}_{edge}"] = wake_curve(time, data["vout"], data["sleep"], grid)
+            except MeasureError as error:
+                raise DatasheetError(f"{relative(path)}: {error}") from None
+    return wide_rows("time_us", grid, columns)
+
+
 def offset_record(run):
     """The mismatch samples of the offset row in the plain mode. A row at RANGE high has samples of its own."""
     specs = {row["name"]: row for row in run.rows if row["figure"].split(".")[0] == "offset"}
@@ -565,11 +615,11 @@ def offset_record(run):
 
 CURVES = {"gm": ("lin", gm_record), "loop": ("loop", loop_record), "loopgain": ("loopstab", loopgain_record),
           "loopgain_range": ("loopstab", lambda run: loopgain_record(run, RANGE_HIGH)),
-          "psrr": ("psrr", psrr_record), "offset": ("offset", offset_record)}
+          "psrr": ("psrr", psrr_record), "offset": ("offset", offset_record), "wake": ("sleep", wake_record)}
 CURVE_MODES = {"loopgain_range": RANGE_HIGH}
 TABLES = ["runs", "rows", "values", "figures", "checks", "runtimes", "pins"]
 # Records that older CI runs did not write. The datasheet marks them not run yet.
-OPTIONAL = {"psrr", "loopgain_range", "runtimes", "pins"}
+OPTIONAL = {"psrr", "loopgain_range", "runtimes", "pins", "wake"}
 
 
 # MACRO PINS
@@ -986,6 +1036,9 @@ PORTS = {
     "RANGE": ("static 3.3 V CMOS input", "VSS or VDD, held at VSS by a weak pull-down when open",
               "Sets the integrator's G_m. At VSS f_u is 20-80 kHz. At VDD G_m is halved, which gives f_u 10-40 kHz "
               "and keeps the loop corner in band with a TIA of twice the gain"),
+    "SLEEP": ("static 3.3 V CMOS input", "VSS or VDD, held at VSS by a weak pull-down when open",
+              "At VSS the loop runs. At VDD karlin is powered down with C_int held, and CORP and CORN carry no "
+              "current"),
 }
 
 
@@ -1167,9 +1220,8 @@ class Writer:
 
     def document(self):
         parts = [self.head(), self.design(), self.ports(), self.macro(), self.conditions(), self.results(), self.transconductance(),
-                 self.loop(), self.range_high(), self.range_toggle(), self.tia_gains(), self.rail(), self.offset(),
-                 self.correction(), self.model(), self.run_times(), self.long_runs(),
-                 self.layout()]
+                 self.loop(), self.range_high(), self.range_toggle(), self.tia_gains(), self.sleep(), self.rail(),
+                 self.offset(), self.correction(), self.model(), self.run_times(), self.long_runs(), self.layout()]
         return "\n\n".join("\n".join(part) for part in parts) + "\n"
 
     def head(self):
@@ -1220,9 +1272,12 @@ class Writer:
                   f"the macro's LEF, are from {records.run_name(top)}, which judges the macro alone and gave SIGNOFF "
                   f"{records.top['verdict']}.", "",
                   "| Pin | Metal | Side | Direction |", "|---|---|---|---|"]
+        # Collect refuses a LEF that lacks a port, so a pin missing here is a port newer than the records.
         for port in karlin_ports():
             if port not in pins:
-                raise DatasheetError(f"{relative(records.folder / 'pins.csv')} has no pin {port}")
+                self.missing.append(f"pin {port} in {relative(records.folder / 'pins.csv')}")
+                lines.append(f"| {port} | not in the records | | |")
+                continue
             row = pins[port]
             lines.append(f"| {port} | {row['metal']} | {row['side']} | {row['direction']} |")
 
@@ -1278,6 +1333,7 @@ class Writer:
                  f"| Correction output voltage (bench TIA inputs) | {min(vtin):.2f}-{max(vtin):.2f} V |",
                  "| Photocurrent imbalance nulled | +-35 uA differential |",
                  "| RANGE | VSS in every row that names no other |",
+                 "| SLEEP | VSS in every row but those of the SLEEP section |",
                  "| Bench TIA | 5 kOhm differential (10 kOhm in the loop rows at RANGE high), 100 Ohm and 0.4 pF at "
                  "each input, 50 Ohm outputs |", "",
                  f"Every row is judged at the corners of {self.records.runs[0]['config_file']}, where vtin and vtcm "
@@ -1295,7 +1351,6 @@ class Writer:
 
     def results(self):
         records = self.records
-        corners = records.corners
         groups = {}
         for row in records.rows:
             if row["config"] == records.main:
@@ -1311,22 +1366,27 @@ class Writer:
                  "extraction. The model rows come from the model bench. The tables are grouped by what their "
                  "bench simulated."]
         for view, rows in groups.items():
-            lines += ["", f"### {view[0].upper()}{view[1:]}", "",
-                      "| Row | Description | Limit | " + " | ".join(corners) + " | Unit | Status |",
-                      "|---" * (len(corners) + 5) + "|"]
-            for row, values in rows:
-                # One line for each condition that the row sets with at, such as each reference current.
-                conditions, extra = {}, {}
-                for value in values:
-                    condition = condition_of(value["where"])
-                    conditions.setdefault(condition, {})[corner_of(value["where"])] = value["value"]
-                    extra[condition] = [words for words, mark in condition_parts(value["where"])
-                                        if mark not in row["about"]]
-                status = row["status"] + (f": {row['note']}" if row["note"] else "")
-                for condition, by_corner in (conditions or {"": {}}).items():
-                    about = ", ".join([row["about"]] + extra.get(condition, []))
-                    cells = " | ".join(show(by_corner.get(corner)) for corner in corners)
-                    lines.append(f"| {row['row']} | {about} | {row['limit']} | {cells} | {row['unit']} | {status} |")
+            lines += ["", f"### {view[0].upper()}{view[1:]}", ""] + self.row_table(rows)
+        return lines
+
+    def row_table(self, rows):
+        """Rows of the specification as (row, its values), with one line for each condition that a row sets
+        with at, such as each reference current."""
+        corners = self.records.corners
+        lines = ["| Row | Description | Limit | " + " | ".join(corners) + " | Unit | Status |",
+                 "|---" * (len(corners) + 5) + "|"]
+        for row, values in rows:
+            conditions, extra = {}, {}
+            for value in values:
+                condition = condition_of(value["where"])
+                conditions.setdefault(condition, {})[corner_of(value["where"])] = value["value"]
+                extra[condition] = [words for words, mark in condition_parts(value["where"])
+                                    if mark not in row["about"]]
+            status = row["status"] + (f": {row['note']}" if row["note"] else "")
+            for condition, by_corner in (conditions or {"": {}}).items():
+                about = ", ".join([row["about"]] + extra.get(condition, []))
+                cells = " | ".join(show(by_corner.get(corner)) for corner in corners)
+                lines.append(f"| {row['row']} | {about} | {row['limit']} | {cells} | {row['unit']} | {status} |")
         return lines
 
     def transconductance(self):
@@ -1596,6 +1656,103 @@ class Writer:
                                   f"{window[0]:.1f}-{window[1]:.1f} kOhm." if window else
                                   " With IREF at either end of its +-10% as well, no single R_T does.")
         return lines + ["", " ".join(sentences)]
+
+    def sleep(self):
+        records = self.records
+        lines = ["## SLEEP", "",
+                 "SLEEP is a static 3.3 V CMOS input. At VSS the loop runs, and at VDD karlin is powered down with "
+                 "C_int held. An open pin is held at VSS by a weak pull-down in the core, so the loop runs. A Schmitt "
+                 "trigger on the pin drives every switch of the mode, in a fixed order:", "",
+                 "- On entry the switches to C_int and to the steering pair's reference gate open first, so both "
+                 "voltages are held. The biases go off about 250 ns later, from a delayed copy of the trigger.",
+                 "- On exit the biases come back at once. The hold switches close after a one-sided RC delay of "
+                 "about 4-5 us, and the loop resumes from the held voltage.", "",
+                 "In power-down the IREF diode is bypassed to VSS, so the reference current may keep flowing into the "
+                 "pin. Every bias and the steering tail are off, so CORP and CORN carry no current. The TIA inputs "
+                 "then lose the tail's 48 uA of common-mode sink as well as the correction, and the receiver's "
+                 "common-mode loop must hold the TIA inputs without it.", ""]
+        modes = {edge: {"edge": edge} for edge in SLEEP_EDGES}
+        if not any(records.has("sleep", "idd_pd_ua", mode) for mode in modes.values()):
+            self.missing.append("the sleep bench's runs in runs/ci")
+            return lines + ["Not run yet."]
+
+        rows = [(row, [value for value in records.values
+                       if value["config"] == records.main and value["row"] == row["row"]])
+                for row in records.rows if row["config"] == records.main and row["bench"] in SLEEP_BENCHES]
+        lines += [f"The sleep bench ({records.view('sleep')}, {records.run_name()}) starts from the closed loop at "
+                  "+35 uA of imbalance with no data and holds SLEEP at VDD for 1 ms, once with 10 ns edges and once "
+                  "with 50 us ramps. The reference flows from a supply of its own, so the current out of VDD is "
+                  "karlin's alone. The sleepstart bench holds SLEEP at VDD through the supply ramp and releases it "
+                  "50 us later, and the sleepopen bench leaves the pin open.", ""]
+        lines += self.row_table(rows)
+
+        figures = []
+        for edge, words in SLEEP_EDGES.items():
+            for label, name, unit in (("Move of VINT on entry, 10 us after SLEEP is high", "hold_step_uv", "uV"),
+                                      ("Droop of VINT over the 1 ms of power-down", "droop_uv", "uV"),
+                                      ("SLEEP leaving VDD to the TIA output within 10 mV", "wake_edge_us", "us")):
+                values = self.optional_figure("sleep", name, modes[edge])
+                if values:
+                    figures.append((f"{label}, {words} ({name})", values, unit))
+        first = modes[next(iter(SLEEP_EDGES))]
+        words = SLEEP_EDGES[first["edge"]]
+        for label, name, unit in (("Current of the IREF pin in power-down", "iref_pd_ua", "uA"),
+                                  ("Voltage of the IREF pin in power-down", "viref_pd_mv", "mV"),
+                                  ("Current into the SLEEP pin at VDD, from its driver", "isleep_pd_ua", "uA"),
+                                  ("Common-mode step of CORP and CORN together", "cm_step_ua", "uA")):
+            values = self.optional_figure("sleep", name, first)
+            if values:
+                figures.append((f"{label}, {words} ({name})", values, unit))
+        judged = {(row["bench"], row["figure"]) for row, _ in rows}
+        for label, bench, name, unit in (
+                ("Release after a cold start to the TIA output within 10 mV", "sleepstart", "start_us", "us"),
+                ("Voltage of the open SLEEP pin", "sleepopen", "sleep_pin_mv", "mV")):
+            if (bench, name) in judged:
+                continue
+            values = self.optional_figure(bench, name)
+            if values:
+                figures.append((f"{label} ({bench}, {name})", values, unit))
+        lines += ["", "Other figures of the same runs:", ""] + self.corner_table(figures)
+
+        steps = [value for mode in modes.values() if records.has("sleep", "cm_step_ua", mode)
+                 for value in records.figure("sleep", "cm_step_ua", mode).values()]
+        if steps:
+            lines += ["", f"On entry the sum of the CORP and CORN currents falls by {span(steps)} uA over the "
+                          "corners and edges (cm_step_ua), and it returns on exit. The receiver's common-mode loop "
+                          "must take that step at the TIA inputs."]
+
+        if records.wake is None:
+            self.missing.append(relative(records.folder / "wake.csv"))
+            return lines + ["", "The wake-up curves are not run yet."]
+        self.wake_plot(modes)
+        return lines + ["", "![Wake-up after power-down](datasheet_wake.png)", "",
+                        "The plot is the TIA's differential output, less its settled value, around SLEEP falling "
+                        "through VDD/2 at every corner. The shaded band is the 10 mV window of the sleep_wake row. "
+                        "The trigger switches above VDD/2, so with 50 us ramps the output can be back before the "
+                        "crossing, and sleep_wake then reads 0. wake_edge_us counts from the moment SLEEP leaves VDD "
+                        "instead."]
+
+    def wake_plot(self, modes):
+        records = self.records
+        figure, panels = self.pyplot.subplots(1, len(modes), figsize=(6.4, 4.0), sharey=True)
+        time = records.curve("wake", "time_us")
+        for axes, (edge, mode) in zip(panels, modes.items()):
+            settled = records.figure("sleep", "settled_mv", mode)
+            for corner in records.corners:
+                column = f"{corner}_{edge}"
+                if column not in records.wake[0]:
+                    raise DatasheetError(f"{relative(records.folder / 'wake.csv')} has no column {column}")
+                if corner not in settled:
+                    raise DatasheetError(f"{relative(records.folder / 'figures.csv')} has no sleep.settled_mv at "
+                                         f"{corner} with {mode_words(mode)}")
+                axes.plot(time, records.curve("wake", column) - settled[corner], label=corner)
+            axes.axhspan(-WAKE_BAND_MV, WAKE_BAND_MV, color="0.9", zorder=0)
+            axes.axvline(0, color="k", linewidth=0.8, linestyle=":")
+            axes.set_title(f"SLEEP {SLEEP_EDGES[edge]}", fontsize=9)
+            axes.set_xlabel("Time from SLEEP at VDD/2 (us)")
+        panels[0].set_ylabel("TIA output from its settled value (mV)")
+        panels[0].legend(fontsize=8)
+        self.save(figure, "wake")
 
     def rail(self):
         records = self.records

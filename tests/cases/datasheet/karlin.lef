@@ -55,6 +55,14 @@ MACRO karlin
         RECT -10.000 20.000 -9.000 20.300 ;
     END
   END RANGE
+  PIN SLEEP
+    DIRECTION INPUT ;
+    USE SIGNAL ;
+    PORT
+      LAYER Metal3 ;
+        RECT -10.000 24.000 -9.000 24.300 ;
+    END
+  END SLEEP
   PIN VDD
     DIRECTION INOUT ;
     USE POWER ;
