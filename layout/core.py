@@ -1261,7 +1261,7 @@ def main():
     # POWER-DOWN
     pmos_switches(track, rungs)
     off_x = nmos_switches(biasing)
-    lines = {"HOLD": -3.0, "HOLDB": -3.8, "VCTL": -4.6}
+    lines = {"HOLD": -3.0, "HOLDB": -3.8, "VCTL": -6.2}  # VCTL 2.4 um off HOLDB, whose edge coupled 10 fF into it
     holds = hold_switches(5.0, -15.0, lines)
     wire("m5", "oout", (track["oout"], OOUT_Y), (holds["oout"], OOUT_Y))
     tracks = powerdown(edge, track, lines, holds, off_x)
