@@ -826,12 +826,14 @@ def hold_switches(x0, y0, lines):
     via("VCTL", park.strips[0], low, "m1", "m3")
     wire("m3", "VCTL", (park.strips[0], low), (park.strips[0], lines["VCTL"]))
     via("VCTL", park.strips[0], lines["VCTL"], "m2", "m3")
+    starts = {}
     for device in (park, hold, dummy):
         gx = device.x + device.aw / 2
         via(device.gate, gx, device.strap, "m1", "m3")
         wire("m3", device.gate, (gx, device.strap), (gx, lines[device.gate]))
         via(device.gate, gx, lines[device.gate], "m2", "m3")
-    return {"VCTL": park.strips[0], "HOLD": park.x + park.aw / 2, "HOLDB": hold.x + hold.aw / 2, "oout": oout_x}
+        starts[device.gate] = min(starts.get(device.gate, gx), gx)
+    return {"VCTL": park.strips[0], **starts, "oout": oout_x}
 
 
 # POWER-DOWN CONDITIONER
