@@ -3,7 +3,7 @@
 PYTHON ?= python3
 CONFIG := signoff/karlin.toml
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
-BENCHES := ugf lin offset corr psrr idd loop bufstab loopstab noise rangestep
+BENCHES := ugf lin offset corr psrr idd loop bufstab loopstab noise rangestep sleep sleepstart sleepopen
 
 DEV ?= pmos
 L ?= 20u
