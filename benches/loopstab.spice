@@ -29,6 +29,11 @@ iimb CORN CORP dc 0
 vhold HOLD 0 dc 1
 lhold HOLD xdut.VINT 1e12
 
+* The power-down conditioner's triggers made the operating point fail at ss_cold, and ngspice's
+* fallback then left the hold open. These only start its nodes in the running state.
+.nodeset v(xdut.xcore.xpowerdown.run)={vdd} v(xdut.xcore.xpowerdown.hdel)=0 v(xdut.xcore.xpowerdown.odel)=0
++ v(xdut.HOLD)=0 v(xdut.HOLDB)={vdd} v(xdut.OFF)=0 v(xdut.OFFB)={vdd}
+
 * THREE STATES
 * Balance, then +35 uA and -35 uA of differential imbalance into the TIA input on CORP. The pair compresses
 * towards the ends of its range, so G_s and the loop corner are lowest there.

@@ -37,17 +37,18 @@ isa 0 xdut.sa dc 0 ac 0
 isb 0 xdut.sb dc 0 ac 0
 
 * OPERATING POINT
-* VINT is held at 1.0 V through rhold to find the input that nulls the integrator, then
-* rhold is opened and the input stays there, so the open integrator rests near 1.0 V.
+* VINT is held at 1.0 V through 10^16 H, a short at DC and 63 TOhm at 1 mHz against the integrator's
+* few GOhm, to find the input that nulls the integrator, which then rests at 1.0 V. Opening a
+* resistor there instead left the operating point to the OTA's own output resistance, which failed
+* to converge at ff_hot with RANGE high and fell back to a wrong state.
 vhold hold 0 1.0
-rhold hold VINT 1
+lhold hold VINT 1e16
 
 .control
 save v(VINT) v(xdut.inpf) v(xdut.innf) i(vhold) v(xdut.sa) v(xdut.sb)
 dc vid -20m 20m 0.1m
 meas dc vnull when i(vhold)=0
 alter vid dc = vnull
-alter rhold = 1e18
 op
 let vint_op = v(VINT)
 print vint_op

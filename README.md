@@ -30,6 +30,7 @@ karlin is one macro of 435.1 x 146.7 um (63,836 um^2), drawn by layout/karlin.py
 | CORP | Metal3 | bottom | output |
 | CORN | Metal3 | bottom | output |
 | RANGE | Metal3 | top | input |
+| SLEEP | Metal3 | top | input |
 
 signoff/top.toml judges the macro alone: DRC (0 errors), LVS of the whole IP (178 devices and 8 ports match), its extraction (2,133 fF of wiring, 120 fF more than the three blocks on their own), its LEF and the rail rejection on its extraction. It ended in SIGNOFF PASS in the CI run at commit 2bd9fb8. The pin table is taken from the LEF of that run's layout (runs/ci/pins.csv).
 
@@ -43,6 +44,7 @@ signoff/top.toml judges the macro alone: DRC (0 errors), LVS of the whole IP (17
 | INP, INN | inputs | common mode 1.1-1.3 V, +-400 mV differential linear, +-1 V tolerated | TIA outputs |
 | CORP, CORN | current outputs | 0.75-1.0 V, 0-48 uA each, 48 uA together | TIA inputs |
 | RANGE | static 3.3 V CMOS input | VSS: f_u 20-80 kHz. VDD: G_m and f_u halved. An open pin is held at VSS | second corner range, for a 10 kOhm TIA or a lower loop corner |
+| SLEEP | static 3.3 V CMOS input | VSS: running. VDD: every current off, C_int held. An open pin is held at VSS | power-down with a wake-up within 10 us |
 
 The tail and every bias current follow IREF, so the rows at the ends of its range (1.8 uA and 2.2 uA) hold the correction range, the start-up and the loop corner. The start-up drive row stays at 2 uA, because a 43.2 uA tail can't leave 43 uA on the reference side.
 
@@ -250,11 +252,13 @@ The devices are those that LVS matched, with every multi-finger device counted o
 
 ### Macro
 
-The core fills the left. The steering pair stands right of it, mirrored so that its outputs face the core, and the buffer sits above the steering pair with its input spines facing the core. A 5 um channel between the core and the right column carries RANGE to the top edge and CORP and CORN to the bottom edge. INP, INN, CORP and CORN lie within 52 um of each other on the bottom edge, VSS is 4.9 um wide there, VDD is the 12.2 um strap on top, and a free Metal3 track right of RANGE is left for one more input. The blocks' own labels are dropped from the copies placed in the macro, because the buffer's INP is the macro's VINT.
+The core fills the left. The steering pair stands right of it, mirrored so that its outputs face the core, and the buffer sits above the steering pair with its input spines facing the core. A 7.5 um channel between the core and the right column carries RANGE and SLEEP to the top edge, CORP and CORN to the bottom edge, and the four mode lines from the core's edge to the steering pair and the buffer. INP, INN, CORP and CORN lie within 52 um of each other on the bottom edge, VSS is 4.9 um wide there, and VDD is the 12.2 um strap on top. The blocks' own labels are dropped from the copies placed in the macro, because the buffer's INP is the macro's VINT.
 
 - INP and INN leave the filter resistors' heads in Metal2 and drop to the edge in Metal3. INN runs 2 um further left because its head is 2 um lower, so both are 9.53 um long, and they cross once. CORP and CORN follow the same pattern at the steering pair's edge, 12.8 um each.
 - VINT leaves the core's VINT track in Metal4 under the Metal5 bottom plate of the INN filter capacitor, rises in the channel and lands on the buffer's INP riser. It stays 3.4 um below the RANGE wire and runs beside no VDD wire, though it crosses five of the core's Metal3 risers at right angles, among them one of VDD and the RANGE inverters' output full.
-- VCTL rises in Metal4 from the steering pair's CTL line to the buffer's OUT spine and goes on across the buffer to its INM riser.
+- VCTL rises in Metal4 from the steering pair's CTL line to the buffer's OUT spine and goes on across the buffer to its INM riser. The same Metal4 line runs left across the channel and drops to the core's park switch.
+- HOLD, HOLDB, OFF and OFFB leave the core's right edge in Metal2, run on Metal3 tracks 0.8 um apart in the channel, and enter the steering pair in Metal2. OFF and OFFB go on up to the buffer. SLEEP leaves the core above RANGE and runs up beside it in Metal3.
+- IREF runs up in Metal5 and passes the core's Metal5 line of the OTA's output on TopMetal1.
 - IBUF and ISTEER leave the core's sinks below its vcp line and run in TopMetal2. ISTEER passes between the two filter capacitors, which it sees alike, and under the VSS strap in TopMetal1.
 - VDD is a TopMetal2 strap over the top rungs of the core and the buffer, with a branch down past the buffer to the steering pair's n-well rail. VSS is a TopMetal2 strap down the steering pair's inner edge to the bottom edge, with branches to the buffer's bottom rung and to the core's ring above its filter capacitors.
 
@@ -269,7 +273,7 @@ The core holds the input filter, ota, pres, bias and Cint.
 - The input pair is in common centroid, D A B B A D, each device drawn as two one-finger halves. The two A wells are tied to SB and the B well to SA. The dummies have every terminal on SB.
 - The NMOS mirrors stand in columns D ad bd ao ax bo bx D, one column a stack: a cascode over its four-device stack over its foot switch, with dummies at both ends of every row. Each output column of the earlier layout is now its two one-finger stacks side by side, and the gap between ad and bd is widened so that bd sits as far from ad as bo from ao (22.16 um), so side B is side A moved by that step and a linear gradient shifts both mirrors alike at either range. Alternating the halves (ao bo ax bx) would leave the output centroids about 11 um off the diodes'.
 - The PMOS source stacks of SA and SB are in common centroid, xmsa1 xmsb1 xmsb2 xmsa2 in one row and one orientation, with sa1 on a lane of its own over the B devices.
-- The RANGE input (the pull-down and the four inverters) stands at the right edge above the filter capacitors, in a substrate ring and an n-well of its own. The kick capacitor sits over the PMOS mirror's diode stack beside the pd track, and the complement line reaches it in Metal5 along a VDD tie row, away from VINT and the filtered inputs.
+- The RANGE input (the pull-down and the four inverters) stands at the right edge above the filter capacitors, in a substrate ring and an n-well of its own. The power-down conditioner fills the corner above it: the pin's pull-down and the twelve-device delay stack in three columns of one substrate ring, one NMOS row and one PMOS row, with the 2 pF delay capacitor over it. The hold switch, its dummy and the park switch stand beside Cint's VINT lead, VINT goes straight down to its Metal4 line, and the OTA's output comes to them on Metal5. Their VCTL line runs 2.4 um from HOLDB, because at 0.5 um its edge put a 39 mV, 2 ns glitch on the TIA output when the hold closed (10 fF of coupling). The kick capacitor sits over the PMOS mirror's diode stack beside the pd track, and the complement line reaches it in Metal5 along a VDD tie row, away from VINT and the filtered inputs.
 - The two halves of the pseudo-resistor are mirror images about M_bias, with the ja, jb and mid wells each on their own node.
 - Cint is one 2 x 2 block of cap_cmim left of the active area. The filter resistors are laid in the order p, n, n, p so that both sides share a centroid, and their capacitors sit side by side on the right.
 - Substrate ties ring every column and n-well ties run between the PMOS rows.
@@ -281,6 +285,7 @@ The core holds the input filter, ota, pres, bias and Cint.
 - Each input pair is one active area with a shared source, its fingers A B B A. The PMOS pair sits in an n-well of its own, tied to its tail node, which is its bulk.
 - Each class-AB replica sits beside its output device in one row, at the same finger width, length and orientation, because the 1:6 ratio sets the quiescent current. The output devices are drawn as six fingers so that each finger equals its replica.
 - The Miller and supply capacitors are stacked right of the output stage.
+- The five PMOS power-down switches stand in a line over the VDD rung right of the second PMOS row, and the four NMOS ones beside the NMOS rows. OFF and OFFB enter on Metal2 at the left edge.
 - Substrate ties run as rungs above and below the NMOS rows with rails at the sides, and the VDD well has rungs of its own.
 
 ### Steering pair
@@ -291,7 +296,7 @@ The core holds the input filter, ota, pres, bias and Cint.
 - Each R_S is two series halves, stacked A B B A. The replica's 12 R_S units sit directly above them at the same width and orientation, with the floor's four units above those. Each half is 5.515 um long, so that two halves with their four ends simulate as one 11.3 um replica unit with its two ends.
 - The 24 tail units, both halves of the tail reference unit on opposite diagonals, the tail cascode and the replica's pair unit form one array of two rows with dummies, whose centroid is common in x and y. The tail mirror's ratio sets the correction range.
 - The PMOS references (xmp_rep, xmp_in, xmp_tail) sit in one row between dummies, not in common centroid: xmp_tail is one 11.4 um pitch from xmp_in.
-- The VREFS filter (eight rppd units, 500 kOhm, and 4 pF of cap_cmim) runs along the top edge.
+- The VREFS filter (eight rppd units, 500 kOhm, and 4 pF of cap_cmim) runs along the top edge. The reference gate's hold switch and its dummy sit at the capacitor, and HOLD, HOLDB, OFF and OFFB enter on Metal2 at the right edge above the VSS return.
 
 Each block has a configuration of its own, which lists it alone with its schematic and GDS and judges DRC, LVS, extraction and one row on its extraction. signoff/core.toml runs the lin row and two of the planted faults, signoff/buf.toml runs buf_pm with the buffer as a follower (IBIAS from a 2 uA bench reference, the steering pair's gate as load, inputs at 0.6, 1.0 and 1.4 V), and signoff/steer.toml runs corr_pos with the control swept over the buffer's output swing through the buffer's output resistance into the bench TIA's inputs. In the CI run at commit 2bd9fb8 each ended in SIGNOFF PASS:
 
@@ -317,15 +322,16 @@ tools/kitrules.py measures two of the kit's rules on the GDS in a script of our 
 
 | Block | File | Subcircuit ports |
 |---|---|---|
-| Transconductor | cells/ota.spice | VDD VSS INP INN OUT SA SB PB FULL HALF |
+| Transconductor | cells/ota.spice | VDD VSS INP INN OUT SA SB PB FULL HALF OFF OFFB |
 | Pseudo-resistor | cells/pres.spice | A B VDD VSS PB NB |
-| Bias | cells/bias.spice | VDD VSS IREF PB NB IBUF ISTEER |
-| Buffer | cells/buf.spice | VDD VSS INP INM OUT IBIAS |
-| Steering pair | cells/steer.spice | VDD VSS CTL OUTP OUTN IBIAS |
-| Core | cells/core.spice | VDD VSS IREF INP INN VINT IBUF ISTEER RANGE |
-| Top level | cells/karlin.spice | VDD VSS IREF INP INN CORP CORN RANGE |
+| Bias | cells/bias.spice | VDD VSS IREF PB NB IBUF ISTEER OFF OFFB |
+| Power-down conditioner | cells/powerdown.spice | VDD VSS SLEEP HOLD HOLDB OFF OFFB |
+| Buffer | cells/buf.spice | VDD VSS INP INM OUT IBIAS OFF OFFB |
+| Steering pair | cells/steer.spice | VDD VSS CTL OUTP OUTN IBIAS HOLD HOLDB OFF OFFB |
+| Core | cells/core.spice | VDD VSS IREF INP INN VINT IBUF ISTEER RANGE SLEEP VCTL HOLD HOLDB OFF OFFB |
+| Top level | cells/karlin.spice | VDD VSS IREF INP INN CORP CORN RANGE SLEEP |
 
-The core holds the input filter (R_F of rppd and C_F of cap_cmim, about 400 kHz), the transconductor, the pseudo-resistor, the bias block and Cint as four 5 pF cap_cmim units. The top level joins the core, the buffer (as a follower) and the steering pair. No schematic carries wire loads, because the extractions of the blocks and of the macro bring them and LVS compares the schematics.
+The core holds the input filter (R_F of rppd and C_F of cap_cmim, about 400 kHz), the transconductor, the pseudo-resistor, the bias block, the power-down conditioner with the hold and park switches, and Cint as four 5 pF cap_cmim units. The top level joins the core, the buffer (as a follower) and the steering pair. No schematic carries wire loads, because the extractions of the blocks and of the macro bring them and LVS compares the schematics.
 
 - Each input PMOS sits in its own n-well with its bulk on the other device's source. The pseudo-resistor between the two sources is two composite blocks in opposite series, each a wide short device and a narrow long one with their bulk on their junction. Its gate comes from a diode-connected copy of the narrow device, fed by matched 6 uA source and sink currents. The transconductor's source currents I_B are 3 uA.
 - The output branch of each NMOS mirror is two equal one-finger stacks, each with its own cascode and a foot switch. RANGE high turns off the second stack of each side (xmax, xmbx) through a chain of three inverters, which squares up a slow pin edge, so the output current and G_m halve while the pair, the pseudo-resistor and the linear range stay as they are. Every other stack, the diode stacks included, ends in an equal switch with its gate on VDD at the same current density, so that every switch drops the same (0.85 mV at 1.5 uA in a schematic run of one switch at tt) and the mirror ratios match. No switch touches a shared bias line. Six long NMOS in series with their gates on VDD hold an open RANGE pin at VSS.
