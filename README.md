@@ -18,7 +18,7 @@ karlin is the DC-restore integrator for the optical receiver of a 3.3 V network-
 
 ![karlin macro](doc/karlin_layout.png)
 
-karlin is one macro of 435.1 x 146.7 um (63,836 um^2), drawn by layout/karlin.py from the drawn core, buffer and steering pair. The four pins that face the TIA sit together on the bottom edge, and the supplies are TopMetal2 straps. build/layout/karlin.lef is its abstract, with each pin on its own metal and obstructions over the rest.
+karlin is one macro of 437.6 x 146.7 um (64,203 um^2), drawn by layout/karlin.py from the drawn core, buffer and steering pair. The four pins that face the TIA sit together on the bottom edge, and the supplies are TopMetal2 straps. build/layout/karlin.lef is its abstract, with each pin on its own metal and obstructions over the rest.
 
 | Pin | Metal | Side | Direction |
 |---|---|---|---|
@@ -32,7 +32,7 @@ karlin is one macro of 435.1 x 146.7 um (63,836 um^2), drawn by layout/karlin.py
 | RANGE | Metal3 | top | input |
 | SLEEP | Metal3 | top | input |
 
-signoff/top.toml judges the macro alone: DRC (0 errors), LVS of the whole IP (178 devices and 8 ports match), its extraction (2,133 fF of wiring, 120 fF more than the three blocks on their own), its LEF and the rail rejection on its extraction. It ended in SIGNOFF PASS in the CI run at commit 2bd9fb8. The pin table is taken from the LEF of that run's layout (runs/ci/pins.csv).
+signoff/top.toml judges the macro alone: DRC (0 errors), LVS of the whole IP (244 devices and 9 ports match), its extraction (2,484 fF of wiring), its LEF and the rail rejection on its extraction (44.6-45.8 dB at 100 kHz). It ended in SIGNOFF PASS in the CI run at commit 2a251d6. The pin table is taken from the LEF of that run's layout (runs/ci/pins.csv).
 
 ## Ports
 
@@ -48,62 +48,90 @@ signoff/top.toml judges the macro alone: DRC (0 errors), LVS of the whole IP (17
 
 The tail and every bias current follow IREF, so the rows at the ends of its range (1.8 uA and 2.2 uA) hold the correction range, the start-up and the loop corner. The start-up drive row stays at 2 uA, because a 43.2 uA tail can't leave 43 uA on the reference side.
 
+## SLEEP
+
+SLEEP powers karlin down with C_int held, so that the loop is back within microseconds with the imbalance already nulled, where a cold start takes 29-52 us. cells/powerdown.spice, in the core, is its conditioner.
+
+- A Schmitt trigger reads the pin (about 0.64 VDD rising and 0.55 VDD falling on the schematic), and six long NMOS in series with their gates on VDD hold an open pin at VSS, so an open pin runs the loop. Every switch of the mode is driven from the trigger, never from the pin.
+- On entry HOLD rises within nanoseconds and opens the hold switches on VINT and on the steering pair's reference gate. OFF follows from a delayed copy about 250 ns later and takes every bias off: IREF's diode is bypassed to VSS, PB, the cascode gates, the PMOS mirror gate and the buffer's PMOS gates go to VDD, NB, the NMOS bias gates and the class-AB gates to their rails, and the buffer's output and the steering tail's gate to VSS.
+- On exit OFF falls at once, and HOLD falls after a one-sided delay (twelve long NMOS in series on 2 pF, 4-5 us), timed from the trigger and reset at once on entry. Until then the OTA's output is parked on VCTL, a copy of VINT, so that no charge moves into C_int when the hold closes.
+- In power-down CORP and CORN carry no current, so the TIA inputs lose the tail's 48 uA of common-mode sink (47.1-47.3 uA over the corners) as well as the correction. The receiver's common-mode loop must take that step. The reference may keep flowing into IREF, which then sits at 1.3-2.2 mV, and the pull-down takes 1.1-2.6 uA from the SLEEP pin's driver while it is high.
+
+The SLEEP rows of the CI run at commit 2a251d6, on the macro's extraction (sleep, sleepstart and sleepopen benches; the reference flows from a supply of its own, so the power-down current is the current out of VDD alone):
+
+| Row | Limit | Worst | Where |
+|---|---|---|---|
+| sleep_idd: current out of VDD in power-down, 10 ns edges and 50 us ramps | at most 1 uA | 1.04 nA | ff_hot |
+| sleep_corp: current of CORP in power-down | at most 1 nA | 0.655 nA | ff_hot |
+| sleep_corn: current of CORN in power-down | at most 1 nA | 0.28 pA | ss_hot |
+| sleep_wake: SLEEP falling through VDD/2 after 1 ms to the TIA output within 10 mV, +35 uA | at most 10 us | 1.45 us (10 ns edges); 0.05 us (50 us ramps) | ss_hot; ss_cold |
+| sleep_start: SLEEP high through the supply ramp, released 50 us later, to balance | at most 200 us | 51.5 us | ss_hot |
+| sleep_open: mean TIA output with SLEEP open | at most 10 mV | 0.29 mV | ff_hot |
+
+With 50 us ramps the trigger switches above VDD/2, so the output is back before the pin crosses VDD/2 and the row reads 0 to 0.05 us; counted from where SLEEP leaves VDD it is 21.9-24.6 us. VINT droops by -127 to +21 uV over the 1 ms and moves by about -1.1 mV on entry, which the buffer's input charge gives back on exit. When the hold closes, the coupling of HOLDB into VCTL still puts a spike of about 7 mV and 2 ns on the TIA output (7.1 mV at ff_hot, from runs of the sleep bench on the extraction at tt, ff_hot and ss_cold before the CI run), inside the row's band. The datasheet has the rows per corner and the wake-up at every corner.
+
 ## Results
 
-The figures below are from spec/table.md of `signoff run signoff/karlin.toml` and `signoff run signoff/top.toml` in the CI run at commit 2bd9fb8 (2026-12-24, five corners, 40 mismatch samples for each offset row), which ended in SIGNOFF PASS for both. Every bench that instantiates karlin (psrr, idd, loop, loopstab, rangestep) simulates the macro's flat extraction (Magic, capacitance only), with every wire between the blocks and to the pins. Every bench of one block (ugf, lin, offset, corr, noise, bufstab) simulates that block's own extraction. The last column names the view each row ran on, from runs/ci/values.csv. Rows with iref in their place ran with IREF at 1.8 uA and 2.2 uA, rows with range=1 at RANGE high, rows with rt=10k with a 10 kOhm TIA (and the loop's data at +-40 uA), and every other row at 2 uA, RANGE low and the 5 kOhm bench TIA.
+The figures below are from spec/table.md of `signoff run signoff/karlin.toml` and `signoff run signoff/top.toml` in the CI run at commit 2a251d6 (2026-12-24, five corners, 40 mismatch samples for each offset row), which ended in SIGNOFF PASS for both. Every bench that instantiates karlin (psrr, idd, loop, loopstab, rangestep, sleep, sleepstart, sleepopen) simulates the macro's flat extraction (Magic, capacitance only), with every wire between the blocks and to the pins. Every bench of one block (ugf, lin, offset, corr, noise, bufstab) simulates that block's own extraction. The last column names the view each row ran on, from runs/ci/values.csv. Rows with iref in their place ran with IREF at 1.8 uA and 2.2 uA, rows with range=1 at RANGE high, rows with rt=10k with a 10 kOhm TIA (and the loop's data at +-40 uA), rows with edge=10n or edge=50u with SLEEP edges of 10 ns or 50 us ramps, and every other row at 2 uA, RANGE low, SLEEP low and the 5 kOhm bench TIA.
 
 | Configuration | Row | Limit | Worst | Unit | Where | Least | Greatest | Status | View |
 |---|---|---|---|---|---|---|---|---|---|
-| karlin | Integrator unity-gain frequency with its 20 pF cap_cmim | at least 20, at most 80 | 72.445 | kHz | ff_cold | 46.432 | 72.445 | met | extracted core and buffer |
-| karlin | Differential input where incremental Gm is 10% below its zero-input value, smaller side | at least 400 | 509.86 | mV | ff_cold | 509.86 | 629.98 | met | extracted core |
-| karlin | HD3 of the integrator current at 400 mVpp differential, from the DC transfer | at most -40 | -60.305 | dBc | ff_cold | -63.307 | -60.305 | met | extracted core |
-| karlin | Input offset sigma, untrimmed, mismatch at typical | at most 6 | 1.7694 | mV | tt, sigma of 40 samples | 1.7694 | 1.7694 | met | extracted core |
-| karlin | Positive differential correction current over the buffer's output range, 3.0 V supply | at least 35 | 46.684 | uA | ff_hot vdd=3.0 | 46.684 | 46.954 | met | extracted core, buffer and steering pair |
+| karlin | Integrator unity-gain frequency with its 20 pF cap_cmim | at least 20, at most 80 | 72.374 | kHz | ff_cold | 46.395 | 72.374 | met | extracted core and buffer |
+| karlin | Differential input where incremental Gm is 10% below its zero-input value, smaller side | at least 400 | 509.86 | mV | ff_cold | 509.86 | 629.96 | met | extracted core |
+| karlin | HD3 of the integrator current at 400 mVpp differential, from the DC transfer | at most -40 | -60.305 | dBc | ff_cold | -63.306 | -60.305 | met | extracted core |
+| karlin | Input offset sigma, untrimmed, mismatch at typical | at most 6 | 2.0936 | mV | tt, sigma of 40 samples | 2.0936 | 2.0936 | met | extracted core |
+| karlin | Positive differential correction current over the buffer's output range, 3.0 V supply | at least 35 | 46.683 | uA | ff_hot vdd=3.0 | 46.683 | 46.954 | met | extracted core, buffer and steering pair |
 | karlin | Negative differential correction current (magnitude) over the buffer's output range, 3.0 V supply | at least 35 | 49.288 | uA | ss_hot vdd=3.0 | 49.288 | 50.789 | met | extracted core, buffer and steering pair |
-| karlin | Rejection from the supply rail to the buffer output at 100 kHz, loop closed | at least 30 | 46.114 | dB | ff_cold | 46.114 | 47.12 | met | extracted macro |
+| karlin | Rejection from the supply rail to the buffer output at 100 kHz, loop closed | at least 30 | 44.619 | dB | ff_cold | 44.619 | 46.235 | met | extracted macro |
 | karlin | Supply current including the steering tail, idle, from a transient | at most 180 | 125.83 | uA | tt | 125.83 | 125.83 | met | extracted macro |
-| karlin | Mean TIA output after settling with +35 uA and -35 uA imbalance and data, typical | at most 10 | 0.030452 | mV | tt | 0.030452 | 0.030452 | met | extracted macro |
-| karlin | Mean TIA output after settling with +35 uA and -35 uA imbalance and data, every corner | at most 10 | 0.29529 | mV | ff_hot | 0.021513 | 0.29529 | met | extracted macro |
+| karlin | Mean TIA output after settling with +35 uA and -35 uA imbalance and data, typical | at most 10 | 0.032104 | mV | tt | 0.032104 | 0.032104 | met | extracted macro |
+| karlin | Mean TIA output after settling with +35 uA and -35 uA imbalance and data, every corner | at most 10 | 0.29786 | mV | ff_hot | 0.022413 | 0.29786 | met | extracted macro |
 | karlin | Supply ramp start to the loop held within 10 mV of balance, +35 uA imbalance and data running | at most 200 | 50.8 | us | ss_cold | 30.48 | 50.8 | met | extracted macro |
-| karlin | Buffer phase margin as a unity-gain follower with its steering-pair load | at least 45 | 78.827 | deg | ff_cold | 78.827 | 81.737 | met | extracted core, buffer and steering pair |
-| karlin | DC-restore loop phase margin through the TIA model | at least 60 | 74.745 | deg | ff_cold | 74.745 | 79.337 | met | extracted macro |
-| karlin | Model against transistors on integrator unity-gain frequency, magnitude of the error | at most 10 | 0.65779 | % | ff_cold | 0.44426 | 0.65779 | met | model fitted from the extracted core, buffer and steering pair |
-| karlin | Rail rejection at 1 MHz | at least 30 | 53.268 | dB | ff_cold | 53.268 | 56.941 | met (stretch) | extracted macro |
+| karlin | Buffer phase margin as a unity-gain follower with its steering-pair load | at least 45 | 78.49 | deg | ff_cold | 78.49 | 81.442 | met | extracted core, buffer and steering pair |
+| karlin | DC-restore loop phase margin through the TIA model | at least 60 | 74.755 | deg | ff_cold | 74.755 | 79.34 | met | extracted macro |
+| karlin | Model against transistors on integrator unity-gain frequency, magnitude of the error | at most 10 | 0.78692 | % | ff_cold | 0.54981 | 0.78692 | met | model fitted from the extracted core, buffer and steering pair |
+| karlin | Rail rejection at 1 MHz | at least 30 | 51.744 | dB | ff_cold | 51.744 | 56.19 | met (stretch) | extracted macro |
 | karlin | HD3 of the integrator current at 800 mVpp differential, on the model | at most -40 | -47.341 | dBc | ff_cold | -50.674 | -47.341 | met (stretch) | model fitted from the extracted core, buffer and steering pair |
-| karlin | DC-restore loop corner at balance, with the bench TIA (5 kOhm) | at least 20, at most 80 | 72.805 | kHz | ff_cold | 37.355 | 72.805 | met | extracted macro |
-| karlin | DC-restore loop corner at +35 uA of imbalance, with the bench TIA (5 kOhm) | at least 20, at most 80 | 27.493 | kHz | ss_hot | 27.493 | 54.675 | met | extracted macro |
-| karlin | DC-restore loop corner at -35 uA of imbalance, with the bench TIA (5 kOhm) | at least 20, at most 80 | 29.457 | kHz | ss_hot | 29.457 | 58.486 | met | extracted macro |
+| karlin | Supply ramp start to the loop held within 10 mV of balance, at each end of the reference current's +-10% | at most 200 | 71.12 | us | ss_cold iref=1.8u | 20.32 | 71.12 | met | extracted macro |
+| karlin | Mean TIA output after settling with +35 uA and -35 uA imbalance and data, at RANGE high with a 10 kOhm TIA | at most 10 | 0.30234 | mV | ff_hot range=1 rt=10k | 0.021632 | 0.30234 | met | extracted macro |
+| karlin | Supply ramp start to the loop held within 10 mV of balance, at RANGE high with a 10 kOhm TIA | at most 200 | 60.96 | us | ss_hot range=1 rt=10k | 30.48 | 60.96 | met | extracted macro |
+| karlin | Current out of VDD in power-down, SLEEP high for 1 ms | at most 1 | 0.0010422 | uA | ff_hot edge=10n | 5.4111e-06 | 0.0010422 | met | extracted macro |
+| karlin | Current of CORP in power-down (magnitude) | at most 1 | 0.6554 | nA | ff_hot edge=10n | 0.0090261 | 0.6554 | met | extracted macro |
+| karlin | Current of CORN in power-down (magnitude) | at most 1 | 0.00027555 | nA | ss_hot edge=50u | 0.00018845 | 0.00027555 | met | extracted macro |
+| karlin | SLEEP falling through VDD/2 after 1 ms of power-down to the TIA output held within 10 mV of its settled value, +35 uA, with 10 ns edges and 50 us ramps | at most 10 | 1.4519 | us | ss_hot edge=10n | 0 | 1.4519 | met | extracted macro |
+| karlin | Cold start with SLEEP high through the supply ramp: release 50 us after the ramp to the TIA output held within 10 mV, +35 uA | at most 200 | 51.52 | us | ss_hot | 29.468 | 51.52 | met | extracted macro |
+| karlin | Mean TIA output with SLEEP left open, from the closed loop's operating point at +35 uA | at most 10 | 0.28919 | mV | ff_hot | 0.020091 | 0.28919 | met | extracted macro |
+| karlin | DC-restore loop corner at balance, with the bench TIA (5 kOhm) | at least 20, at most 80 | 72.723 | kHz | ff_cold | 37.319 | 72.723 | met | extracted macro |
+| karlin | DC-restore loop corner at +35 uA of imbalance, with the bench TIA (5 kOhm) | at least 20, at most 80 | 27.466 | kHz | ss_hot | 27.466 | 54.612 | met | extracted macro |
+| karlin | DC-restore loop corner at -35 uA of imbalance, with the bench TIA (5 kOhm) | at least 20, at most 80 | 29.43 | kHz | ss_hot | 29.43 | 58.42 | met | extracted macro |
 | karlin | Positive differential correction current at 3.0 V, at each end of the reference current's +-10% | at least 35 | 41.793 | uA | ff_hot iref=1.8u vdd=3.0 | 41.793 | 51.695 | met | extracted core, buffer and steering pair |
 | karlin | Negative differential correction current (magnitude) at 3.0 V, at each end of the reference current's +-10% | at least 35 | 44.575 | uA | ss_hot iref=1.8u vdd=3.0 | 44.575 | 55.562 | met | extracted core, buffer and steering pair |
-| karlin | Supply ramp start to the loop held within 10 mV of balance, at each end of the reference current's +-10% | at most 200 | 71.12 | us | ss_cold iref=1.8u | 20.32 | 71.12 | met | extracted macro |
-| karlin | DC-restore loop corner at balance, at each end of the reference current's +-10% | at least 20, at most 80 | 78.071 | kHz | ff_cold iref=2.2u | 34.358 | 78.071 | met | extracted macro |
-| karlin | DC-restore loop corner at +35 uA of imbalance, at each end of the reference current's +-10% | at least 20, at most 80 | 20.514 | kHz | ss_hot iref=1.8u | 20.514 | 64.383 | met | extracted macro |
-| karlin | DC-restore loop corner at -35 uA of imbalance, at each end of the reference current's +-10% | at least 20, at most 80 | 23.256 | kHz | ss_hot iref=1.8u | 23.256 | 67.422 | met | extracted macro |
-| karlin | Integrator unity-gain frequency at RANGE high | at least 10, at most 40 | 36.625 | kHz | ff_cold range=1 | 23.417 | 36.625 | met | extracted core and buffer |
-| karlin | Differential input where incremental Gm is 10% below its zero-input value, smaller side, at RANGE high | at least 400 | 509.86 | mV | ff_cold range=1 | 509.86 | 630.02 | met | extracted core |
-| karlin | HD3 of the integrator current at 400 mVpp differential, from the DC transfer, at RANGE high | at most -40 | -60.305 | dBc | ff_cold range=1 | -63.307 | -60.305 | met | extracted core |
-| karlin | Input offset sigma, untrimmed, mismatch at typical, at RANGE high | at most 6 | 2.2776 | mV | tt range=1, sigma of 40 samples | 2.2776 | 2.2776 | met | extracted core |
-| karlin | DC-restore loop corner at balance, at RANGE high with a 10 kOhm TIA | at least 20, at most 80 | 72.802 | kHz | ff_cold range=1 rt=10k | 37.341 | 72.802 | met | extracted macro |
-| karlin | DC-restore loop corner at +35 uA of imbalance, at RANGE high with a 10 kOhm TIA | at least 20, at most 80 | 27.479 | kHz | ss_hot range=1 rt=10k | 27.479 | 54.643 | met | extracted macro |
-| karlin | DC-restore loop corner at -35 uA of imbalance, at RANGE high with a 10 kOhm TIA | at least 20, at most 80 | 29.457 | kHz | ss_hot range=1 rt=10k | 29.457 | 58.49 | met | extracted macro |
-| karlin | DC-restore loop phase margin at RANGE high with a 10 kOhm TIA | at least 60 | 74.871 | deg | ff_cold range=1 rt=10k | 74.871 | 79.388 | met | extracted macro |
-| karlin | Mean TIA output after settling with +35 uA and -35 uA imbalance and data, at RANGE high with a 10 kOhm TIA | at most 10 | 0.30258 | mV | ff_hot range=1 rt=10k | 0.022094 | 0.30258 | met | extracted macro |
-| karlin | Supply ramp start to the loop held within 10 mV of balance, at RANGE high with a 10 kOhm TIA | at most 200 | 60.96 | us | ss_hot range=1 rt=10k | 30.48 | 60.96 | met | extracted macro |
-| karlin | DC-restore loop corner at balance, at RANGE high with a 10 kOhm TIA, at each end of the reference current's +-10% | at least 20, at most 80 | 78.068 | kHz | ff_cold iref=2.2u range=1 rt=10k | 34.345 | 78.068 | met | extracted macro |
-| karlin | DC-restore loop corner at +35 uA of imbalance, at RANGE high with a 10 kOhm TIA, at each end of the reference current's +-10% | at least 20, at most 80 | 20.499 | kHz | ss_hot iref=1.8u range=1 rt=10k | 20.499 | 64.35 | met | extracted macro |
-| karlin | DC-restore loop corner at -35 uA of imbalance, at RANGE high with a 10 kOhm TIA, at each end of the reference current's +-10% | at least 20, at most 80 | 23.256 | kHz | ss_hot iref=1.8u range=1 rt=10k | 23.256 | 67.424 | met | extracted macro |
-| karlin | Integrator unity-gain frequency with the RANGE pin left open | at least 20, at most 80 | 72.445 | kHz | ff_cold range_open=1 | 46.432 | 72.445 | met | extracted core and buffer |
-| karlin | Largest move of the 100 ns mean of the TIA output when RANGE is toggled in the settled loop at +35 uA, 10 ns and 1 us edges and 50 us ramps | at most 10 | 3.0493 | mV | ff_hot | 1.996 | 3.0493 | met | extracted macro |
-| karlin | Largest move of the 100 ns mean of the TIA output when RANGE is toggled in the settled loop at +35 uA, with a 10 kOhm TIA | at most 10 | 6.0673 | mV | ff_hot rt=10k | 3.9793 | 6.0673 | met | extracted macro |
-| karlin | Model against transistors on integrator unity-gain frequency at RANGE high, magnitude of the error | at most 10 | 0.3138 | % | ff_hot | 0.23157 | 0.3138 | met | model fitted from the extracted core, buffer and steering pair |
-| karlin | Reference side's current at VINT = 0, 3.0 V supply | at least 43 | 46.684 | uA | ff_hot vdd=3.0 | 46.684 | 46.954 | met | extracted core, buffer and steering pair |
-| karlin | Capacitance on the transconductor's source node SA, from the extracted core | at most 500 | 250.02 | fF | ff_hot | 192.16 | 250.02 | met | extracted core and buffer |
-| karlin | Capacitance on the transconductor's source node SB, from the extracted core | at most 500 | 250.75 | fF | ff_hot | 192.46 | 250.75 | met | extracted core and buffer |
-| karlin | Differential noise current of the correction outputs at 1 MHz at balance, into AC-grounded TIA inputs | at most 10 | 8.5328 | pA/rtHz | ff_hot | 6.5636 | 8.5328 | met | extracted core, buffer and steering pair |
-| karlin | Integrator unity-gain frequency of the fitted model, from the transistors' DC transfer and the netlist's capacitors | at least 20, at most 80 | 72.845 | kHz | ff_cold | 46.57 | 72.845 | met | model fitted from the extracted core, buffer and steering pair |
-| top | Rejection from the supply rail to the buffer output at 100 kHz, loop closed, on the extracted macro | at least 30 | 46.114 | dB | ff_cold | 46.114 | 47.12 | met | extracted macro |
+| karlin | DC-restore loop corner at balance, at each end of the reference current's +-10% | at least 20, at most 80 | 77.983 | kHz | ff_cold iref=2.2u | 34.325 | 77.983 | met | extracted macro |
+| karlin | DC-restore loop corner at +35 uA of imbalance, at each end of the reference current's +-10% | at least 20, at most 80 | 20.494 | kHz | ss_hot iref=1.8u | 20.494 | 64.309 | met | extracted macro |
+| karlin | DC-restore loop corner at -35 uA of imbalance, at each end of the reference current's +-10% | at least 20, at most 80 | 23.233 | kHz | ss_hot iref=1.8u | 23.233 | 67.347 | met | extracted macro |
+| karlin | Integrator unity-gain frequency at RANGE high | at least 10, at most 40 | 36.589 | kHz | ff_cold range=1 | 23.399 | 36.589 | met | extracted core and buffer |
+| karlin | Differential input where incremental Gm is 10% below its zero-input value, smaller side, at RANGE high | at least 400 | 509.87 | mV | ff_cold range=1 | 509.87 | 629.99 | met | extracted core |
+| karlin | HD3 of the integrator current at 400 mVpp differential, from the DC transfer, at RANGE high | at most -40 | -60.305 | dBc | ff_cold range=1 | -63.306 | -60.305 | met | extracted core |
+| karlin | Input offset sigma, untrimmed, mismatch at typical, at RANGE high | at most 6 | 2.5096 | mV | tt range=1, sigma of 40 samples | 2.5096 | 2.5096 | met | extracted core |
+| karlin | DC-restore loop corner at balance, at RANGE high with a 10 kOhm TIA | at least 20, at most 80 | 72.72 | kHz | ff_cold range=1 rt=10k | 37.305 | 72.72 | met | extracted macro |
+| karlin | DC-restore loop corner at +35 uA of imbalance, at RANGE high with a 10 kOhm TIA | at least 20, at most 80 | 27.452 | kHz | ss_hot range=1 rt=10k | 27.452 | 54.58 | met | extracted macro |
+| karlin | DC-restore loop corner at -35 uA of imbalance, at RANGE high with a 10 kOhm TIA | at least 20, at most 80 | 29.43 | kHz | ss_hot range=1 rt=10k | 29.43 | 58.424 | met | extracted macro |
+| karlin | DC-restore loop phase margin at RANGE high with a 10 kOhm TIA | at least 60 | 74.879 | deg | ff_cold range=1 rt=10k | 74.879 | 79.388 | met | extracted macro |
+| karlin | DC-restore loop corner at balance, at RANGE high with a 10 kOhm TIA, at each end of the reference current's +-10% | at least 20, at most 80 | 77.98 | kHz | ff_cold iref=2.2u range=1 rt=10k | 34.312 | 77.98 | met | extracted macro |
+| karlin | DC-restore loop corner at +35 uA of imbalance, at RANGE high with a 10 kOhm TIA, at each end of the reference current's +-10% | at least 20, at most 80 | 20.479 | kHz | ss_hot iref=1.8u range=1 rt=10k | 20.479 | 64.277 | met | extracted macro |
+| karlin | DC-restore loop corner at -35 uA of imbalance, at RANGE high with a 10 kOhm TIA, at each end of the reference current's +-10% | at least 20, at most 80 | 23.234 | kHz | ss_hot iref=1.8u range=1 rt=10k | 23.234 | 67.348 | met | extracted macro |
+| karlin | Integrator unity-gain frequency with the RANGE pin left open | at least 20, at most 80 | 72.374 | kHz | ff_cold range_open=1 | 46.395 | 72.374 | met | extracted core and buffer |
+| karlin | Largest move of the 100 ns mean of the TIA output when RANGE is toggled in the settled loop at +35 uA, 10 ns and 1 us edges and 50 us ramps | at most 10 | 3.0667 | mV | ff_hot | 2.0108 | 3.0667 | met | extracted macro |
+| karlin | Largest move of the 100 ns mean of the TIA output when RANGE is toggled in the settled loop at +35 uA, with a 10 kOhm TIA | at most 10 | 6.099 | mV | ff_hot rt=10k | 4.0077 | 6.099 | met | extracted macro |
+| karlin | Model against transistors on integrator unity-gain frequency at RANGE high, magnitude of the error | at most 10 | 0.44475 | % | ff_hot | 0.3381 | 0.44475 | met | model fitted from the extracted core, buffer and steering pair |
+| karlin | Reference side's current at VINT = 0, 3.0 V supply | at least 43 | 46.683 | uA | ff_hot vdd=3.0 | 46.683 | 46.954 | met | extracted core, buffer and steering pair |
+| karlin | Capacitance on the transconductor's source node SA, from the extracted core | at most 500 | 251.2 | fF | ff_hot | 193.7 | 251.2 | met | extracted core and buffer |
+| karlin | Capacitance on the transconductor's source node SB, from the extracted core | at most 500 | 252.25 | fF | ff_hot | 194.31 | 252.25 | met | extracted core and buffer |
+| karlin | Differential noise current of the correction outputs at 1 MHz at balance, into AC-grounded TIA inputs | at most 10 | 8.5297 | pA/rtHz | ff_hot | 6.5615 | 8.5297 | met | extracted core, buffer and steering pair |
+| karlin | Integrator unity-gain frequency of the fitted model, from the transistors' DC transfer and the netlist's capacitors | at least 20, at most 80 | 72.87 | kHz | ff_cold | 46.582 | 72.87 | met | model fitted from the extracted core, buffer and steering pair |
+| top | Rejection from the supply rail to the buffer output at 100 kHz, loop closed, on the extracted macro | at least 30 | 44.619 | dB | ff_cold | 44.619 | 46.235 | met | extracted macro |
 
-Reported figures from the same run (IREF 2 uA and RANGE low unless named):
+Reported figures from the CI run at commit 2bd9fb8, before SLEEP (IREF 2 uA and RANGE low unless named). This table and the paragraphs after it were not regenerated from the run at commit 2a251d6; doc/datasheet.md quotes that run, and the rows above are from it:
 
 | Figure | Over the five corners | Bench and view |
 |---|---|---|
@@ -152,33 +180,36 @@ Each block's shortest bench was also run at the crossings of the specification's
 
 ### CI time
 
-The CI run (.ci/run in a fresh clone with an empty HOME, at commit 2bd9fb8, 2026-12-24) took 21 min 37 s of wall time on 8 cores, with nothing else running. It ended with SIGNOFF PASS for signoff/karlin.toml, top.toml, core.toml, buf.toml and steer.toml, the five planted faults caught, make antenna clean on all four drawn cells, and 277 pytest cases passed. runs/ci holds its tables and the small curves of the datasheet, taken by `make records RUNS=build/ci/signoff` (with `--commit 2bd9fb8`, because later commits change only records, documents and the datasheet generator). signoff/pending lists what is open, and every CI run prints it: antenna, which signoff can't check (make antenna stands in), and SLEEP, which is not built yet. The datasheet, doc/datasheet.md with its plots, is generated by `make datasheet` from runs/ci, runs/wireload and the long records, and says which run each figure comes from.
+The CI run (.ci/run in a fresh clone with an empty HOME, at commit 2a251d6, 2026-12-24) took 37 min 12 s of wall time on 8 cores, with nothing else running. That is over the 30-minute aim, and signoff/pending keeps it open as ci-time. It ended with SIGNOFF PASS for signoff/karlin.toml, top.toml, core.toml, buf.toml and steer.toml, the six planted faults caught, make antenna clean on all four drawn cells, and 319 pytest cases passed. runs/ci holds its tables and the small curves of the datasheet, taken by `make records RUNS=build/ci/signoff` (with `--commit 2a251d6`, because later commits change only records, documents and notes). signoff/pending lists what is open, and every CI run prints it. The datasheet, doc/datasheet.md with its plots, is generated by `make datasheet` from runs/ci, runs/wireload and the long records, and says which run each figure comes from.
 
 Seconds of each deck per corner in that run, summed over its runs (`make runtimes`, from runs/ci/runtimes.csv; a run's time runs from signoff's launch of it to the last write of its logs, one core each):
 
 | Bench | tt | ss_cold | ss_hot | ff_cold | ff_hot | Runs | Total (s) |
 |---|---|---|---|---|---|---|---|
-| bufstab | 8.7 | 11 | 9.0 | 9.1 | 8.0 | 5 | 46 |
-| corr | 19 | 28 | 19 | 20 | 18 | 15 | 104 |
-| idd | 6.3 |  |  |  |  | 1 | 6.3 |
-| lin | 7.4 | 8.2 | 7.2 | 7.3 | 7.1 | 10 | 37 |
-| loop | 944 | 1,487 | 936 | 1,025 | 955 | 20 | 5,347 |
-| loopstab | 98 | 159 | 90 | 95 | 76 | 30 | 518 |
-| model | 47 | 54 | 48 | 47 | 49 | 5 | 245 |
-| noise | 6.8 | 8.1 | 7.0 | 7.0 | 6.0 | 5 | 35 |
-| offset | 319 |  |  |  |  | 80 | 319 |
-| psrr | 14 | 17 | 14 | 15 | 11 | 5 | 71 |
-| rangestep | 72 | 105 | 69 | 71 | 71 | 10 | 388 |
-| ugf | 12 | 13 | 14 | 12 | 16 | 15 | 68 |
-| psrr (top) | 19 | 20 | 17 | 16 | 13 | 5 | 84 |
-| lin (core) | 4.2 | 4.6 | 3.9 | 4.0 | 3.9 | 5 | 21 |
-| bufstab (buf) | 1.2 | 1.1 | 1.0 | 1.0 | 1.2 | 5 | 5.5 |
-| corr (steer) | 1.3 | 1.1 | 1.2 | 1.6 | 2.0 | 5 | 7.1 |
-| Every bench | 1,580 | 1,916 | 1,236 | 1,332 | 1,238 | 221 | 7,301 |
+| bufstab | 14 | 37 | 12 | 16 | 11 | 5 | 90 |
+| corr | 33 | 79 | 35 | 40 | 33 | 15 | 219 |
+| idd | 8.9 |  |  |  |  | 1 | 8.9 |
+| lin | 14 | 18 | 11 | 11 | 11 | 10 | 65 |
+| loop | 1,555 | 3,352 | 1,389 | 1,647 | 1,462 | 20 | 9,406 |
+| loopstab | 151 | 382 | 147 | 180 | 136 | 30 | 996 |
+| model | 74 | 160 | 64 | 93 | 72 | 5 | 463 |
+| noise | 11 | 24 | 10 | 12 | 9.6 | 5 | 67 |
+| offset | 503 |  |  |  |  | 80 | 503 |
+| psrr | 20 | 62 | 17 | 33 | 16 | 5 | 149 |
+| rangestep | 137 | 248 | 107 | 133 | 103 | 10 | 728 |
+| sleep | 192 | 416 | 167 | 227 | 136 | 10 | 1,138 |
+| sleepopen | 3.5 | 11 | 3.7 | 4.1 | 3.3 | 5 | 26 |
+| sleepstart | 32 | 80 | 30 | 34 | 26 | 5 | 202 |
+| ugf | 20 | 43 | 22 | 20 | 19 | 15 | 124 |
+| psrr (top) | 22 | 62 | 20 | 33 | 17 | 5 | 154 |
+| lin (core) | 5.8 | 8.4 | 5.5 | 5.8 | 4.9 | 5 | 30 |
+| bufstab (buf) | 1.5 | 1.5 | 1.1 | 1.3 | 1.6 | 5 | 7.0 |
+| corr (steer) | 1.7 | 1.6 | 1.2 | 1.7 | 1.2 | 5 | 7.4 |
+| Every bench | 2,802 | 4,985 | 2,041 | 2,492 | 2,064 | 241 | 14,384 |
 
-221 runs, 7,301 s of CPU time (2 h 2 min), from the signoff runs of signoff/karlin.toml, signoff/top.toml, signoff/core.toml, signoff/buf.toml and signoff/steer.toml at commit 2bd9fb8.
+241 runs, 14,384 s of CPU time (4 h 0 min), from the signoff runs of signoff/karlin.toml, signoff/top.toml, signoff/core.toml, signoff/buf.toml and signoff/steer.toml at commit 2a251d6.
 
-The karlin configuration's spec check took 17.0 min of the run and its three faults 2.6 min. The loop deck is 73% of the CPU time. Its 20 runs cost 224-384 s each on the macro's flat extraction, less than the 271-437 s they took on the three block extractions at commit 724b5d0. The macro added the psrr runs of signoff/top.toml (84 s over five corners), its DRC, LVS and LEF checks (under 15 s), the fault corp_corn_swap, which reruns loopstab at every corner, and make antenna (about 4 s a cell). The bench CPU time fell from 8,430 s to 7,301 s.
+The karlin configuration's spec check took 30.2 min of the run and its four faults 3.9 min. SLEEP doubled the bench CPU time, from 7,301 s at commit 2bd9fb8. Its own decks cost 1,366 s, and the rest is the larger flat macro: 64 more devices, each with the kit model's internal nodes, and 415 more wiring capacitors. The loop deck went from 224-384 s to 334-850 s a run. On a 20 us stretch of it run alone the Newton iterations and time points are the same as before, while the matrix factorisation takes twice as long at tt and three times as long at ss_cold (notes on the CI time with SLEEP).
 
 ## Model
 
@@ -227,13 +258,14 @@ What the records show about the linear range: compression adds baseline error on
 
 ## Planted faults
 
-Each fault is a patch that signoff applies to a copy of the project, whose first lines say that it is a deliberate test bug. The four circuit faults change the schematic and the layout alike, so LVS still matches and the catch is a figure. In the CI run at commit 2bd9fb8 all five were caught:
+Each fault is a patch that signoff applies to a copy of the project, whose first lines say that it is a deliberate test bug. The five circuit faults change the schematic and the layout alike, so LVS still matches and the catch is a figure. In the CI run at commit 2a251d6 all six were caught:
 
 | Fault | Slip | Caught by |
 |---|---|---|
 | pres_bias_wide (signoff/karlin.toml) | the pseudo-resistor's bias diode drawn at the wide element device's size, 20/1 instead of 5/9 | model_fu: the fitted model's f_u falls to 7.6-11.3 kHz |
 | range_inverter_bypass (signoff/karlin.toml) | the second output stacks' foot switches driven from the RANGE pin instead of through the inverter chain, so the mode is inverted | ugf_range: f_u at RANGE high is 46.4-72.4 kHz against at most 40 kHz |
 | corp_corn_swap (signoff/karlin.toml) | CORP and CORN swapped where the steering pair meets the pins, in cells/karlin.spice and layout/karlin.py, which makes the loop positive while both correction polarities still reach 35 uA | loop_pm: -100.7 to -105.3 deg against at least 60 deg. corr, on the steering pair alone, can't see it |
+| off_offb_swap (signoff/karlin.toml) | OFF and OFFB swapped at the power-down conditioner's last two inverters, so every bias switch sees the opposite mode and karlin is powered down while SLEEP is low | sleep_open: 175 mV at every corner against at most 10 mV |
 | bulk_on_own_source (signoff/core.toml) | each input PMOS with its bulk on its own source, which removes the bulk degeneration | lin: 288-368 mV against at least 400 mV |
 | bwell_on_sb (signoff/core.toml) | the B input device's well tied to its own source node in the layout only | LVS of the core |
 
@@ -243,12 +275,12 @@ Every block is drawn by a short script of its own in layout/, which places the k
 
 | Block | Script | Size | Area | Devices | DRC | LVS | Wiring extracted |
 |---|---|---|---|---|---|---|---|
-| Core | layout/core.py | 280.5 x 146.5 um | 41,092 um^2 | 105 | 0 violations | 105 devices and 9 ports match | 1238 fF |
-| Buffer | layout/buf.py | 86.0 x 60.4 um | 5,194 um^2 | 35 | 0 violations | 35 devices and 6 ports match | 236.5 fF |
-| Steering pair | layout/steer.py | 149.6 x 74.7 um | 11,171 um^2 | 38 | 0 violations | 38 devices and 6 ports match | 538.9 fF |
-| Macro | layout/karlin.py | 435.1 x 146.7 um | 63,836 um^2 | 178 | 0 violations | 178 devices and 8 ports match | 2133 fF |
+| Core | layout/core.py | 280.5 x 146.5 um | 41,092 um^2 | 158 | 0 violations | 158 devices and 15 ports match | 1502 fF |
+| Buffer | layout/buf.py | 86.0 x 60.4 um | 5,194 um^2 | 44 | 0 violations | 44 devices and 8 ports match | 262.3 fF |
+| Steering pair | layout/steer.py | 149.6 x 74.3 um | 11,116 um^2 | 42 | 0 violations | 42 devices and 10 ports match | 570.5 fF |
+| Macro | layout/karlin.py | 437.6 x 146.7 um | 64,203 um^2 | 244 | 0 violations | 244 devices and 9 ports match | 2484 fF |
 
-The devices are those that LVS matched, with every multi-finger device counted once. DRC, LVS and the extraction's wiring capacitance are from the checks of each cell's own configuration (signoff/core.toml, buf.toml, steer.toml and top.toml) in the CI run at commit 2bd9fb8.
+The devices are those that LVS matched, with every multi-finger device counted once. DRC, LVS and the extraction's wiring capacitance are from the checks of each cell's own configuration (signoff/core.toml, buf.toml, steer.toml and top.toml) in the CI run at commit 2a251d6.
 
 ### Macro
 
@@ -262,7 +294,7 @@ The core fills the left. The steering pair stands right of it, mirrored so that 
 - IBUF and ISTEER leave the core's sinks below its vcp line and run in TopMetal2. ISTEER passes between the two filter capacitors, which it sees alike, and under the VSS strap in TopMetal1.
 - VDD is a TopMetal2 strap over the top rungs of the core and the buffer, with a branch down past the buffer to the steering pair's n-well rail. VSS is a TopMetal2 strap down the steering pair's inner edge to the bottom edge, with branches to the buffer's bottom rung and to the core's ring above its filter capacitors.
 
-The psrr row of signoff/top.toml runs on this extraction: 46.1-47.1 dB at 100 kHz over the corners in the CI run at commit 2bd9fb8, 0.08 dB under the run with estimated wire loads, against at least 30 dB required. make antenna found no violation on the macro or on any block in the same run.
+The psrr row of signoff/top.toml runs on this extraction: 44.6-45.8 dB at 100 kHz over the corners in the CI run at commit 2a251d6, against at least 30 dB required. make antenna found no violation on the macro or on any block in the same run.
 
 ### Core
 
