@@ -1,7 +1,7 @@
 Design review findings
 ======================
 
-Failing cases were worked through the plan before any circuit existed, and a second reading of the plan and the specification added one more case (DR1 to DR8). The first cut was then read as netlists and benches and its benches were run again at single corners, which gave R1 to R5. Each row names the fix and the bench that covers it. Figures in the failing cases come from schematic runs of the plan's first cut. Figures in the fixes and the status of DR1 to R5 come from the CI run at commit 8895e18, in which the core is extracted and the buffer and steering pair are schematics. A review of the landed IP and of the plan's work beyond the specification gave R6 to R8 and A1 to A5. The figures of R6, R7 and A1 come from the runs that their rows name, with all three blocks extracted. Their failing cases come from the review's own runs and estimates. R8, A3 and A5 are closed by the second corner range (RANGE), whose figures come from the CI run at commit 724b5d0 with every block extracted. A2 and A4 are closed by the drawn macro. A review of the drawn buffer and steering pair and of the plan for SLEEP gave R9 to R11 and B1 to B4. R10, B1 (its RANGE part) and B2 concern RANGE and are closed with it. R9, R11 and B4 are closed by the drawn macro, whose figures come from the CI run at commit 2bd9fb8 with the macro extracted, and B3 and the rest of B1 wait for SLEEP. The RANGE design itself was then reviewed, which gave C1 to C5.
+Failing cases were worked through the plan before any circuit existed, and a second reading of the plan and the specification added one more case (DR1 to DR8). The first cut was then read as netlists and benches and its benches were run again at single corners, which gave R1 to R5. Each row names the fix and the bench that covers it. Figures in the failing cases come from schematic runs of the plan's first cut. Figures in the fixes and the status of DR1 to R5 come from the CI run at commit 8895e18, in which the core is extracted and the buffer and steering pair are schematics. A review of the landed IP and of the plan's work beyond the specification gave R6 to R8 and A1 to A5. The figures of R6, R7 and A1 come from the runs that their rows name, with all three blocks extracted. Their failing cases come from the review's own runs and estimates. R8, A3 and A5 are closed by the second corner range (RANGE), whose figures come from the CI run at commit 724b5d0 with every block extracted. A2 and A4 are closed by the drawn macro. A review of the drawn buffer and steering pair and of the plan for SLEEP gave R9 to R11 and B1 to B4. R10, B1 (its RANGE part) and B2 concern RANGE and are closed with it. R9, R11 and B4 are closed by the drawn macro, whose figures come from the CI run at commit 2bd9fb8 with the macro extracted. B3 and the SLEEP part of B1 are closed by SLEEP, whose figures come from the CI run at commit 2a251d6 on the macro's extraction. The RANGE design itself was then reviewed, which gave C1 to C5.
 
 .. list-table::
    :header-rows: 1
@@ -148,15 +148,15 @@ Failing cases were worked through the plan before any circuit existed, and a sec
    * - B1
      - Each block taking the raw SLEEP or RANGE pin would switch at its own threshold, and a floating pin would leave the mode undefined.
      - Breaks the hold (SLEEP)
-     - For RANGE: six long NMOS in series with their gates on VDD hold an open pin at VSS (1.1-2.6 uA from a pin at VDD over the corners, schematic run of the RANGE review), so an open pin keeps the specified range, and the mode's switches take their gates from the inverter chain, never from the pin. The SLEEP part (one Schmitt trigger and a fixed order of entry and exit) comes with SLEEP.
-     - Own row ugf_open (the ugf deck with the pin unconnected) at every corner: 46.4-72.4 kHz, the values at RANGE low.
-     - Met for RANGE. Open for SLEEP
+     - For RANGE: six long NMOS in series with their gates on VDD hold an open pin at VSS (1.1-2.6 uA from a pin at VDD over the corners, schematic run of the RANGE review), so an open pin keeps the specified range, and the mode's switches take their gates from the inverter chain, never from the pin. For SLEEP: one conditioner in the core (cells/powerdown.spice) reads the pin through a Schmitt trigger (about 0.64 VDD rising and 0.55 VDD falling) with the same pull-down, and drives every switch of the mode from its outputs. On entry the hold opens first and the biases go off from a delayed copy about 250 ns later; on exit the biases come back at once and the hold closes after a one-sided delay of 4-5 us, with the OTA's output parked on VCTL until then.
+     - Own row ugf_open (the ugf deck with the pin unconnected) at every corner: 46.4-72.4 kHz, the values at RANGE low. For SLEEP, own rows sleep_wake with 50 us ramps each way (at most 0.05 us from the VDD/2 crossing, 21.9-24.6 us from the start of the ramp) and sleep_open (0.02-0.29 mV with the pin open), CI run at commit 2a251d6, and the planted fault off_offb_swap, which sleep_open catches at 175 mV.
+     - Met with the macro extracted
    * - B2
      - The plan forecast CI at 13-15 minutes after the buffer, the steering pair and the macro were drawn, and CI took 17 minutes with the first two alone. RANGE adds about 15 loop-length runs, each at least 33,500 points because the loop deck's 10 ns print step also caps its time step.
      - Breaks the 30-minute aim
-     - The per-deck times are counted from the CI run (runs/ci/runtimes.csv, `make runtimes`, in the README). The loop deck's largest step is now 40 ns, half a bit, which cut its points by 26% and moved its figures by microvolts at tt (notes on the loop bench's maximum step). RANGE adds one loop run per corner (the 10 kOhm TIA), and its other rows and its fault run on short decks. CI took 23 min 41 s from a fresh clone on 8 cores at commit 724b5d0, of which the loop deck's 20 runs are three quarters of the 2 h 21 min of bench CPU time. The loop deck was timed on the macro's flat extraction at tt before it moved there (4 min 9 s for its four runs, 234 s a run against 290 s on the three block extractions). With the macro, CI took 21 min 37 s at commit 2bd9fb8 and the bench CPU time fell to 2 h 2 min.
+     - The per-deck times are counted from the CI run (runs/ci/runtimes.csv, `make runtimes`, in the README). The loop deck's largest step is now 40 ns, half a bit, which cut its points by 26% and moved its figures by microvolts at tt (notes on the loop bench's maximum step). RANGE adds one loop run per corner (the 10 kOhm TIA), and its other rows and its fault run on short decks. CI took 23 min 41 s from a fresh clone on 8 cores at commit 724b5d0, of which the loop deck's 20 runs are three quarters of the 2 h 21 min of bench CPU time. The loop deck was timed on the macro's flat extraction at tt before it moved there (4 min 9 s for its four runs, 234 s a run against 290 s on the three block extractions). With the macro, CI took 21 min 37 s at commit 2bd9fb8 and the bench CPU time fell to 2 h 2 min. With SLEEP the SLEEP decks start from the closed loop's operating point with a 100 ns maximum step as planned (1,366 s of CPU over 20 runs), but the larger flat macro doubled the rest, and CI took 37 min 12 s at commit 2a251d6 (notes on the CI time with SLEEP).
      - The CI wall time in the README, under 30 minutes.
-     - Met for RANGE and the macro. SLEEP adds to it
+     - Met for RANGE and the macro. Open with SLEEP (signoff/pending, ci-time)
    * - R9
      - Nothing checks antenna rules. signoff's DRC runs none, and make drc calls the kit's deck without them, while RANGE and later SLEEP are pins at the macro's edge that drive gates.
      - Gap at integration
@@ -172,9 +172,9 @@ Failing cases were worked through the plan before any circuit existed, and a sec
    * - B3
      - In power-down the supply current would count IREF, which the receiver keeps feeding, against a 1 uA row.
      - Misses its own row (SLEEP)
-     - The SLEEP decks are to feed IREF from a source of their own and judge the current out of VDD. SLEEP is not built yet.
-     - The power-down current row, with SLEEP.
-     - Open
+     - The SLEEP decks feed IREF from a supply of their own that stays on through power-down and judge the current out of VDD. The IREF pin's current (2 uA, at 1.3-2.2 mV) is reported apart.
+     - Own row sleep_idd at every corner and both edges: at most 1.04 nA (ff_hot), CI run at commit 2a251d6.
+     - Met with the macro extracted
    * - B4
      - ccorp_ff and ccorn_ff (64-76 fF) come from the corr bench, which instantiates the steering pair alone, so neither the estimated wire loads nor the routing to the macro's pins is in them.
      - Misleading figure
