@@ -159,7 +159,7 @@ def main():
     # IREF, RANGE AND SLEEP
     # IREF rises from the core's reference lane to Metal5 and runs straight up to the top edge. RANGE
     # goes on up the channel in Metal3, and SLEEP beside it.
-    # It passes the core's Metal5 oout line (y = -20 in the core) on TopMetal1.
+    # IREF passes the core's Metal5 oout line (y = -20 in the core) on TopMetal1.
     iref = core(30.0, -66.24)
     under, over = core(30.0, -23.0), core(30.0, -17.0)
     via("IREF", *iref, "m3", "m5")
