@@ -121,4 +121,7 @@ def measure_start(path):
 if __name__ == "__main__":
     if sys.argv[1:] == ["start"]:
         sys.exit(main("sleep.py", measure_start, "sleepstart.txt"))
+    if sys.argv[1:]:
+        print(f"sleep.py: unknown arguments {' '.join(sys.argv[1:])!r}, only 'start' is known", file=sys.stderr)
+        sys.exit(1)
     sys.exit(main("sleep.py", measure, "sleep.txt"))

@@ -110,3 +110,9 @@ def test_cold_start_from_the_release(tmp_path):
     write_wrdata(tmp_path / "sleepstart.txt", "time", time, {"vout": vout, "sleep": sleep_pin})
     values = figures(run_post("sleep.py", tmp_path, arguments=["start"]))
     assert values["start_us"] == pytest.approx(40.0, abs=0.02)
+
+
+def test_post_refuses_an_unknown_mode(tmp_path):
+    time, columns = run()
+    write_wrdata(tmp_path / "sleep.txt", "time", time, columns)
+    assert_fails(run_post("sleep.py", tmp_path, arguments=["release"]))
