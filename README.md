@@ -376,7 +376,7 @@ The benches are plain ngspice decks in benches/, with a shared TIA model (benche
 
 ## Symbol
 
-cells/karlin.sym is the xschem symbol of the top level, for a receiver schematic that places karlin beside the kit's symbols. The clone's root is appended to XSCHEM_LIBRARY_PATH in the receiver's xschemrc, and the symbol is placed as cells/karlin.sym. Its pins follow the ports of the karlin subcircuit through their sim_pinnumber, which xschem sorts the call by, so an instance netlists as `x1 VDD VSS IREF INP INN CORP CORN RANGE karlin`. The symbol is marked spice_primitive and writes only that call. The receiver's deck includes the subcircuit files, which are listed under the karlin cell of signoff/top.toml.
+cells/karlin.sym is the xschem symbol of the top level, for a receiver schematic that places karlin beside the kit's symbols. The clone's root is appended to XSCHEM_LIBRARY_PATH in the receiver's xschemrc, and the symbol is placed as cells/karlin.sym. Its pins follow the ports of the karlin subcircuit through their sim_pinnumber, which xschem sorts the call by, so an instance netlists as `x1 VDD VSS IREF INP INN CORP CORN RANGE SLEEP karlin`. The symbol is marked spice_primitive and writes only that call. The receiver's deck includes the subcircuit files, which are listed under the karlin cell of signoff/top.toml.
 
 VDD and VSS are inout pins, CORP and CORN are outputs, and every other pin is an input. A new port gets a pin with the next sim_pinnumber, and the test schematic tests/cases/karlin_symbol.sch gets a pin of its own wired to a net named net_ and the port in lower case. tests/test_symbol.py netlists that schematic with xschem and fails when the call's order differs from the .subckt line of cells/karlin.spice.
 
